@@ -29,25 +29,41 @@ XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 
-* guess from code 0
-* The centre slope is AVDD/40 a code, so VOUT at code 0 places the crossing to within a code or
-* two. Each DC step that changes a code costs a gmin stepping, so the search from -10 to +10
-* sweeps only six codes around the guess; a crossing outside them fails the measure.
+* code 0 first
 op
-let guess = -(v(vout) - v(avdd) / 2) / (v(avdd) / 40)
-let start = floor(guess) - 2
-if start < -10
-  let start = -10
+let half = v(avdd) / 2
+let level = v(vout)
+set half = $&half
+set level = $&level
+set code = 0
+set step = 1
+if $level > $half
+  set step = -1
 end
-if start > 5
-  let start = 5
-end
-let stop = start + 5
 
-* interpolated crossing of AVDD/2
-dc VCODE $&start $&stop 1
-let half = v(avdd)[0] / 2
-meas dc crossing find v(code) when v(vout)=$&half
+* walk one code at a time toward AVDD/2
+* Every operating point after a code change needs gmin stepping, so the walk stops at the
+* first code past the crossing; most samples cross within one code of 0.
+set found = 0
+while $found = 0
+  let next = $code + $step
+  set code = $&next
+  if abs($code) > 10
+    echo no crossing of AVDD/2 between codes -10 and +10
+    quit 1
+  end
+  alter vcode dc = $code
+  op
+  if (v(vout) - $half) * ($level - $half) <= 0
+    set found = 1
+  else
+    let level = v(vout)
+    set level = $&level
+  end
+end
+
+* interpolated crossing between the last two codes
+let crossing = $code - $step + $step * ($half - $level) / (v(vout) - $level)
 let offset_na = 100 * crossing
 print offset_na
 .endc

@@ -29,70 +29,50 @@ XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 
-* As in the centre bench, a guess from code 0 places a sweep of six codes around the crossing.
-
-* centre at -40 C
-option temp=-40
-op
-let guess = -(v(vout) - v(avdd) / 2) / (v(avdd) / 40)
-let start = floor(guess) - 2
-if start < -10
-  let start = -10
+* centre at each temperature, found as in the centre bench
+set centres = ( )
+foreach celsius -40 27 85
+  option temp=$celsius
+  alter vcode dc = 0
+  op
+  let half = v(avdd) / 2
+  let level = v(vout)
+  set half = $&half
+  set level = $&level
+  set code = 0
+  set step = 1
+  if $level > $half
+    set step = -1
+  end
+  set found = 0
+  while $found = 0
+    let next = $code + $step
+    set code = $&next
+    if abs($code) > 10
+      echo no crossing of AVDD/2 between codes -10 and +10 at $celsius C
+      quit 1
+    end
+    alter vcode dc = $code
+    op
+    if (v(vout) - $half) * ($level - $half) <= 0
+      set found = 1
+    else
+      let level = v(vout)
+      set level = $&level
+    end
+  end
+  let centre = 100 * ($code - $step + $step * ($half - $level) / (v(vout) - $level))
+  set centres = ( $centres $&centre )
 end
-if start > 5
-  let start = 5
-end
-let stop = start + 5
-dc VCODE $&start $&stop 1
-let half = v(avdd)[0] / 2
-meas dc crossing find v(code) when v(vout)=$&half
-let centre = 100 * crossing
-set cold = $&centre
-
-* centre at 27 C
-option temp=27
-op
-let guess = -(v(vout) - v(avdd) / 2) / (v(avdd) / 40)
-let start = floor(guess) - 2
-if start < -10
-  let start = -10
-end
-if start > 5
-  let start = 5
-end
-let stop = start + 5
-dc VCODE $&start $&stop 1
-let half = v(avdd)[0] / 2
-meas dc crossing find v(code) when v(vout)=$&half
-let centre = 100 * crossing
-set room = $&centre
-
-* centre at 85 C
-option temp=85
-op
-let guess = -(v(vout) - v(avdd) / 2) / (v(avdd) / 40)
-let start = floor(guess) - 2
-if start < -10
-  let start = -10
-end
-if start > 5
-  let start = 5
-end
-let stop = start + 5
-dc VCODE $&start $&stop 1
-let half = v(avdd)[0] / 2
-meas dc crossing find v(code) when v(vout)=$&half
-let centre = 100 * crossing
-set hot = $&centre
 
 * spread of the three centres
 let centres = vector(3)
-let centres[0] = $cold
-let centres[1] = $room
-let centres[2] = $hot
+let centres[0] = $centres[1]
+let centres[1] = $centres[2]
+let centres[2] = $centres[3]
 let centre_drift_na = vecmax(centres) - vecmin(centres)
-echo "centre_cold_na = $cold"
-echo "centre_room_na = $room"
-echo "centre_hot_na = $hot"
+echo "centre_cold_na = $centres[1]"
+echo "centre_room_na = $centres[2]"
+echo "centre_hot_na = $centres[3]"
 echo "centre_drift_na = $&centre_drift_na"
 .endc

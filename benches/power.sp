@@ -2,21 +2,20 @@
 .include ../cells/anisig.spice
 .param vdd=1.2
 .param period=62.5n
-.param pd_fall=546.875n
 
 * supplies and reference
 VAVDD AVDD 0 dc {vdd}
 VAVSS AVSS 0 dc 0
-IIREF 0 IREF pwl(0 0 {pd_fall} 0 {pd_fall + 100n} 1u)
+IIREF 0 IREF dc 1u
 RIREF IREF 0 1g
 CIREF IREF 0 1p
 
-* code +60 until after READY, then -60
+* code +60, then -60
 * At full code every X and magnitude bit is high; only the sign bits W*_4 move, so each input
 * is its own source and the sign changes in one clean edge (a code ramp through inputs.spice
 * would cross every decode threshold in the transient).
 VHIGH DHIGH 0 dc {vdd}
-VSIGN DSIGN 0 pwl(0 0 10u 0 10.1u {vdd})
+VSIGN DSIGN 0 pwl(0 0 1.5u 0 1.6u {vdd})
 RX0 DHIGH X0 1k
 RW0_4 DSIGN W0_4 1k
 RW0_0 DHIGH W0_0 1k
@@ -45,7 +44,7 @@ RW3_3 DHIGH W3_3 1k
 * clock, power-down and reset
 VCLK DCLK 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1n} {period})
 RCLK DCLK CLK 1k
-VPD DPD 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 1n} 0)
+VPD DPD 0 dc 0
 RPD DPD PD 1k
 VRST DRST 0 dc {vdd}
 RRST DRST RST_N 1k
@@ -57,25 +56,45 @@ XANISIG AVDD AVSS IREF X0 X1 X2 X3
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 CREADY READY AVSS 50f
 
+* sequencer after READY
+* The run starts in the state that a wake leaves (sync 11, count 126, released, READY), set on
+* each flop's master and slave nodes, because the 128 clocks of a wake took 85 % of this bench
+* (design notes, Power bench). The clock gate then holds the flops' clock high, as after a wake.
+.ic v(xanisig.xsequencer.xsync_0.net4)={vdd} v(xanisig.xsequencer.xsync_0.net6)=0
+.ic v(xanisig.xsequencer.xsync_1.net4)={vdd} v(xanisig.xsequencer.xsync_1.net6)=0
+.ic v(xanisig.xsequencer.xcount_0.net4)=0 v(xanisig.xsequencer.xcount_0.net6)={vdd}
+.ic v(xanisig.xsequencer.xcount_1.net4)={vdd} v(xanisig.xsequencer.xcount_1.net6)=0
+.ic v(xanisig.xsequencer.xcount_2.net4)={vdd} v(xanisig.xsequencer.xcount_2.net6)=0
+.ic v(xanisig.xsequencer.xcount_3.net4)={vdd} v(xanisig.xsequencer.xcount_3.net6)=0
+.ic v(xanisig.xsequencer.xcount_4.net4)={vdd} v(xanisig.xsequencer.xcount_4.net6)=0
+.ic v(xanisig.xsequencer.xcount_5.net4)={vdd} v(xanisig.xsequencer.xcount_5.net6)=0
+.ic v(xanisig.xsequencer.xcount_6.net4)={vdd} v(xanisig.xsequencer.xcount_6.net6)=0
+.ic v(xanisig.xsequencer.xreleased.net4)={vdd} v(xanisig.xsequencer.xreleased.net6)=0
+.ic v(xanisig.xsequencer.xready.net4)={vdd} v(xanisig.xsequencer.xready.net6)=0
+
 * The kit's flops on a supply node stopped ngspice with 'timestep too small' (design notes, Wake bench).
 * cshunt stands in for the wire capacitance of the drawn logic, rshunt draws 1.2 pA a node at most.
 .options method=gear reltol=1e-4 cshunt=2e-15 rshunt=1e12 klu
-.save v(ready) v(avdd) i(vavdd)
+.save v(ready) v(avdd) i(vavdd) v(xanisig.clamp)
 
 .control
 set num_threads=1
-tran 5n 12u
+tran 5n 3.5u
 
-* AVDD power after READY at each sign
-let level = v(avdd)[0] / 2
-meas tran ready_time when v(ready)=$&level rise=1
-meas tran positive_avg avg i(vavdd) from=9u to=10u
-meas tran negative_avg avg i(vavdd) from=11u to=12u
+* READY high and the clamp released through the whole run
+meas tran ready_min min v(ready) from=0.1u to=3.5u
+meas tran clamp_max max v(xanisig.clamp) from=0.1u to=3.5u
+let ready_min_frac = ready_min / v(avdd)[0]
+let clamp_max_frac = clamp_max / v(avdd)[0]
+
+* AVDD power at each sign
+meas tran positive_avg avg i(vavdd) from=0.5u to=1.5u
+meas tran negative_avg avg i(vavdd) from=2.5u to=3.5u
 let positive_uw = -1e6 * positive_avg * v(avdd)[0]
 let negative_uw = -1e6 * negative_avg * v(avdd)[0]
 let both = vector(2)
 let both[0] = positive_uw
 let both[1] = negative_uw
 let active_uw = vecmax(both)
-print ready_time positive_uw negative_uw active_uw
+print ready_min_frac clamp_max_frac positive_uw negative_uw active_uw
 .endc

@@ -4,7 +4,7 @@
 .param vdd=1.2
 .param code=0
 .param period=62.5n
-.param pd_fall=2046.875n
+.param pd_fall=546.875n
 
 * supplies and reference
 * IREF is off in power-down and starts with PD's fall, in 100 ns.
@@ -15,7 +15,7 @@ RIREF IREF 0 1g
 CIREF IREF 0 1p
 
 * clock, power-down and reset
-* PD falls in the middle of a CLK low phase, 2 us after the start.
+* PD falls in the middle of a CLK low phase, 0.55 us after the start.
 VCLK DCLK 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1n} {period})
 RCLK DCLK CLK 1k
 VPD DPD 0 pwl(0 {vdd} {pd_fall} {vdd} {pd_fall + 1n} 0)
@@ -39,7 +39,7 @@ CREADY READY AVSS 50f
 
 .control
 set num_threads=1
-tran 5n 14u
+tran 5n 11u
 
 * clocks from PD's fall to READY
 let level = v(avdd)[0] / 2
@@ -50,7 +50,7 @@ let ready_clocks = floor((ready_time - first_edge) / 62.5n + 1e-3) + 1
 
 * VOUT at READY against its final value
 meas tran vout_ready find v(vout) at=$&ready_time
-meas tran vout_final avg v(vout) from=13.5u to=14u
+meas tran vout_final avg v(vout) from=10.5u to=11u
 let settle_error_pct = 100 * abs(vout_ready - vout_final) / vout_final
 
 * clock periods from PD's fall to the last sample of each bias line outside 0.1 % of its

@@ -59,7 +59,10 @@ def netlist(design, top, library, power, ground):
                 nodes.append(node(cell["connections"][pin][0]))
             else:
                 raise SystemExit(f"cell {name} ({kind}) leaves pin {pin} unconnected")
-        lines.append(f"x{index} {' '.join(nodes)} {kind}")
+        # name each instance after the net that it drives (the kit lists the output pin first), so
+        # a bench can reach a flop's state by its register name
+        output = nodes[0] if nodes[0] not in (power, ground) else str(index)
+        lines.append(f"x{output} {' '.join(nodes)} {kind}")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 

@@ -36,18 +36,18 @@ def write(design, library):
 def test_pins_follow_the_kit_order(library):
     lines = write(json.loads(CASE.read_text()), library)
     assert lines[1] == ".subckt top CLK RST_N Q VDDL AVSS"
-    assert "x0 Q CLK abc_12_next RST_N VDDL AVSS sg13g2_dfrbpq_1" in lines
-    assert "x1 abc_12_next Q VDDL AVSS sg13g2_inv_1" in lines
+    assert "xQ Q CLK abc_12_next RST_N VDDL AVSS sg13g2_dfrbpq_1" in lines
+    assert "xabc_12_next abc_12_next Q VDDL AVSS sg13g2_inv_1" in lines
 
 
 def test_constants_go_to_the_rails(library):
     lines = write(json.loads(CASE.read_text()), library)
-    assert "x2 count_0 VDDL AVSS VDDL AVSS sg13g2_nand2_1" in lines
+    assert "xcount_0 count_0 VDDL AVSS VDDL AVSS sg13g2_nand2_1" in lines
 
 
 def test_swapped_rails_are_seen(library):
     lines = spice_netlist.netlist(json.loads(CASE.read_text()), "top", library, "AVSS", "VDDL").splitlines()
-    assert "x2 count_0 AVSS VDDL AVSS VDDL sg13g2_nand2_1" in lines
+    assert "xcount_0 count_0 AVSS VDDL AVSS VDDL sg13g2_nand2_1" in lines
 
 
 def test_unknown_cell_fails(library):
