@@ -58,8 +58,9 @@ CREADY READY AVSS 50f
 
 * sequencer after READY
 * The run starts in the state that a wake leaves (sync 11, count 126, released, READY), set on
-* each flop's master and slave nodes, because the 128 clocks of a wake took 85 % of this bench
-* (design notes, Power bench). The clock gate then holds the flops' clock high, as after a wake.
+* each flop's master latch (net6 and its inverse net4), because the 128 clocks of a wake took
+* 85 % of this bench (design notes, Power bench). The clock gate then holds the flops' clock
+* high, so each slave follows its master, as after a wake.
 .ic v(xanisig.xsequencer.xsync_0.net4)={vdd} v(xanisig.xsequencer.xsync_0.net6)=0
 .ic v(xanisig.xsequencer.xsync_1.net4)={vdd} v(xanisig.xsequencer.xsync_1.net6)=0
 .ic v(xanisig.xsequencer.xcount_0.net4)=0 v(xanisig.xsequencer.xcount_0.net6)={vdd}

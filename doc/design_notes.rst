@@ -76,7 +76,47 @@ Wake bench
 ----------
 
 Wake transient stopped by the kit's flops
-   The wake bench stopped with "timestep too small" soon after PD fell, at a CLK edge, whatever the code. In the whole deck, a 0.5 ns or 5 ns step, trap, looser tolerances, KLU, an rshunt of 1e12 to 1e9 ohm or a cshunt of 0.1 fF, each alone, did not get it through. Bisection with small decks (typ, one thread each) found the cause in the gate-level sequencer alone: eleven toggling dfrbpq_1 flops on a 100 ohm supply stopped within two clocks after reset, two flops ran through 14 us, and the whole sequencer stopped at 4.1 us even on an ideal 1.2 V supply. Newton's method failed down to a step of 6e-21 s, which points at the device model rather than the step size; at the stop, a dynamic node of a flop stood at -0.13 V. The kit's PSP model is release 103.6.0 (its Verilog-A header), and a later release of PSP lists a change to the forward body bias limit for convergence. The fix is in the decks, not the circuit: the wake and power decks give every node 2 fF to ground (cshunt, a stand-in for the wire capacitance that the drawn logic will have) and 1e12 ohm (rshunt, 1.2 pA a node at most), with KLU. With these, the sequencer alone ran 14 us on the ideal supply (rshunt or cshunt each alone), and the whole wake deck at code +60 ran through with READY at 128 clocks in 948 s (typ, one thread, a run of the deck copied from ``signoff sim signoff/anisig.toml wake --corner typ``). The power-down deck keeps its options, since a shunt would add to the current that it measures. Nine wake runs of about 16 minutes each (gear, under CI load) do not fit in 30 minutes of CI on 8 cores. A wake deck that dropped PD at 0.5 us, stopped at 12 us and took trapezoidal steps with trtol=10 ran in 886 s against 1110 s for the same deck with gear (typ, code +60, four decks side by side with a CI run), and in a whole CI run (clean clone, 2026-12-25) its runs took about 9.3 minutes, but at fast, code 0, it stopped with 'timestep too small' at 1.28 us. The same deck with gear and a 10 ns step had also stopped, at 2.1 us. The wake and power decks are back on gear with a 5 ns step, PD at 2 us and 14 us, the one set that has run every corner and code (the first whole CI run, 2026-12-24); the convergence fix is narrow, and CI stays over 30 minutes (see the README).
+   The wake bench stopped with "timestep too small" soon after PD fell, at a CLK edge, whatever the code. In the whole deck, a 0.5 ns or 5 ns step, trap, looser tolerances, KLU, an rshunt of 1e12 to 1e9 ohm or a cshunt of 0.1 fF, each alone, did not get it through. Bisection with small decks (typ, one thread each) found the cause in the gate-level sequencer alone: eleven toggling dfrbpq_1 flops on a 100 ohm supply stopped within two clocks after reset, two flops ran through 14 us, and the whole sequencer stopped at 4.1 us even on an ideal 1.2 V supply. Newton's method failed down to a step of 6e-21 s, which points at the device model rather than the step size; at the stop, a dynamic node of a flop stood at -0.13 V. The kit's PSP model is release 103.6.0 (its Verilog-A header), and a later release of PSP lists a change to the forward body bias limit for convergence. The fix is in the decks, not the circuit: the wake and power decks give every node 2 fF to ground (cshunt, a stand-in for the wire capacitance that the drawn logic will have) and 1e12 ohm (rshunt, 1.2 pA a node at most), with KLU. With these, the sequencer alone ran 14 us on the ideal supply (rshunt or cshunt each alone), and the whole wake deck at code +60 ran through with READY at 128 clocks in 948 s (typ, one thread, a run of the deck copied from ``signoff sim signoff/anisig.toml wake --corner typ``). The power-down deck keeps its options, since a shunt would add to the current that it measures. Nine wake runs of about 16 minutes each (gear, under CI load) do not fit in 30 minutes of CI on 8 cores. A wake deck that dropped PD at 0.5 us, stopped at 12 us and took trapezoidal steps with trtol=10 ran in 886 s against 1110 s for the same deck with gear (typ, code +60, four decks side by side with a CI run), and in a whole CI run (clean clone, 2026-12-25) its runs took about 9.3 minutes, but at fast, code 0, it stopped with 'timestep too small' at 1.28 us. The same deck with gear and a 10 ns step had also stopped, at 2.1 us. The wake and power decks went back on gear with a 5 ns step, PD at 2 us and 14 us, the one set that had run every corner and code (the first whole CI run, 2026-12-24). The next notes say what the wake run costs and how its lead and tail were cut.
+
+Wake run cost
+   Each of the nine wake runs was profiled with ``rusage all`` in a copy of its signoff run folder (``signoff sim signoff/anisig.toml wake``, the code set per run, all nine and the power deck side by side on 8 cores). Every run took 96,000 to 104,000 Newton iterations and 27,000 to 28,200 time points, a quarter of them rejected. The slowest was slow, code +60, with 103,993 iterations (slow, code -60: 103,991). While PD is high and after READY the run takes about 600 time points a microsecond, 37 a clock period, for the CLK pin alone. While the sequencer counts it takes about 2,170 a microsecond, 137 a clock period: 74 in the 4 ns after the rising edge and 46 after the falling one, at 20 to 40 ps a step. The sequencer alone on an ideal supply (a deck of the gate-level netlist and the clock gate, typ) took 9,100 iterations a microsecond against 10,100 for the whole deck, and the clock gate alone with CLK toggling took 92 time points a clock period. The count follows the number of switching edges, each of which costs 20 to 40 time points at reltol=1e-4, not the number of devices.
+
+Wake lead and tail
+   PD now falls at 0.547 us (8.75 clock periods, still in the middle of a low phase) instead of 2.047 us, and the run stops 2.45 us after READY instead of 4 us, with VOUT's final value taken over the last 0.5 us. All nine runs finished with it (decks copied as above, PD and the stop time changed). The iterations fell by 4 to 5 %, to 99,385 at slow, code +60. READY came at 128 clocks in every run. The largest move of settle_error_pct was at slow, code -60, from 0.236 % to 0.165 %, because VOUT there still drifts by 4 uV a microsecond after READY: 0.071 against a tenth of the margin, 0.076. Every other run moved by at most 0.008, and no bias-line settle clock moved by more than 0.04 of a clock.
+
+   The table gives each figure before and after the change (ready_clocks was 128 in all 18 runs).
+
+   ============  ==================  =================  ===============
+   corner, code  iterations          settle_error_pct   vbq_clock
+   ============  ==================  =================  ===============
+   typ, +60      100,218 / 95,197    0.0254 / 0.0226    87.23 / 87.22
+   typ, 0        100,038 / 94,983    0.0048 / 0.0046    61.18 / 61.18
+   typ, -60      99,983 / 94,887     0.2216 / 0.2140    59.19 / 59.19
+   slow, +60     103,993 / 99,385    0.0004 / 0.0008    113.2 / 113.2
+   slow, 0       103,888 / 99,240    0.0058 / 0.0053    58.24 / 58.24
+   slow, -60     103,991 / 99,315    0.2362 / 0.1647    64.17 / 64.17
+   fast, +60     96,562 / 91,383     0.0310 / 0.0292    68.21 / 68.24
+   fast, 0       96,317 / 91,121     0.0045 / 0.0045    64.19 / 64.19
+   fast, -60     96,097 / 91,419     0.0329 / 0.0331    40.22 / 40.22
+   ============  ==================  =================  ===============
+
+Looser tolerances in the wake run
+   Each change below was tried in copies of the wake deck with the short lead, at slow, code +60 and fast, code 0 unless named, and none was adopted. Every failure was 'timestep too small' within a nanosecond after a CLK edge, with Newton's method failing down to a 6e-21 s step; ngspice names the first node in its list (x0), not the node at fault. In a saved run of the sequencer alone, the internal stack nodes of three counter flops (net9, between the two NMOS devices of the master's clocked feedback) stood 85 mV below ground and a PMOS stack node of an XOR gate 100 mV above its supply just before the stop, so the kit's PSP model (release 103.6.0) meets forward-biased junctions there.
+
+   * reltol=1e-3: fast, 0 stopped at 1.00 us; over the whole run slow, +60 stopped at 6.94 us and fast, 0 at 2.13 us (without KLU). With a 20 ns step as well, slow, +60 stopped at 0.91 us and fast, 0 at 1.94 us.
+   * reltol=3e-4: ran 1.6 us at both with 1.4 to 1.5 times fewer iterations; not run further.
+   * trtol=20: ran 3 us at both, 30 % fewer iterations at slow and 10 % more at fast.
+   * trtol=50: fast, 0 stopped at 2.94 us and typ, +60 at 2.13 us; without KLU at 1.94 us and 2.25 us; with cshunt=5 fF typ, +60 ran through with 60,842 iterations but fast, 0 stopped at 2.25 us; with gmin=1e-10 typ, +60 stopped at 2.13 us; with maxord=1 at 1.22 us.
+   * trtol=100, 300 and 1000: each stopped between 0.55 and 0.82 us at both corners.
+   * trtol=20 with chgtol=1e-13: stopped at 0.72 and 0.55 us.
+
+   A looser step control also gives wrong logic. The sequencer alone on an ideal supply raised READY at 8.001 us with trtol=1000 and at 7.001 us with trtol=300, vntol=1e-7 and abstol=1e-14, against 8.501 us (the 128th edge) with trtol=300 and cshunt=10 fF. The wake and power decks keep gear, reltol=1e-4 and the default trtol.
+
+Power bench
+   The power bench spent 85 % of its run on the 128 clocks of a wake before it could measure anything (97,407 iterations at typ). It now starts with PD low and the sequencer in the state that a wake leaves: both sync flops set, the count at 126, released and READY set, given by ``.ic`` on each flop's master nodes (the netlist writer names every flop after its register). The clock gate then holds the flops' clock high, as after a wake, and the CLK pin still toggles. READY and CLAMP are printed through the run and judged by the project's rows power_ready_held and power_clamp_released. At typ the run took 6,138 iterations, and active_uw is 32.693 uW against 32.694 uW from the deck that woke the macro (31.899 uW at code -60 in both).
+
+Centre and drift benches
+   The centre bench swept six codes around a guess in a DC sweep, and each code change needed gmin stepping (3,964 iterations, 22.5 s, slow, sample 1). It now takes the operating point at code 0 and walks one code at a time toward AVDD/2, stopping at the first code past it, and interpolates between the last two codes as before: 945 iterations and an offset of -12.860 nA against -12.860 nA. The centre sigma over 30 samples is 42.05, 34.95 and 50.04 nA at typ, slow and fast (``signoff sim``), as before. The drift bench walks the same way at each temperature and gives 4.907 nA.
 
 Power-down figures read as missing a prefix
    In the CI run on commit a545ca6, signoff failed powerdown_clamp because VOUT in power-down, 0.0059 mV at fast, looked like a figure printed without its unit's prefix. The figure is right: the clamp holds VOUT within microvolts of AVSS. The powerdown bench now lists vout_mv and ready_mv in as_printed, and the next CI run (commit 3fbb9f6) judged the row met.

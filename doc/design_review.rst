@@ -45,8 +45,8 @@ The plan of the channel was read before any design work, by readers who had no p
    * - 7
      - The power bench ran the channel alone and missed 3 to 4 uW of clock power.
      - degrades margin
-     - The power bench runs the whole macro after READY.
-     - power at typ
+     - The power bench runs the whole macro after READY. It starts in the sequencer state that a wake leaves, so the CLK pin toggles into the clock gate as after a wake.
+     - power at typ; the project's rows power_ready_held and power_clamp_released hold READY and CLAMP through the run
    * - 8
      - A planted S2 = S4 fault moves the lower tail toward f, so it can't fail transfer_error.
      - blocks a planted fault
@@ -70,8 +70,8 @@ The plan of the channel was read before any design work, by readers who had no p
    * - 12
      - About 1,500 PSP devices over three 13 us wake cycles take 9 to 47 minutes a corner.
      - misses the CI aim
-     - Clock stopped in power-down and after READY, PD high for 2 us, one PD cycle and one code a run. One typ run is timed first.
-     - CI time in the README: 1946 s on the last clean-clone run (commit 3fbb9f6), still over the aim of 30 minutes and listed in ``signoff/pending`` as ci:time
+     - Clock stopped in power-down and after READY, PD high for 0.55 us (2 us in the first cut), one PD cycle and one code a run. One typ run is timed first. The power bench starts in the state that a wake leaves instead of waking the macro.
+     - CI time in the README: 1490 s on the clean-clone run of commit 62ce182, under the aim of 30 minutes; each wake run took 10.1 to 11.0 minutes in it, over a third of signoff's cap, listed in ``signoff/pending`` as ci:wake_run_time
    * - 13
      - The crossings left out fast and hot at low supply.
      - degrades margin

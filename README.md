@@ -13,7 +13,7 @@ PD ─► power_gate ─► PDI/PDB, gated VDDL       CLK RST_N ─► sequencer
 
 This is the first cut of the whole channel, on transistors and on the schematic (nothing is drawn yet). Each figure names the run that made it.
 
-Every figure below comes from one run of `signoff run signoff/anisig.toml` in CI on a clean clone (commit a545ca6, 2026-12-25, ended SIGNOFF FAIL only because the power-down VOUT figure lacked its as_printed entry, added since), all on the schematic: nothing is extracted yet. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner; a dash is a corner that the row does not name.
+Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (commit 62ce182, 2026-12-25, `signoff run signoff/anisig.toml` ended SIGNOFF OPEN), all on the schematic: nothing is extracted yet. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner; a dash is a corner that the row does not name.
 
 | Row (bench) | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -23,20 +23,22 @@ Every figure below comes from one run of `signoff run signoff/anisig.toml` in CI
 | swing_low (transfer) | at most 0.15 AVDD | 0.0309 | 0.0116 | 0.0981 |
 | follower_margin_n, the project's row (transfer) | at least 100 mV | 380.0 mV | 215.4 mV | 537.9 mV |
 | follower_margin_p, the project's row (transfer) | at least 100 mV | 286.7 mV | 114.0 mV | 465.5 mV |
-| centre_sigma (centre, 30 samples) | at most 60 nA | 42.0 nA | 34.9 nA | 50.0 nA |
+| centre_sigma (centre, 30 samples) | at most 60 nA | 42.05 nA | 34.95 nA | 50.04 nA |
 | centre_drift, stretch (drift) | at most 30 nA | 4.91 nA | - | - |
 | synapse_error (synapse) | at most 50 nA | 15.89 nA | 8.13 nA | 17.52 nA |
 | wake_ready (wake, codes 60, 0, -60) | exactly 128 clocks | 128 | 128 | 128 |
-| wake_settle (wake, codes 60, 0, -60) | at most 1 % of final | 0.222 % | 0.236 % | 0.033 % |
+| wake_settle (wake, codes 60, 0, -60) | at most 1 % of final | 0.214 % | 0.165 % | 0.033 % |
 | powerdown_current (powerdown) | at most 200 nA | - | - | 107.6 nA |
 | powerdown_clamp (powerdown) | at most 10 mV | 0.00017 mV | 0.00002 mV | 0.0059 mV |
 | powerdown_ready (powerdown) | at most 100 mV | 0.00007 mV | 0.00002 mV | 0.0046 mV |
 | active_power (power) | at most 80 uW | 32.69 uW | - | - |
+| power_ready_held, the project's row (power) | READY at least 0.9 AVDD | 1.000 | - | - |
+| power_clamp_released, the project's row (power) | CLAMP at most 0.1 AVDD | 0.000001 | - | - |
 | loop_stability (loop, -6, 0, +6 uA) | at least 45 degrees | 65.04 | 68.47 | 65.04 |
 
 The model, logic and flow rows are not built yet and stand in `signoff/pending`.
 
-CI time: that run took 2283 s (38 minutes) on 8 cores. The next one, on commit 3fbb9f6 with the as_printed entry, ended SIGNOFF OPEN (exit 0) in 1946 s (32.4 minutes), still over the 30 minutes that CI should stay under: in it one wake run took 11.9 to 13.0 minutes (12.2 minutes at typ, code +60), and the nine wake runs can't all run at once on 8 cores, so they make two rounds. The design notes (Wake bench) say what was tried; the miss stands in `signoff/pending` as ci:time.
+CI time: that run took 1490 s (24.8 minutes) on 8 cores, of which the spec group of signoff took 1328 s and the planted faults 155 s. Each wake run took 10.1 to 11.0 minutes in it (10.2 minutes at typ, code +60), and the power run 0.9 minutes. The nine wake runs still make two rounds on 8 cores. The wake deck drops PD after 0.55 us and stops 2.45 us after READY, the power bench starts in the state that a wake leaves, and the centre and drift benches walk from code 0 to the crossing. The design notes (Wake run cost, Wake lead and tail, Power bench, Centre and drift benches) give the figures before and after each change. A wake run still takes more than a third of signoff's 30-minute cap, which is listed in `signoff/pending`.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
