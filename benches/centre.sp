@@ -29,41 +29,8 @@ XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 
-* code 0 first
-op
-let half = v(avdd) / 2
-let level = v(vout)
-set half = $&half
-set level = $&level
-set code = 0
-set step = 1
-if $level > $half
-  set step = -1
-end
-
-* walk one code at a time toward AVDD/2
-* Every operating point after a code change needs gmin stepping, so the walk stops at the
-* first code past the crossing; most samples cross within one code of 0.
-set found = 0
-while $found = 0
-  let next = $code + $step
-  set code = $&next
-  if abs($code) > 10
-    echo no crossing of AVDD/2 between codes -10 and +10
-    quit 1
-  end
-  alter vcode dc = $code
-  op
-  if (v(vout) - $half) * ($level - $half) <= 0
-    set found = 1
-  else
-    let level = v(vout)
-    set level = $&level
-  end
-end
-
-* interpolated crossing between the last two codes
-let crossing = $code - $step + $step * ($half - $level) / (v(vout) - $level)
+* crossing of AVDD/2, walked from code 0
+.include centre_walk.spice
 let offset_na = 100 * crossing
 print offset_na
 .endc

@@ -29,39 +29,12 @@ XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 .control
 set num_threads=1
 
-* centre at each temperature, found as in the centre bench
+* centre at each temperature, walked as in the centre bench
 set centres = ( )
 foreach celsius -40 27 85
   option temp=$celsius
-  alter vcode dc = 0
-  op
-  let half = v(avdd) / 2
-  let level = v(vout)
-  set half = $&half
-  set level = $&level
-  set code = 0
-  set step = 1
-  if $level > $half
-    set step = -1
-  end
-  set found = 0
-  while $found = 0
-    let next = $code + $step
-    set code = $&next
-    if abs($code) > 10
-      echo no crossing of AVDD/2 between codes -10 and +10 at $celsius C
-      quit 1
-    end
-    alter vcode dc = $code
-    op
-    if (v(vout) - $half) * ($level - $half) <= 0
-      set found = 1
-    else
-      let level = v(vout)
-      set level = $&level
-    end
-  end
-  let centre = 100 * ($code - $step + $step * ($half - $level) / (v(vout) - $level))
+.include centre_walk.spice
+  let centre = 100 * crossing
   set centres = ( $centres $&centre )
 end
 

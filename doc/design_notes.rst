@@ -110,13 +110,15 @@ Looser tolerances in the wake run
    * trtol=100, 300 and 1000: each stopped between 0.55 and 0.82 us at both corners.
    * trtol=20 with chgtol=1e-13: stopped at 0.72 and 0.55 us.
 
+   Loosening trtol part way through a run was tried too, with ``stop when`` before the tran command and ``option trtol=1000`` and ``resume`` after it. In batch mode the run ended at the stop (3.05 us) and did not resume, so no run changed its tolerance half way.
+
    A looser step control also gives wrong logic. The sequencer alone on an ideal supply raised READY at 8.001 us with trtol=1000 and at 7.001 us with trtol=300, vntol=1e-7 and abstol=1e-14, against 8.501 us (the 128th edge) with trtol=300 and cshunt=10 fF. The wake and power decks keep gear, reltol=1e-4 and the default trtol.
 
 Power bench
    The power bench spent 85 % of its run on the 128 clocks of a wake before it could measure anything (97,407 iterations at typ). It now starts with PD low and the sequencer in the state that a wake leaves: both sync flops set, the count at 126, released and READY set, given by ``.ic`` on each flop's master nodes (the netlist writer names every flop after its register). The clock gate then holds the flops' clock high, as after a wake, and the CLK pin still toggles. READY and CLAMP are printed through the run and judged by the project's rows power_ready_held and power_clamp_released. At typ the run took 6,138 iterations, and active_uw is 32.693 uW against 32.694 uW from the deck that woke the macro (31.899 uW at code -60 in both).
 
 Centre and drift benches
-   The centre bench swept six codes around a guess in a DC sweep, and each code change needed gmin stepping (3,964 iterations, 22.5 s, slow, sample 1). It now takes the operating point at code 0 and walks one code at a time toward AVDD/2, stopping at the first code past it, and interpolates between the last two codes as before: 945 iterations and an offset of -12.860 nA against -12.860 nA. The centre sigma over 30 samples is 42.05, 34.95 and 50.04 nA at typ, slow and fast (``signoff sim``), as before. The drift bench walks the same way at each temperature and gives 4.907 nA.
+   The centre bench swept six codes around a guess in a DC sweep, and each code change needed gmin stepping (3,964 iterations, 22.5 s, slow, sample 1). It now takes the operating point at code 0 and walks one code at a time toward AVDD/2, stopping at the first code past it, and interpolates between the last two codes as before: 945 iterations and an offset of -12.860 nA against -12.860 nA. The centre sigma over 30 samples is 42.05, 34.95 and 50.04 nA at typ, slow and fast (``signoff sim``), as before. The drift bench walks the same way at each temperature and gives 4.907 nA. Both decks include the walk from one file, centre_walk.spice. In the drift bench's loop over temperatures the loop variable was first named temp, which ngspice reads as its own temperature option ("bad type given for option temp"), so it is named celsius.
 
 Power-down figures read as missing a prefix
    In the CI run on commit a545ca6, signoff failed powerdown_clamp because VOUT in power-down, 0.0059 mV at fast, looked like a figure printed without its unit's prefix. The figure is right: the clamp holds VOUT within microvolts of AVSS. The powerdown bench now lists vout_mv and ready_mv in as_printed, and the next CI run (commit 3fbb9f6) judged the row met.
