@@ -3,11 +3,12 @@
 PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer stimuli logic test signoff clean
+.PHONY: all sequencer layout stimuli logic test signoff clean
 
-all: sequencer
+all: sequencer layout
 
 # gate-level sequencer on the kit's standard cells
 sequencer: build/sequencer/sequencer.spice
@@ -21,6 +22,12 @@ build/sequencer/sequencer.json: rtl/sequencer.sv flow/sequencer.ys build/sequenc
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top sequencer --power VDDL --ground AVSS
+
+# drawn core from the kit's PCells (KLayout Python)
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.py
+	$(PYTHON_EXE) layout/core.py -o $@
 
 # code steps of the transfer and synapse benches (committed, written by its generator)
 stimuli: benches/code_steps.spice
