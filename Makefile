@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout stimuli logic test signoff clean
+.PHONY: all sequencer layout plot stimuli logic test signoff clean
 
 all: sequencer layout
 
@@ -28,6 +28,12 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py -o $@
+
+# picture of the drawn core (committed, written by its generator)
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< -o $@ --width 700
 
 # code steps of the transfer and synapse benches (committed, written by its generator)
 stimuli: benches/code_steps.spice

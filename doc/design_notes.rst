@@ -122,3 +122,23 @@ Centre and drift benches
 
 Power-down figures read as missing a prefix
    In the CI run on commit a545ca6, signoff failed powerdown_clamp because VOUT in power-down, 0.0059 mV at fast, looked like a figure printed without its unit's prefix. The figure is right: the clamp holds VOUT within microvolts of AVSS. The powerdown bench now lists vout_mv and ready_mv in as_printed, and the next CI run (commit 3fbb9f6) judged the row met.
+
+Core layout
+-----------
+
+The notes below come from drawing the core with ``layout/core.py`` and checking it with ``signoff run signoff/core.toml --only drc,lvs`` (one thread), first on the neuron and divider alone in a scratch configuration and then on the whole core. Figures from the extracted core are from ``signoff run signoff/core.toml`` on the commit that adds this section.
+
+Via stacks drawn empty
+   The kit's via_stack PCell takes its row and column counts as integers. Given as strings ('1'), the PCell raised a TypeError inside its code and KLayout went on with an empty cell, so the via would have been missing without any error from the script. The counts are now passed as integers, and every other PCell's parameters stay strings.
+
+pSD.b between neighbouring PMOS devices
+   Every pmos PCell draws its own pSD 0.18 um past its Activ. With devices 0.6 um apart, the two pSD shapes left a 0.24 um notch, and DRC reported 17 pSD.b errors (0.31 um) in the first PMOS rows. Devices are now placed 0.7 um apart.
+
+M1.d under a single gate contact
+   The Metal1 strap over the poly contact of a one-finger device was 0.29 by 0.30 um, 0.087 um2 against the 0.09 um2 of M1.d, and DRC reported 44 such straps. The strap is now 0.32 um wide.
+
+Widths off the PCell grid
+   The PCell snaps a finger width to 10 nm, so a 0.9125 um finger of M3 or M5 is drawn 0.91 um wide (7.28 um for eight fingers against 7.3 um in the schematic), and XM1 is drawn 0.29 um wide against 0.292 um. LVS takes both within its 1 % and matched; the extracted netlist carries the drawn widths. No finger under 0.3 um is off the 10 nm grid, so every device got its contacts.
+
+Area of the first floorplan
+   With eight fingers of the M3/M5 pair in each row, the rows of 10 um long fingers set the width of the core, and the bounding box came to 28,530 um2. With four fingers a row (a dummy at each end of every row, every other row mirrored) it is 22,934 um2, with DRC and LVS still clean.

@@ -13,6 +13,7 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # matched pairs: fingers, finger width and length in um
+# The PCell snaps a width to its 10 nm grid (0.9125 is drawn 0.91), which LVS takes within its 1 %.
 MATCHED = {
     "M3": (8, 0.9125, 10.0),
     "M5": (8, 0.9125, 10.0),
@@ -20,27 +21,28 @@ MATCHED = {
     "M6": (1, 0.75, 10.0),
 }
 
-# routing pitches in um
+# pitches and gaps in um
+# Devices sit 0.7 um apart: each pmos PCell draws pSD 0.18 um past its Activ, and a
+# 0.6 um gap left a notch under the 0.31 um of pSD.b.
 TRACK_PITCH = 0.5
 TRUNK_PITCH = 0.6
 DEVICE_GAP = 0.7
 WELL_GAP = 2.5
 TAP_RUN = 30.0
-FINGERS_PER_ROW = 8
+FINGERS_PER_ROW = 4
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-}
+LAYERS = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "TopMetal1": 126, "NWell": 31}
 PORTS = ["SUM", "VOUT", "CLAMP", "VREFS", "VBA", "VBQ", "PDI", "PDB", "AVDD", "AVSS"]
 
 
-class Device:
-    """One placed item of a row: a MOS, a tap or a resistor."""
+class Pin:
+    def __init__(self, role, net, x, y, top=0.0, gates=()):
+        self.role, self.net, self.x, self.y, self.top, self.gates = role, net, x, y, top, gates
 
-    def __init__(self, kind, params, pins, body=None, name=""):
-        self.kind, self.params, self.pins, self.body, self.name = kind, params, pins, body, name
-        self.cell = None
+
+class Device:
+    def __init__(self, kind, cell, pins, body=None, name=""):
+        self.kind, self.cell, self.pins, self.body, self.name = kind, cell, pins, body, name
         self.x = 0.0
 
 
@@ -50,15 +52,16 @@ class Core:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("core")
         self.rows = []
-        self.columns = []
+        self.placed = []
+        self.channels = []
+        self.resistors = []
         self.vias = {}
         self.extra_trunk = {}
 
     # drawing helpers
 
     def layer(self, name, purpose=0):
-        number, _ = LAYERS[name]
-        return self.layout.layer(number, purpose)
+        return self.layout.layer(LAYERS[name], purpose)
 
     def box(self, name, x1, y1, x2, y2):
         self.top.shapes(self.layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -86,53 +89,49 @@ class Core:
     def via(self, bottom, top, x, y):
         key = (bottom, top)
         if key not in self.vias:
+            # via_stack needs integer counts: with strings its PCell fails and KLayout goes on
             self.vias[key] = self.pcell("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
         self.top.insert(pya.DCellInstArray(self.vias[key].cell_index(), pya.DTrans(x, y)))
 
     # devices
 
     def mos(self, kind, w, l, ng, drain, gate, source, body, name=""):
-        """A MOS with its gate strap below and a Metal1 pad above every source and drain strip."""
-        params = {"w": f"{w:.4f}u", "l": f"{l:.4f}u", "ng": str(ng)}
-        cell = self.pcell(kind, params)
-        active = self.shapes_of(cell, 1, 0)
-        top = max(box[3] for box in active)
-        gates = sorted({(box[0], box[2]) for box in self.shapes_of(cell, 5, 0)})
+        """A MOS: sources on the even strips, drains on the odd ones, one gate pin for all fingers."""
+        cell = self.pcell(kind, {"w": f"{w:.4f}u", "l": f"{l:.4f}u", "ng": str(ng)})
+        top = max(box[3] for box in self.shapes_of(cell, 1, 0))
         strips = sorted({(box[0], box[2], box[3]) for box in self.shapes_of(cell, 8, 0)})
-        pins = []
-        for index, (left, right, strip_top) in enumerate(strips):
-            centre = round((left + right) / 2, 3)
-            pins.append(("pad", centre, strip_top, top, source if index % 2 == 0 else drain))
-        centres = [round((left + right) / 2, 3) for left, right in gates]
-        pins.append(("gate", centres, gates, 0.0, gate))
-        return Device(kind, params, pins, body, name)._with(cell)
+        pins = [Pin("pad", source if index % 2 == 0 else drain, round((left + right) / 2, 3), strip_top, top)
+                for index, (left, right, strip_top) in enumerate(strips)]
+        gates = sorted({(box[0], box[2]) for box in self.shapes_of(cell, 5, 0)})
+        pins.append(Pin("gate", gate, 0.0, 0.0, gates=gates))
+        return Device(kind, cell, pins, body, name)
 
     def tap(self, kind, height, net):
         length = max(height, 1.0)
         cell = self.pcell(kind, {"w": "1u", "l": f"{length:.3f}u"})
-        return Device(kind, None, [("tap", 0.5, length - 0.3, length, net)], net if kind == "ntap1" else None)._with(cell)
+        return Device(kind, cell, [Pin("tap", net, 0.5, length - 0.3)], net if kind == "ntap1" else None)
 
     def rhigh(self, w, l, bends, first, second):
         cell = self.pcell("rhigh", {"w": f"{w}u", "l": f"{l}u", "b": str(bends)})
         pads = self.shapes_of(cell, 8, 2)
-        pins = [("resistor", round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3), 0.0, net)
+        pins = [Pin("resistor", net, round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3))
                 for box, net in zip(pads, (first, second))]
-        return Device("rhigh", None, pins)._with(cell)
+        self.resistors.append(Device("rhigh", cell, pins))
 
     # floorplan
 
     def row(self, kind, devices):
-        """A row of one device type, with taps and wells put in where they are needed."""
         self.rows.append((kind, devices))
 
     def place(self):
         """Place rows bottom up, each between its gate channel and its pad channel."""
-        self.channels = []
         y = 0.0
         self.row_right = 0.0
         for kind, devices in self.rows:
             height = max(self._top(device) for device in devices)
             items = self._with_taps(kind, devices, height)
+
+            # line up the devices left to right
             x = 0.0
             previous = None
             for device in items:
@@ -142,15 +141,33 @@ class Core:
                 x = device.x + self._right(device)
                 previous = device
             self.row_right = max(self.row_right, x)
-            gate_nets = sorted({pin[4] for device in items for pin in device.pins if pin[0] == "gate"})
-            pad_nets = sorted({pin[4] for device in items for pin in device.pins if pin[0] in ("pad", "tap")})
+
+            # open one track a net in the channels below and above
+            gate_nets = sorted({pin.net for device in items for pin in device.pins if pin.role == "gate"})
+            pad_nets = sorted({pin.net for device in items for pin in device.pins if pin.role in ("pad", "tap")})
             gate_channel = self._channel(y, gate_nets)
             base = gate_channel["top"] + 1.0
             pad_channel = self._channel(base + height + 1.0, pad_nets)
             self.channels += [gate_channel, pad_channel]
-            self.placed = getattr(self, "placed", []) + [(kind, items, base, height, gate_channel, pad_channel)]
+            self.placed.append((kind, items, base, height, gate_channel, pad_channel))
             y = pad_channel["top"] + 0.5
         self.height = y
+
+    def resistor_column(self):
+        """Stand the resistors right of the trunks, their pins on extra tracks under the first channel."""
+        nets = set()
+        for channel in self.channels:
+            nets |= set(channel["tracks"])
+        self.trunk_left = self.row_right + 2.0
+        x = self.trunk_left + TRUNK_PITCH * (len(nets) + 2) + 2.0
+        bottom = self.channels[0]
+        self.column_base = bottom["top"] + 1.61
+        added = sorted({pin.net for device in self.resistors for pin in device.pins} - set(bottom["tracks"]))
+        for index, net in enumerate(added):
+            bottom["tracks"][net] = bottom["bottom"] - 0.4 - TRACK_PITCH * (index + 1)
+        for device in self.resistors:
+            device.x = x + 0.2
+            x += 2.58
 
     def _channel(self, y, nets):
         tracks = {net: y + 0.4 + TRACK_PITCH * index for index, net in enumerate(nets)}
@@ -186,38 +203,44 @@ class Core:
             for device in items:
                 self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(device.x, base)))
                 for pin in device.pins:
-                    self._pin(device, pin, base, gate_channel, pad_channel)
+                    if pin.role == "gate":
+                        self.gate_contact(device, pin, base, gate_channel)
+                    else:
+                        self.pad(device, pin, base, pad_channel)
             self._wells(kind, items, base, height)
-        for device, base in self.columns:
-            self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(device.x, base)))
-            for _, x, y, _, net in device.pins:
-                self.via("Metal1", "Metal2", device.x + x, base + y)
-                self._stub(self.channels[0], net, device.x + x, base + y)
+        for device in self.resistors:
+            self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(device.x, self.column_base)))
+            for pin in device.pins:
+                x, y = device.x + pin.x, self.column_base + pin.y
+                self.via("Metal1", "Metal2", x, y)
+                self._stub(self.channels[0], pin.net, x, y)
 
-    def _pin(self, device, pin, base, gate_channel, pad_channel):
-        role = pin[0]
-        if role == "pad":
-            _, x, strip_top, top, net = pin
-            x += device.x
-            self.box("Metal1", x - 0.145, base + strip_top - 0.1, x + 0.145, base + top + 0.55)
-            self.via("Metal1", "Metal2", x, base + top + 0.4)
-            self._stub(pad_channel, net, x, base + top + 0.4)
-        elif role == "tap":
-            _, x, y, _, net = pin
-            self.via("Metal1", "Metal2", device.x + x, base + y)
-            self._stub(pad_channel, net, device.x + x, base + y)
-        elif role == "gate":
-            _, centres, gates, _, net = pin
-            strap_low, strap_high = base - 0.61, base - 0.31
-            for (left, right), centre in zip(gates, centres):
-                self.box("GatPoly", device.x + left, strap_high, device.x + right, base)
-                self.via("GatPoly", "Metal1", device.x + centre, base - 0.46)
-            first, last = device.x + centres[0], device.x + centres[-1]
-            self.box("GatPoly", first - 0.15, strap_low, last + 0.15, strap_high)
-            self.box("Metal1", first - 0.16, strap_low, last + 0.16, strap_high)
-            middle = device.x + centres[len(centres) // 2]
-            self.via("Metal1", "Metal2", middle, base - 0.46)
-            self._stub(gate_channel, net, middle, base - 0.46)
+    def pad(self, device, pin, base, channel):
+        """Take a source, drain or tap up to its track; a strip gets a Metal1 pad above the device."""
+        x = device.x + pin.x
+        if pin.role == "pad":
+            self.box("Metal1", x - 0.145, base + pin.y - 0.1, x + 0.145, base + pin.top + 0.55)
+            y = base + pin.top + 0.4
+        else:
+            y = base + pin.y
+        self.via("Metal1", "Metal2", x, y)
+        self._stub(channel, pin.net, x, y)
+
+    def gate_contact(self, device, pin, base, channel):
+        """Join the fingers by a poly strap below the device, contact it and take it down to its track."""
+        strap_low, strap_high = base - 0.61, base - 0.31
+        centres = [device.x + round((left + right) / 2, 3) for left, right in pin.gates]
+        for (left, right), centre in zip(pin.gates, centres):
+            self.box("GatPoly", device.x + left, strap_high, device.x + right, base)
+            self.via("GatPoly", "Metal1", centre, base - 0.46)
+        self.box("GatPoly", centres[0] - 0.15, strap_low, centres[-1] + 0.15, strap_high)
+
+        # widen the Metal1 to 0.32 um, because over one contact 0.29 um falls short of M1.d
+        self.box("Metal1", centres[0] - 0.16, strap_low, centres[-1] + 0.16, strap_high)
+
+        middle = centres[len(centres) // 2]
+        self.via("Metal1", "Metal2", middle, base - 0.46)
+        self._stub(channel, pin.net, middle, base - 0.46)
 
     def _stub(self, channel, net, x, y):
         track = channel["tracks"][net]
@@ -240,7 +263,7 @@ class Core:
             self.box("NWell", left - 0.31, base - 0.31, right + 0.31, base + max(height, 1.0) + 0.31)
 
     def trunks(self):
-        """Give every net that leaves its channel a Metal4 trunk right of the rows."""
+        """Give a Metal4 trunk right of the rows to every port and every net in more than one channel."""
         seen = {}
         for index, channel in enumerate(self.channels):
             for net in channel["stubs"]:
@@ -249,7 +272,7 @@ class Core:
         self.trunk_x = {net: self.trunk_left + TRUNK_PITCH * index for index, net in enumerate(trunked)}
 
     def capacitor(self, top_plate, bottom_plate):
-        """Put the MIM over the trunks, the bottom plate on its trunk and the top plate out past the edge."""
+        """Put the MIM over the trunks: the bottom plate drops onto its trunk, the top plate leaves past the edge."""
         cell = self.pcell("cmim", {"w": "26u", "l": "26u"})
         x, y = self.trunk_x[top_plate] - 2.0, self.height - 30.0
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
@@ -261,7 +284,7 @@ class Core:
         self.extra_trunk[bottom_plate] = [y + 13.0]
 
     def route(self):
-        """Run each net's tracks to its trunk."""
+        """Run each track from its stubs to its trunk, and each trunk over its tracks."""
         spans = {}
         for channel in self.channels:
             for net, xs in channel["stubs"].items():
@@ -282,37 +305,31 @@ class Core:
             self.trunk_top[net] = high
 
     def label(self):
+        """Put a pin shape and a text on every port's trunk."""
         for net in PORTS:
-            if net not in self.trunk_x:
-                continue
             x, y = self.trunk_x[net], self.trunk_top[net]
             self.top.shapes(self.layer("Metal4", 2)).insert(pya.DBox(x - 0.1, y - 0.9, x + 0.1, y + 0.1))
             self.top.shapes(self.layer("Metal4", 25)).insert(pya.DText(net, x, y - 0.4))
 
 
-def _with(self, cell):
-    self.cell = cell
-    return self
-
-
-Device._with = _with
-
-
 def matched_rows(core, kind, first, second, nets, rail):
     """Interleave two matched devices finger by finger, a dummy at each end of every row."""
-    count, width, length = MATCHED[first]
-    other = MATCHED[second]
-    if other != (count, width, length):
-        raise ValueError(f"{first} and {second} must have equal fingers and sizes")
-    order = [first, second] * count
+    order = []
+    for index in range(max(MATCHED[first][0], MATCHED[second][0])):
+        order += [name for name in (first, second) if index < MATCHED[name][0]]
     rows = [order[start:start + FINGERS_PER_ROW] for start in range(0, len(order), FINGERS_PER_ROW)]
+    _, width, length = MATCHED[first]
     for number, names in enumerate(rows):
+
+        # mirror every other row
         if number % 2:
-            names = [second if name == first else first for name in names]
+            names = names[::-1]
+
         devices = [core.mos(kind, width, length, 1, rail, rail, rail, rail, "dummy")]
         for name in names:
             drain, gate = nets[name]
-            devices.append(core.mos(kind, width, length, 1, drain, gate, rail, rail, name))
+            _, finger_width, finger_length = MATCHED[name]
+            devices.append(core.mos(kind, finger_width, finger_length, 1, drain, gate, rail, rail, name))
         devices.append(core.mos(kind, width, length, 1, rail, rail, rail, rail, "dummy"))
         core.row(kind, devices)
 
@@ -389,13 +406,11 @@ def floorplan(core):
     core.row("pmos", [diode(), output(), diode(), output()])
     core.row("pmos", [output(), diode(), output(), diode()])
 
-    # slope resistors beside the rows
-    core.resistors = [
-        core.rhigh(0.5, 111, 1, "AVSS", "AVSS"),
-        core.rhigh(0.5, 111, 1, "RTOP", "VOUT"),
-        core.rhigh(0.5, 111, 1, "VOUT", "AVSS"),
-        core.rhigh(0.5, 111, 1, "AVSS", "AVSS"),
-    ]
+    # slope resistors between dummies
+    core.rhigh(0.5, 111, 1, "AVSS", "AVSS")
+    core.rhigh(0.5, 111, 1, "RTOP", "VOUT")
+    core.rhigh(0.5, 111, 1, "VOUT", "AVSS")
+    core.rhigh(0.5, 111, 1, "AVSS", "AVSS")
 
 
 def build(path):
@@ -403,37 +418,22 @@ def build(path):
     print("core: placing devices")
     floorplan(core)
     core.place()
+    core.resistor_column()
 
-    # column of resistors right of the trunks
-    nets = set()
-    for channel in core.channels:
-        nets |= set(channel["tracks"])
-    core.trunk_left = core.row_right + 2.0
-    trunk_right = core.trunk_left + TRUNK_PITCH * (len(nets) + 2)
-    x = trunk_right + 2.0
-    base = core.channels[0]["top"] + 1.0
-    bottom = core.channels[0]
-    resistor_nets = sorted({pin[4] for device in core.resistors for pin in device.pins} - set(bottom["tracks"]))
-    for net in resistor_nets:
-        bottom["tracks"][net] = bottom["bottom"] - 0.4 - TRACK_PITCH * (1 + resistor_nets.index(net))
-    for device in core.resistors:
-        device.x = x + 0.2
-        core.columns.append((device, base + 0.61))
-        x += 1.58 + 1.0
-
-    print("core: drawing")
+    print("core: drawing and routing")
     core.draw()
     core.trunks()
     core.capacitor("AOUT", "AVSS")
     core.route()
     core.label()
+
     core.layout.write(path)
     box = core.top.dbbox()
     print(f"core: wrote {path}, {box.width():.2f} x {box.height():.2f} um")
 
 
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the core from the kit's PCells.")
     parser.add_argument("-o", "--output", default="build/layout/core.gds")
     arguments = parser.parse_args()
     os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
