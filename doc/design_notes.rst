@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure met while the first cut of a block or bench was made, with its cause and its fix. Every figure is on the schematic. Unless a note names another run, the figures come from the block decks of that design work (ngspice, the corner named); the notes under Transfer and synapse sweeps and Wake bench name the signoff or CI run, or the copied deck, that made each figure.
+Each note below is a failure met while the first cut of a block or bench was made, with its cause and its fix. Every figure outside Core layout is on the schematic. Unless a note names another run, the figures come from the block decks of that design work (ngspice, the corner named); the notes under Transfer and synapse sweeps and Wake bench name the signoff or CI run, or the copied deck, that made each figure.
 
 Current buffer
 --------------
