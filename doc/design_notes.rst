@@ -114,6 +114,27 @@ Looser tolerances in the wake run
 
    A looser step control also gives wrong logic. The sequencer alone on an ideal supply raised READY at 8.001 us with trtol=1000 and at 7.001 us with trtol=300, vntol=1e-7 and abstol=1e-14, against 8.501 us (the 128th edge) with trtol=300 and cshunt=10 fF. The wake and power decks keep gear, reltol=1e-4 and the default trtol.
 
+Where a wake run's iterations go
+   This profile is the third attempt at a cheaper wake run. Its decks were copied from ``signoff sim signoff/anisig.toml wake --corner slow`` (the slowest run, slow, code +60, on the schematic) with ``rusage all`` added and the run cut to 3 us, which holds 0.55 us of power-down and 39 clocks of counting. That slice took 30,140 Newton iterations and 7,855 time points, 2,099 of them rejected. With CLK held low, so that the sequencer never counts, the same slice took 2,261 iterations and 786 points. The clock therefore costs 93 % of a wake run, and the settling of the analog blocks costs almost nothing.
+
+   A 1.2 us copy that saved every node showed 126 to 144 time points a counting clock, 65 to 79 of them in the 4 ns after the rising edge and 44 to 48 after the falling one. Each step of 20 to 40 ps moves one node of a chain by 100 to 300 mV, and the chain is passed one node after the other: the CLK pin's 1 ns ramp, the clock gate's inner node and GCLK, every flop's clkneg and clkpos, the master and slave latches and Q, and then the gates of the count's next state. About 25 such transitions follow each rising edge and about 10 each falling one, and the step control takes four to five points for each, so the present deck already takes no more points a clock than the chain needs. A quarter of the iterations would need about one point a transition, which only a much looser step control gives. Each looser control that was tried stopped at some corner:
+
+   ==============================================  ===========================================================
+   change (3 us slice, slow, code +60)             result
+   ==============================================  ===========================================================
+   largest step 20 ns (``tran 5n 3u 0 20n``)       stopped at 2.125 us, after 41,494 iterations
+   CLK edges 0.2 ns instead of 1 ns                stopped at 2.125 us
+   CLK as a smooth source without breakpoints      stopped at 0.59 us, also with abstol=1e-10, without KLU,
+   (tanh edges of about 1 ns, same 1 kOhm)         with cshunt=10 fF and with trap
+   reltol=1e-3, abstol=1e-10, vntol=1e-5           stopped at 0.551 us
+   newtrunc                                        30,140 iterations, the same as without it
+   VDDL capacitor nine times larger                29,486 iterations (-2 %)
+   VDDL header twenty times wider                  29,894 iterations (-1 %)
+   reltol=2e-4                                     23,274 iterations (-23 %)
+   ==============================================  ===========================================================
+
+   reltol=2e-4 was then run over the whole 11 us at all nine corners and codes. All three fast runs stopped with 'timestep too small', at 1.94 us (code -60), 3.56 us (code 0) and 3.13 us (code +60), so it was not adopted, and the six other runs were ended before they finished. The two VDDL decks only tested where the cost lies, and the design keeps its header and capacitor. The wake deck stays as it is, and the miss stays in ``signoff/pending`` with these three attempts.
+
 Power bench
    The power bench spent 85 % of its run on the 128 clocks of a wake before it could measure anything (97,407 iterations at typ). It now starts with PD low and the sequencer in the state that a wake leaves: both sync flops set, the count at 126, released and READY set, given by ``.ic`` on each flop's master nodes (the netlist writer names every flop after its register). The clock gate then holds the flops' clock high, as after a wake, and the CLK pin still toggles. READY and CLAMP are printed through the run and judged by the project's rows power_ready_held and power_clamp_released. At typ the run took 6,138 iterations, and active_uw is 32.693 uW against 32.694 uW from the deck that woke the macro (31.899 uW at code -60 in both).
 
