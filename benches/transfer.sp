@@ -26,7 +26,8 @@ XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 * stepping at every code and did not converge at slow (design notes, Transfer and synapse sweeps).
 * cshunt and rshunt as in the wake bench; rshunt draws 0.6 pA from SUM at most.
 .options method=gear reltol=1e-4 cshunt=2e-15 rshunt=1e12 klu
-.save v(vout) v(avdd) v(xchannel.xcore.vb) v(xchannel.xcore.xbuffer.aout) v(xchannel.xcore.xbuffer.xstage.gp)
+* Inner nets of the core are probed by their names in its extraction (the layout labels them).
+.save v(vout) v(avdd) v(xchannel.xcore.vb) v(xchannel.xcore.xbuffer_aout) v(xchannel.xcore.xbuffer_xstage_gp)
 
 .control
 set num_threads=1
@@ -37,7 +38,7 @@ tran 20n $&tstop 0 50n
 
 * uniform 20 ns grid, so one window is 150 samples; each code is read over the last 10 % of
 * its window
-linearize v(vout) v(avdd) v(xchannel.xcore.vb) v(xchannel.xcore.xbuffer.aout) v(xchannel.xcore.xbuffer.xstage.gp)
+linearize v(vout) v(avdd) v(xchannel.xcore.vb) v(xchannel.xcore.xbuffer_aout) v(xchannel.xcore.xbuffer_xstage_gp)
 let hold = 3u
 let shift = 150
 let last = length(time) - 1
@@ -72,8 +73,8 @@ let vb_frac = vecmax(centre * v(xchannel.xcore.vb) / v(avdd))
 
 * buffer follower gates inside the rails at full code (design review, finding 5): the NMOS
 * follower gate under AVDD at +60, the PMOS follower gate over AVSS at -60
-let nfollower_margin_mv = 1000 * vecmin(final * (v(avdd) - v(xchannel.xcore.xbuffer.aout)) + (1 - final) * 10)
-let pfollower_margin_mv = 1000 * vecmin(first * v(xchannel.xcore.xbuffer.xstage.gp) + (1 - first) * 10)
+let nfollower_margin_mv = 1000 * vecmin(final * (v(avdd) - v(xchannel.xcore.xbuffer_aout)) + (1 - final) * 10)
+let pfollower_margin_mv = 1000 * vecmin(first * v(xchannel.xcore.xbuffer_xstage_gp) + (1 - first) * 10)
 
 print max_error_pct min_step_mv vout_low_frac vout_high_frac vb_frac settle_mv
 print nfollower_margin_mv pfollower_margin_mv

@@ -34,6 +34,10 @@ FINGERS_PER_ROW = 4
 LAYERS = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "TopMetal1": 126, "NWell": 31}
 PORTS = ["SUM", "VOUT", "CLAMP", "VREFS", "VBA", "VBQ", "PDI", "PDB", "AVDD", "AVSS"]
 
+# inner nets that the benches probe, by their names in the extracted netlist
+# A text without a pin shape names the net, so a probe still finds it when a faulty layout fails to match.
+PROBES = {"AOUT": "xbuffer_aout", "FGP": "xbuffer_xstage_gp", "VB": "vb"}
+
 
 class Pin:
     def __init__(self, role, net, x, y, top=0.0, gates=()):
@@ -305,11 +309,16 @@ class Core:
             self.trunk_top[net] = high
 
     def label(self):
-        """Put a pin shape and a text on every port's trunk."""
+        """Put a pin shape and a text on every port's trunk, and a text on every probed net's."""
         for net in PORTS:
             x, y = self.trunk_x[net], self.trunk_top[net]
             self.top.shapes(self.layer("Metal4", 2)).insert(pya.DBox(x - 0.1, y - 0.9, x + 0.1, y + 0.1))
             self.top.shapes(self.layer("Metal4", 25)).insert(pya.DText(net, x, y - 0.4))
+
+        # name the probed inner nets
+        for net, name in PROBES.items():
+            x, y = self.trunk_x[net], self.trunk_top[net]
+            self.top.shapes(self.layer("Metal4", 25)).insert(pya.DText(name, x, y - 0.4))
 
 
 def matched_rows(core, kind, first, second, nets, rail):
