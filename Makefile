@@ -5,7 +5,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer stimuli logic test signoff clean
+.PHONY: all sequencer generated logic test signoff clean
 
 all: sequencer
 
@@ -22,11 +22,14 @@ build/sequencer/sequencer.json: rtl/sequencer.sv flow/sequencer.ys build/sequenc
 build/sequencer/sequencer.spice: build/sequencer/sequencer.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top sequencer --power VDDL --ground AVSS
 
-# code steps of the transfer and synapse benches (committed, written by its generator)
-stimuli: benches/code_steps.spice
+# bench netlists written by their generators (committed)
+generated: benches/code_steps.spice benches/buffer_open.spice
 
 benches/code_steps.spice: benches/code_steps.py
 	$(PYTHON) benches/code_steps.py --hold 3e-6 -o $@
+
+benches/buffer_open.spice: benches/buffer_open.py cells/buffer.spice
+	$(PYTHON) benches/buffer_open.py -i cells/buffer.spice -o $@
 
 # self-checking sequencer testbench in Icarus
 logic: build/tb/sequencer_tb

@@ -77,8 +77,8 @@ XMLC2D VOUT GC OUTB AVSS sg13_lv_nmos w=16u l=2u ng=2 ad=5.44p as=5.44p pd=32.68
 * cascode regulator
 XMGT gtailsw PDI AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ regulator off in power-down
 XMGS gtail VBA gtailsw AVDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1 uA tail, copy of the VBA reference
-XMGA gdiode DNB gtail AVDD sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ pair at the cascode sources, body at AVDD for drain headroom
-XMGB GC OUTB gtail AVDD sg13_lv_pmos w=10u l=1u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u $ pair at the cascode sources, body at AVDD for drain headroom
+XMGA gdiode DNB gtail AVDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ small gate on OUTB holds the regulator margin at code +60, slow; body at AVDD
+XMGB GC OUTB gtail AVDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ small gate on OUTB holds the regulator margin at code +60, slow; body at AVDD
 XMGL1 gdiode gdiode AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies of the VBQ reference
 XMGL2 GC gdiode AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies of the VBQ reference
 

@@ -27,6 +27,15 @@ Shoot-through of 33 uA in power-down
 Power-down leakage of 2.4 uA
    With the PMOS follower gate pulled to AVDD, the PMOS replica's drain forward-biased its junction to the well and fed the NMOS replica's leakage into the amplifier output. A series PMOS in its own well now cuts the battery, and the two switches are 0.5 um long, giving 21 nA for the buffer at ff, 1.32 V, 85 C.
 
+Cascode regulator margin short at code +60, slow
+   The loop bench now opens the regulator at GC as well as the main loop at the amplifier output (Tian's method at each break). With the first pair (XMGA and XMGB at 10u/1u) the regulator's margin was 55.4 degrees at slow, code +60, against the 60-degree target (63.5 at typ). At +60 the output cascodes carry 50 nA at slow (gm 2.1 uS), so the OUTB pole sits close to the crossover, and the wide pair's gate adds to OUTB. The pair is now 5u/0.5u, which gives 64.7 degrees there with no added device. A cap_cmim of 13 to 17 um at GC gave 61.6 to 65.6 degrees, a 2u/2u pair gave 62.5 degrees with OUTB - DNB at 5.0 mV (typ, +60), and a 4u/4u load lost margin (48.8 degrees) to its own mirror pole. These figures come from copies of the loop deck of ``signoff sim signoff/anisig.toml loop`` at typ, slow and fast, with the regulator's sizes changed.
+
+Cascode regulator out of range at fast, high codes
+   At fast the cascode gate GC falls as the code rises, because the cascodes carry little current at 1.1 V of drain-source voltage. At +60 GC has to reach about 20 mV to hold OUTB at DNB, below where XMGL2 stays saturated, so the regulator's loop gain is 1.0 dB and OUTB sits 25.7 mV above DNB (``signoff sim signoff/anisig.toml loop --corner fast``). No size of the pair or the load reaches the 5 mV of the project's row cascode_tracking: a 4u/4u load gave 21.9 mV, an 8u/2u load 17.8 mV and a 2u/2u pair 33.3 mV. The mirror carries about 0.27 uA there, so the error is part of what the transfer bench measures at fast, where its rows are met. The row is listed in ``signoff/pending``.
+
+Nested continue in the loop deck
+   In ngspice's control language, ``continue`` in an inner ``foreach`` went on with the next pass of the outer loop and skipped the rest of the inner one (ngspice-45). The loop deck therefore walks one flat list of runs, each naming its break and its code.
+
 Neuron
 ------
 

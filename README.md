@@ -71,7 +71,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice`, the code steps of the transfer and synapse benches, is written by `code_steps.py` (`make stimuli`); `centre_walk.spice` is the crossing search that the centre and drift benches include |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice`, the code steps of the transfer and synapse benches, is written by `code_steps.py`, and `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include |
 | rtl/, tb/ | the sequencer in SystemVerilog and its Icarus testbench |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer |
 | signoff/ | the configuration, the locked limits and the pending list |
