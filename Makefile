@@ -26,7 +26,7 @@ build/sequencer/sequencer.spice: build/sequencer/sequencer.json flow/spice_netli
 generated: benches/code_steps.spice benches/buffer_open.spice
 
 benches/code_steps.spice: benches/code_steps.py
-	$(PYTHON) benches/code_steps.py --hold 3e-6 -o $@
+	$(PYTHON) benches/code_steps.py --windows 134 -o $@
 
 benches/buffer_open.spice: benches/buffer_open.py cells/buffer.spice
 	$(PYTHON) benches/buffer_open.py -i cells/buffer.spice -o $@

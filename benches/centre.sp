@@ -1,8 +1,13 @@
 * anisig centre bench
 .include ../cells/channel.spice
-.include code.spice
-.include inputs.spice
+.include code_steps.spice
 .param vdd=1.2
+
+* net code, one window for the whole run
+.param code=0
+.param hold=1
+.func codea(k) {max(-30, min(30, code))}
+.func codeb(k) {code - codea(k)}
 
 * supplies and reference
 VAVDD AVDD 0 dc {vdd}
@@ -10,9 +15,6 @@ VAVSS AVSS 0 dc 0
 IIREF 0 IREF dc 1u
 RIREF IREF 0 1g
 CIREF IREF 0 1p
-
-* net code, swept
-VCODE CODE 0 dc 0
 
 * power-down and clamp released
 VPD DPD 0 dc 0

@@ -2,7 +2,13 @@
 * From code 0, the walk steps one code at a time toward AVDD/2 and stops at the first code past
 * it, because every operating point after a code change needs gmin stepping; most samples cross
 * within one code of 0. It leaves the interpolated crossing, in codes, in vector crossing.
-alter vcode dc = 0
+* Each code is set by alterparam and reset. A reset drops a temperature set by an option
+* command, so the walk sets it again from variable celsius where the deck has one.
+alterparam code=0
+reset
+if $?celsius
+  option temp=$celsius
+end
 op
 let half = v(avdd) / 2
 let level = v(vout)
@@ -21,7 +27,11 @@ while $found = 0
     echo no crossing of AVDD/2 between codes -10 and +10
     quit 1
   end
-  alter vcode dc = $code
+  alterparam code=$code
+  reset
+  if $?celsius
+    option temp=$celsius
+  end
   op
   if (v(vout) - $half) * ($level - $half) <= 0
     set found = 1

@@ -7,9 +7,14 @@
 .include ../cells/neuron.spice
 .include ../cells/divider.spice
 .include buffer_open.spice
-.include code.spice
-.include inputs.spice
+.include code_steps.spice
 .param vdd=1.2
+
+* net code, set per run
+.param code=0
+.param hold=1
+.func codea(k) {max(-30, min(30, code))}
+.func codeb(k) {code - codea(k)}
 
 * supplies and reference
 VAVDD AVDD 0 dc {vdd}
@@ -17,9 +22,6 @@ VAVSS AVSS 0 dc 0
 IIREF 0 IREF dc 1u
 RIREF IREF 0 1g
 CIREF IREF 0 1p
-
-* net code, set per run
-VCODE CODE 0 dc 0
 
 * power-down and clamp released
 VPD DPD 0 dc 0
@@ -64,7 +66,8 @@ foreach run 1 2 3 4 5 6
   set source = $series[$probe]
   set shunt = $shunts[$probe]
   set node = $nodes[$probe]
-  alter VCODE dc=$code
+  alterparam code=$code
+  reset
   echo "code = $code"
 
   * regulator error at the operating point

@@ -1,5 +1,6 @@
 * anisig active power bench
 .include ../cells/anisig.spice
+.include code_steps.spice
 .param vdd=1.2
 .param period=62.5n
 
@@ -10,36 +11,11 @@ IIREF 0 IREF dc 1u
 RIREF IREF 0 1g
 CIREF IREF 0 1p
 
-* code +60, then -60
-* At full code every X and magnitude bit is high; only the sign bits W*_4 move, so each input
-* is its own source and the sign changes in one clean edge (a code ramp through inputs.spice
-* would cross every decode threshold in the transient).
-VHIGH DHIGH 0 dc {vdd}
-VSIGN DSIGN 0 pwl(0 0 1.5u 0 1.6u {vdd})
-RX0 DHIGH X0 1k
-RW0_4 DSIGN W0_4 1k
-RW0_0 DHIGH W0_0 1k
-RW0_1 DHIGH W0_1 1k
-RW0_2 DHIGH W0_2 1k
-RW0_3 DHIGH W0_3 1k
-RX1 DHIGH X1 1k
-RW1_4 DSIGN W1_4 1k
-RW1_0 DHIGH W1_0 1k
-RW1_1 DHIGH W1_1 1k
-RW1_2 DHIGH W1_2 1k
-RW1_3 DHIGH W1_3 1k
-RX2 DHIGH X2 1k
-RW2_4 DSIGN W2_4 1k
-RW2_0 DHIGH W2_0 1k
-RW2_1 DHIGH W2_1 1k
-RW2_2 DHIGH W2_2 1k
-RW2_3 DHIGH W2_3 1k
-RX3 DHIGH X3 1k
-RW3_4 DSIGN W3_4 1k
-RW3_0 DHIGH W3_0 1k
-RW3_1 DHIGH W3_1 1k
-RW3_2 DHIGH W3_2 1k
-RW3_3 DHIGH W3_3 1k
+* code +60, then -60 from 1.5 us
+* At full code every X and magnitude bit is high and only the sign bits W*_4 move, in one edge.
+.param hold=1.5u
+.func codea(k) {k < 0.5 ? 30 : -30}
+.func codeb(k) {codea(k)}
 
 * clock, power-down and reset
 VCLK DCLK 0 pulse(0 {vdd} 0 1n 1n {period / 2 - 1n} {period})

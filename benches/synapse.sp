@@ -3,6 +3,12 @@
 .include code_steps.spice
 .param vdd=1.2
 
+* net codes -60 to +60 in windows 0 to 120, then net code 0 split with pair A at -30, -25, ... +30
+* and pair B opposite in windows 121 to 133, 3 us each
+.param hold=3u
+.func codea(k) {k < 120.5 ? max(-30, min(30, k - 60)) : 5 * k - 635}
+.func codeb(k) {k < 120.5 ? k - 60 - codea(k) : -codea(k)}
+
 * supplies and reference
 VAVDD AVDD 0 dc {vdd}
 VAVSS AVSS 0 dc 0
@@ -27,17 +33,16 @@ XWSUM SUM AVSS cparasitic c=60f
 XWVOUT VOUT AVSS cparasitic c=20f
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 
-* The codes step in a transient, 3 us a code (code_steps.spice): a DC sweep needed gmin
-* stepping at every code and did not converge at slow (design notes, Transfer and synapse sweeps).
-* Windows 0 to 120 take every net code once (every code of each synapse, both signs), windows
-* 121 to 133 net code 0 with the pairs at opposite signs, up to 3 uA each way at SUM.
+* The codes step in a transient: a DC sweep needed gmin stepping at every code and did not
+* converge at slow (design notes, Transfer and synapse sweeps). Windows 0 to 120 take every
+* code of each synapse in both signs, windows 121 to 133 up to 3 uA each way at SUM.
 * cshunt and rshunt as in the wake bench; rshunt draws 0.6 pA from SUM at most.
 .options method=gear reltol=1e-4 cshunt=2e-15 rshunt=1e12 klu
 .save v(sum) i(vsum)
 
 .control
 set num_threads=1
-* each window held for hold (as written in code_steps.spice)
+* each window held for hold
 let hold = 3u
 let tstop = 134 * hold
 tran 20n $&tstop 0 50n

@@ -3,6 +3,11 @@
 .include code_steps.spice
 .param vdd=1.2
 
+* net codes -60 to +60 in windows 0 to 120, 3 us each
+.param hold=3u
+.func codea(k) {max(-30, min(30, k - 60))}
+.func codeb(k) {k - 60 - codea(k)}
+
 * supplies and reference
 VAVDD AVDD 0 dc {vdd}
 VAVSS AVSS 0 dc 0
@@ -22,15 +27,15 @@ XCHANNEL IREF PD CLAMP X0 X1 X2 X3
 + VOUT PDI PDB VDDL PDL AVDD AVSS channel
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 
-* The codes step in a transient, 3 us a code (code_steps.spice): a DC sweep needed gmin
-* stepping at every code and did not converge at slow (design notes, Transfer and synapse sweeps).
+* The codes step in a transient: a DC sweep needed gmin stepping at every code and did not
+* converge at slow (design notes, Transfer and synapse sweeps).
 * cshunt and rshunt as in the wake bench; rshunt draws 0.6 pA from SUM at most.
 .options method=gear reltol=1e-4 cshunt=2e-15 rshunt=1e12 klu
 .save v(vout) v(avdd) v(xchannel.xcore.vb) v(xchannel.xcore.xbuffer.aout) v(xchannel.xcore.xbuffer.xstage.gp)
 
 .control
 set num_threads=1
-* windows 0 to 120: net codes -60 to +60, each held for hold (as written in code_steps.spice)
+* windows 0 to 120, each held for hold
 let hold = 3u
 let tstop = 121 * hold
 tran 20n $&tstop 0 50n

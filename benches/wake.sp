@@ -1,8 +1,11 @@
 * anisig wake-up bench
 .include ../cells/anisig.spice
-.include code_levels.spice
+.include code_steps.spice
 .param vdd=1.2
 .param code=0
+.param hold=1
+.func codea(k) {max(-30, min(30, code))}
+.func codeb(k) {code - codea(k)}
 .param period=62.5n
 .param pd_fall=546.875n
 
