@@ -1,7 +1,4 @@
 * anisig buffer loop bench
-* The core is built here from its blocks so that both of the buffer's loops can be opened, so
-* this bench stays on the schematic blocks even once the core is drawn and extracted. The step
-* bench closes the same loops on the core as signoff gives it.
 .include ../cells/channel.spice
 .include ../cells/buffer.spice
 .include ../cells/neuron.spice
@@ -35,7 +32,10 @@ XFRONT IREF PD X0 X1 X2 X3
 + SUM VREFS VBA VBQ PDI PDB VDDL PDL AVDD AVSS frontend
 
 * core, opened at the amplifier output and at the cascode gate
-* Tian's method at each break: a series source (VI, VR) and a shunt source (II, IR), two AC runs.
+* The core is built here from its blocks to open both loops, so this bench stays on the schematic
+* blocks even once the core is drawn and extracted. The step bench closes the same loops on the
+* core as signoff gives it. Each break takes Tian's method, a series source (VI, VR) and a shunt
+* source (II, IR) in two AC runs.
 XAMP SUM VREFS AOUTA VBA VBQ PDI PDB AVDD AVSS buffer_amp
 VI AOUTA AOUTS dc 0 ac 0
 II 0 AOUTA dc 0 ac 0

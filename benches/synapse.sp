@@ -7,7 +7,7 @@
 * and pair B opposite in windows 121 to 133, 3 us each
 .param hold=3u
 .func codea(k) {k < 120.5 ? max(-30, min(30, k - 60)) : 5 * k - 635}
-.func codeb(k) {k < 120.5 ? k - 60 - codea(k) : -codea(k)}
+.func codeb(k) {k < 120.5 ? k - 60 - codea(k) : 635 - 5 * k}
 
 * supplies and reference
 VAVDD AVDD 0 dc {vdd}

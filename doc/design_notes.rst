@@ -81,6 +81,339 @@ Transfer and synapse sweeps
 DC sweeps that did not finish at slow and fast
    In the first whole CI run (clean clone, 2026-12-24), the DC sweeps took 14 minutes (transfer) and 22 minutes (synapse) at typ. At slow and fast none of the four sweeps gave its figures within signoff's 30-minute limit; at slow the transfer sweep reached a code where gmin and source stepping both failed. Each code needed dynamic gmin stepping, about 730 Newton iterations a code at typ. A larger gmin factor (100, 1000) or an rshunt of 1e10 or 1e12 ohm did not cut the iterations (21 codes at typ, one thread). The two benches now step the codes in one transient instead (benches/code_steps.py writes the input sources), where the decode gates flip as in the wake bench, and read each code over the last 10 % of a 3 us window. At typ the transient gives the DC figures back: transfer error 4.6029 % against 4.6049 %, smallest step 0.740 mV against 0.745 mV, the same swing and follower margins, and a synapse error of 15.80 nA against 16.21 nA (with 1.5 us windows, decks copied from the CI run's folders and run by ngspice). With 1.5 us windows VOUT still moved by 1.47 mV over the last 120 ns at slow, so the windows are 3 us long, and the transfer bench prints that movement as settle_mv.
 
+Synapse code drive
+------------------
+
+One file for the synapse codes
+   The benches drove the synapse inputs three ways: behavioural sources that decoded a code node (centre, drift and loop), PWL windows written by ``code_steps.py`` (transfer and synapse), and constant levels from ``.param code`` (wake and power-down), while the power bench had sources of its own. Every bench now includes ``code_steps.spice``. Each input is a PWL source through 1 kOhm, its level in window k is a SPICE expression of ``codea(k)`` and ``codeb(k)``, which the deck defines, and each change is one 1 ns edge at the start of a window. This is the one form that serves every bench. The transfer, synapse, step and power benches step their codes in windows, a deck with one code defines codes that ignore k and sets hold to 1 s so that no edge falls in its run (wake and power-down take ``.param code`` from the row), and the centre walk and the loop bench change the code with ``alterparam`` and ``reset``. A code node cannot step in a transient without crossing every decode threshold on the way (Code ramp in a transient), and levels written by a script cannot follow a ``.param`` or a walk. Each ``reset`` parses the deck again, so the centre bench took 275 s against 162 s for its 30 samples and the loop bench 49 s against 33 s (typ, one worker).
+
+   The table gives each printed figure before and after the change, from ``signoff sim signoff/anisig.toml BENCH --corner CORNER -j 1`` on the commit before the change (with the resized regulator pair) and on the change. A figure printed several times gives its range.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 14 26 18 14 14
+
+      * - Bench, corner
+        - Figure
+        - Limit
+        - Before
+        - After
+      * - transfer, typ
+        - max_error_pct
+        - at most 8
+        - 4.6029
+        - 4.6029
+      * - transfer, typ
+        - min_step_mv
+        - above 0
+        - 0.74369
+        - 0.74369
+      * - transfer, typ
+        - vout_low_frac
+        - at most 0.15
+        - 0.030835
+        - 0.030835
+      * - transfer, typ
+        - vout_high_frac
+        - at least 0.85
+        - 0.96274
+        - 0.96274
+      * - transfer, typ
+        - vb_frac
+        - none
+        - 0.49969
+        - 0.49969
+      * - transfer, typ
+        - settle_mv
+        - none
+        - 0.097777
+        - 0.097783
+      * - transfer, typ
+        - nfollower_margin_mv
+        - at least 100
+        - 380.04
+        - 380.04
+      * - transfer, typ
+        - pfollower_margin_mv
+        - at least 100
+        - 286.65
+        - 286.65
+      * - transfer, slow
+        - max_error_pct
+        - none at this corner
+        - 16.587
+        - 16.587
+      * - transfer, slow
+        - min_step_mv
+        - above 0
+        - 0.19968
+        - 0.19968
+      * - transfer, slow
+        - vout_low_frac
+        - at most 0.15
+        - 0.011588
+        - 0.011588
+      * - transfer, slow
+        - vout_high_frac
+        - at least 0.85
+        - 0.9853
+        - 0.9853
+      * - transfer, slow
+        - vb_frac
+        - none
+        - 0.47111
+        - 0.47111
+      * - transfer, slow
+        - settle_mv
+        - none
+        - 0.24084
+        - 0.24084
+      * - transfer, slow
+        - nfollower_margin_mv
+        - at least 100
+        - 215.44
+        - 215.44
+      * - transfer, slow
+        - pfollower_margin_mv
+        - at least 100
+        - 114.02
+        - 114.02
+      * - transfer, fast
+        - max_error_pct
+        - none at this corner
+        - 15.369
+        - 15.369
+      * - transfer, fast
+        - min_step_mv
+        - above 0
+        - 2.0691
+        - 2.0691
+      * - transfer, fast
+        - vout_low_frac
+        - at most 0.15
+        - 0.098051
+        - 0.098051
+      * - transfer, fast
+        - vout_high_frac
+        - at least 0.85
+        - 0.91888
+        - 0.91888
+      * - transfer, fast
+        - vb_frac
+        - none
+        - 0.53411
+        - 0.53411
+      * - transfer, fast
+        - settle_mv
+        - none
+        - 0.0009018
+        - 0.00089577
+      * - transfer, fast
+        - nfollower_margin_mv
+        - at least 100
+        - 537.88
+        - 537.88
+      * - transfer, fast
+        - pfollower_margin_mv
+        - at least 100
+        - 465.54
+        - 465.54
+      * - synapse, typ
+        - max_error_na
+        - at most 50
+        - 15.89
+        - 15.89
+      * - synapse, typ
+        - net_error_na
+        - none
+        - 15.89
+        - 15.89
+      * - synapse, typ
+        - split_error_na
+        - none
+        - 5.1837
+        - 5.1837
+      * - synapse, typ
+        - sum_shift_mv
+        - none
+        - 5.2052
+        - 5.2052
+      * - synapse, slow
+        - max_error_na
+        - at most 50
+        - 8.1313
+        - 8.1313
+      * - synapse, slow
+        - net_error_na
+        - none
+        - 8.1313
+        - 8.1313
+      * - synapse, slow
+        - split_error_na
+        - none
+        - 2.4432
+        - 2.4432
+      * - synapse, slow
+        - sum_shift_mv
+        - none
+        - 4.2714
+        - 4.2714
+      * - synapse, fast
+        - max_error_na
+        - at most 50
+        - 17.516
+        - 17.516
+      * - synapse, fast
+        - net_error_na
+        - none
+        - 17.516
+        - 17.516
+      * - synapse, fast
+        - split_error_na
+        - none
+        - 7.9315
+        - 7.9318
+      * - synapse, fast
+        - sum_shift_mv
+        - none
+        - 6.2958
+        - 6.2958
+      * - centre, typ
+        - offset_na (sigma of 30)
+        - sigma at most 60
+        - 42.1355
+        - 42.13549
+      * - drift, typ
+        - centre_cold_na
+        - none
+        - 0.73129
+        - 0.73129
+      * - drift, typ
+        - centre_room_na
+        - none
+        - -2.5352
+        - -2.5352
+      * - drift, typ
+        - centre_hot_na
+        - none
+        - -3.9809
+        - -3.9809
+      * - drift, typ
+        - centre_drift_na
+        - at most 30
+        - 4.7121
+        - 4.7122
+      * - powerdown, typ
+        - supply_na
+        - none at this corner
+        - 5.4595
+        - 5.4595
+      * - powerdown, typ
+        - vout_mv
+        - at most 10
+        - 0.0001746
+        - 0.0001746
+      * - powerdown, typ
+        - ready_mv
+        - at most 100
+        - 7.2145e-05
+        - 7.2145e-05
+      * - power, typ
+        - ready_min_frac
+        - at least 0.9
+        - 1
+        - 0.99998
+      * - power, typ
+        - clamp_max_frac
+        - at most 0.1
+        - 9.7975e-07
+        - 9.6018e-07
+      * - power, typ
+        - positive_uw
+        - none
+        - 32.693
+        - 32.693
+      * - power, typ
+        - negative_uw
+        - none
+        - 31.898
+        - 31.893
+      * - power, typ
+        - active_uw
+        - at most 80
+        - 32.693
+        - 32.693
+      * - loop, typ
+        - phase_margin_deg
+        - at least 45
+        - 65.04 to 83.28
+        - 65.04 to 83.28
+      * - loop, typ
+        - cascode_offset_mv
+        - at most 5
+        - 0.4458 to 3.248
+        - 0.4458 to 3.248
+      * - loop, typ
+        - loop_gain_db
+        - none
+        - 27.24 to 28.09
+        - 27.24 to 28.09
+      * - loop, typ
+        - regulator_gain_db
+        - none
+        - 28.7 to 29
+        - 28.7 to 29
+      * - loop, slow
+        - phase_margin_deg
+        - at least 45
+        - 64.69 to 83.51
+        - 64.69 to 83.51
+      * - loop, slow
+        - cascode_offset_mv
+        - at most 5
+        - 0.02969 to 0.5272
+        - 0.02969 to 0.5272
+      * - loop, slow
+        - loop_gain_db
+        - none
+        - 25.43 to 29.18
+        - 25.43 to 29.18
+      * - loop, slow
+        - regulator_gain_db
+        - none
+        - 29.85 to 30.58
+        - 29.85 to 30.58
+      * - loop, fast
+        - phase_margin_deg
+        - at least 45
+        - 65.04 to 150.6
+        - 65.04 to 150.6
+      * - loop, fast
+        - cascode_offset_mv
+        - at most 5
+        - 2.352 to 25.69
+        - 2.352 to 25.69
+      * - loop, fast
+        - loop_gain_db
+        - none
+        - 25.54 to 26.42
+        - 25.54 to 26.42
+      * - loop, fast
+        - regulator_gain_db
+        - none
+        - 0.9957 to 23.73
+        - 0.9957 to 23.73
+
+   Every figure moved by less than 1e-4 of its value, far under a tenth of its margin, and the loop figures agree to 8 digits. The power bench's sign edge is now 1 ns long instead of 100 ns, which moved READY's lowest sample by 2e-5 of AVDD.
+
+   The wake bench was not run before the change, and after it only once, at typ, code 0 (``signoff sim signoff/anisig.toml wake --corner typ --at code=0 -j 1``, 744 s): READY at 128 clocks, settle_error_pct 0.0047 % and vbq_clock 61.18, against 0.0046 % and 61.18 in the table of Wake lead and tail, which predates the resized regulator pair. The other eight wake runs were not made.
+
+Reset drops the temperature
+   In a small test deck, ``option temp`` set in the control block was lost at the next ``reset``: a diode gave the same voltage at -40 and 85 C (ngspice-45). The drift bench sets the temperature that way, so the centre walk sets it again after each ``reset`` from the variable celsius where the deck has one. The drift bench gives the same three centres as before the change.
+
+Negated ternary in a window code
+   The synapse bench's first ``codeb(k)`` returned ``-codea(k)`` for the split windows. numparam expands the call in place, and the minus in front of the expanded ternary stopped ngspice with "wrongly determined negation" (synapse bench, typ). The split windows now give pair B as ``635 - 5 * k``, and a test reads every windowed bench's codes back through ngspice.
+
 Wake bench
 ----------
 

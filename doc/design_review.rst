@@ -97,3 +97,38 @@ The plan of the channel was read before any design work, by readers who had no p
      - blocks swing_high
      - The upper target is now at most 5 uA of sink current at 0.85 AVDD at fast, mirroring the lower side. The neuron was sized to it from the start.
      - transfer swing figures at every corner
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole channel was read again before the core is drawn, and its plan for the drawn core was read by one reader who had no part in it. The table keeps the cases of that reading that the benches cover now, under that reading's numbers. Its other cases come with the drawn core and the faster wake run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 18
+     - The output cascode regulator of the buffer is a feedback amplifier whose stability is not shown.
+     - blocks loop_stability
+     - The loop bench opens the regulator at GC (Tian's method) as well as the main loop, and prints both margins as phase_margin_deg. The regulator's pair was made smaller (5u/0.5u) for 60 degrees at code +60, slow.
+     - loop bench at every corner. Smallest regulator margin 70.3, 64.7 and 87.7 degrees at typ, slow and fast (codes -5, 0, +60), main loop 65.0, 68.5 and 65.0 degrees (codes -60, 0, +60), from ``signoff sim signoff/anisig.toml loop`` on the schematic
+   * - 20
+     - Three ways of driving codes in the benches.
+     - degrades upkeep
+     - One file, ``code_steps.spice``, with one code a window, which a deck defines as SPICE functions.
+     - tests of the decode against a Python decode; before and after figures in the design notes (Synapse code drive)
+   * - 21
+     - The loop bench builds the core from its blocks, so it stays on the schematic after the core is drawn.
+     - hides the extracted core from the stability check
+     - The loop bench says so. The step bench instantiates the core as core through the channel, so it simulates the extraction once the core has its layout key, and steps the code from 0 to -60, 0, +60 and 0.
+     - step bench at every corner, the project's row step_overshoot (at most 10 %): 0.002, 0.015 and 0.026 % at typ, slow and fast, from ``signoff sim signoff/anisig.toml step`` on the schematic
+   * - 23
+     - At code -60 VOUT is too low for the output stack, GC rails and the regulator has no unity-gain crossing, and the failed measure voids the loop run.
+     - blocks loop_stability
+     - The regulator is opened at codes -5, 0 and +60 only, and the bench prints OUTB - DNB at each, judged by the project's row cascode_tracking (at most 5 mV). A run with no crossing prints a note instead of failing. At fast, code +60, the regulator is still out of its range: GC must fall to about 20 mV, its loop gain is 1.0 dB and OUTB sits 25.7 mV above DNB.
+     - loop bench at every corner; cascode_tracking is met at typ and slow (3.25 and 0.53 mV) and missed at fast (25.7 mV), listed in ``signoff/pending``

@@ -112,3 +112,27 @@ def test_an_undefined_code_fails(tmp_path):
     path.write_text(deck(".param vdd=1\n.param hold=1", "", "op\n" + echo("op")))
     done = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=60, cwd=tmp_path)
     assert done.returncode != 0 or "op X0" not in done.stdout
+
+
+def bench_functions(bench):
+    """The .func lines by which a bench gives the codes of each window."""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().splitlines()
+    functions = [line for line in lines if line.startswith(".func ")]
+    assert any(line.startswith(".func codea(k)") for line in functions), bench
+    return "\n".join(functions) + "\n"
+
+
+@pytest.mark.parametrize("bench, windows", [
+    ("transfer", {k: split(k - 60) for k in (0, 14, 15, 16, 29, 30, 31, 45, 59, 60, 61, 75, 90, 105, 119, 120)}),
+    ("synapse", {**{k: split(k - 60) for k in (0, 31, 60, 89, 120)}, **{k: (5 * k - 635, 635 - 5 * k) for k in range(121, 134)}}),
+    ("step", {0: (0, 0), 1: (-30, -30), 2: (0, 0), 3: (30, 30), 4: (0, 0)}),
+    ("power", {0: (30, 30), 1: (-30, -30)}),
+])
+def test_bench_windows_hold_their_codes(bench, windows, tmp_path):
+    # each window read in its middle, on windows of 100 ns
+    last = max(windows) + 1
+    control = f"tran 10n {last * 100}n 0 10n\nlinearize " + " ".join(f"v({name})" for name in NAMES) + "\n"
+    control += "\n".join(echo(f"window{k}", k * 10 + 5) for k in windows)
+    found = run(deck(".param vdd=1\n.param hold=100n", bench_functions(bench), control), tmp_path)
+    for k, pair in windows.items():
+        assert found[f"window{k}"] == synapse_levels(*pair), (bench, k)

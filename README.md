@@ -38,6 +38,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone with an empt
 
 The model, logic and flow rows are not built yet and stand in `signoff/pending`.
 
+Since that run the loop bench also opens the buffer's cascode regulator, the regulator's pair was resized, and the step bench was added with the project's rows cascode_tracking and step_overshoot. Those benches have been run with `signoff sim` at typ, slow and fast only, not in CI. The resized pair moves the other figures little (at typ, centre sigma 42.14 nA against 42.05 nA and centre drift 4.71 nA against 4.91 nA, `signoff sim`). The smallest margin of loop_stability is now 65.04, 64.69 and 65.04 degrees at typ, slow and fast, cascode_tracking is missed at fast (25.7 mV at code +60, listed in `signoff/pending`), and the largest overshoot of a code step is 0.002, 0.015 and 0.026 %. The design notes (Current buffer) and the design review give the figures by code.
+
 CI time: that run took 1490 s (24.8 minutes) on 8 cores, of which the spec group of signoff took 1328 s and the planted faults 155 s. Each wake run took 10.1 to 11.0 minutes in it (10.2 minutes at typ, code +60), and the power run 0.9 minutes. The nine wake runs still make two rounds on 8 cores. The wake deck drops PD after 0.55 us and stops 2.45 us after READY, the power bench starts in the state that a wake leaves, and the centre and drift benches walk from code 0 to the crossing. The design notes (Wake run cost, Wake lead and tail, Power bench, Centre and drift benches) give the figures before and after each change. A wake run still takes more than a third of signoff's 30-minute cap, which is listed in `signoff/pending`.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
@@ -71,7 +73,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice`, the code steps of the transfer and synapse benches, is written by `code_steps.py`, and `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include |
 | rtl/, tb/ | the sequencer in SystemVerilog and its Icarus testbench |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer |
 | signoff/ | the configuration, the locked limits and the pending list |
