@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout plot stimuli logic test signoff clean
+.PHONY: all sequencer layout plot generated logic test signoff clean
 
 all: sequencer layout
 
@@ -35,11 +35,14 @@ plot: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< -o $@ --width 700
 
-# code steps of the transfer and synapse benches (committed, written by its generator)
-stimuli: benches/code_steps.spice
+# bench netlists written by their generators (committed)
+generated: benches/code_steps.spice benches/buffer_open.spice
 
 benches/code_steps.spice: benches/code_steps.py
-	$(PYTHON) benches/code_steps.py --hold 3e-6 -o $@
+	$(PYTHON) benches/code_steps.py --windows 134 -o $@
+
+benches/buffer_open.spice: benches/buffer_open.py cells/buffer.spice
+	$(PYTHON) benches/buffer_open.py -i cells/buffer.spice -o $@
 
 # self-checking sequencer testbench in Icarus
 logic: build/tb/sequencer_tb
