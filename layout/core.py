@@ -400,7 +400,7 @@ def floorplan(core):
         pmos(2, 0.13, 1, "battsw", "PDI", "AVDD"), pmos(2, 2, 1, "battsrc", "VBA", "battsw"),
         pmos(2, 2, 1, "AOUT", "VBA", "battsrc"),
         pmos(2, 0.13, 1, "gtailsw", "PDI", "AVDD"), pmos(2, 2, 1, "gtail", "VBA", "gtailsw"),
-        pmos(10, 1, 1, "gdiode", "DNB", "gtail"), pmos(10, 1, 1, "GC", "OUTB", "gtail"),
+        pmos(5, 0.5, 1, "gdiode", "DNB", "gtail"), pmos(5, 0.5, 1, "GC", "OUTB", "gtail"),
         pmos(1, 0.13, 1, "FGP", "PDB", "AVDD"), pmos(1, 0.13, 1, "DP", "PDB", "AVDD"),
     ])
 
