@@ -5,7 +5,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer stimuli logic test signoff clean
+.PHONY: all sequencer stimuli logic test signoff centre200 centre_shares clean
 
 all: sequencer
 
@@ -45,6 +45,24 @@ test: all
 # sign-off of every configuration
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# runs outside CI, each recorded in the design notes
+# Centre sigma over 200 samples at fast
+centre200: all
+	signoff sim signoff/anisig.toml centre --corner fast --samples 200 --out build/centre200 -j 2
+
+# Centre sigma with mismatch in one device group at a time
+SHARES_CORNER ?= fast
+SHARES_SAMPLES ?= 60
+SHARE_GROUPS := m3_m4 m5_m6 upper_mirror lower_mirror input_pair slope_resistors rest
+
+centre_shares: all
+	$(PYTHON) benches/mismatch_groups.py $(SHARE_GROUPS)
+	@for group in $(SHARE_GROUPS); do \
+	  echo "centre_shares: $$group at $(SHARES_CORNER)"; \
+	  signoff sim build/centre_shares/$$group.toml centre --corner $(SHARES_CORNER) \
+	    --samples $(SHARES_SAMPLES) --out build/centre_shares/$$group-$(SHARES_CORNER) -j 2 || exit 1; \
+	done
 
 clean:
 	rm -rf build
