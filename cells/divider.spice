@@ -3,11 +3,12 @@
 .subckt divider VB PDI PDB AVDD AVSS
 
 * diode pair
-XM5_1 VB G5 AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ kp*S5 = kn*S6 at 10 um, VB = AVDD/2 at typ
+XM5_1 VB G5 AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ kp*S5 = kn*S6 with M6 at 30 um, VB = AVDD/2 at typ
 XM5_2 VB G5 AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ finger of M5, as XM5_1
 XM5_3 VB G5 AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ finger of M5, as XM5_1
 XM5_4 VB G5 AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ finger of M5, as XM5_1
-XM6_1 VB G6 AVSS AVSS sg13_lv_nmos w=0.75u l=10u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ 2 uA at typ, long for matching to M4
+XM6_1 VB G6 AVSS AVSS sg13_lv_nmos w=1.125u l=30u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u $ 2.2 uA at typ, 30 um long because M4 and M6 set most of the centre offset
+XM6_2 VB G6 AVSS AVSS sg13_lv_nmos w=1.125u l=30u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u $ finger of M6, as XM6_1
 
 * diode switches
 XMG5N G5 PDB VB AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ carries no DC current

@@ -5,11 +5,12 @@
 * centre pair
 * The layout interdigitates each M3 finger with one of M5 and each M4 finger
 * with one of M6, so these fingers must stay the same as the divider's.
-XM3_1 VOUT GP AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ replica of M5, 2 uA at VB = AVDD/2
+XM3_1 VOUT GP AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ replica of M5, 2.2 uA at VB = AVDD/2
 XM3_2 VOUT GP AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ finger of M3, as XM3_1
 XM3_3 VOUT GP AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ finger of M3, as XM3_1
 XM3_4 VOUT GP AVDD AVDD sg13_lv_pmos w=1.825u l=10u ng=1 ad=0.6205p as=0.6205p pd=4.33u ps=4.33u $ finger of M3, as XM3_1
-XM4_1 VOUT GN AVSS AVSS sg13_lv_nmos w=0.75u l=10u ng=1 ad=0.255p as=0.255p pd=2.18u ps=2.18u $ replica of M6, 2 uA at VB = AVDD/2
+XM4_1 VOUT GN AVSS AVSS sg13_lv_nmos w=1.125u l=30u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u $ replica of M6, 30 um long for matching, W/L of 0.75u/10u
+XM4_2 VOUT GN AVSS AVSS sg13_lv_nmos w=1.125u l=30u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u $ finger of M4, as XM4_1
 
 * knee followers
 XM1 AVSS GP VOUT AVDD sg13_lv_pmos w=0.292u l=0.3u ng=1 ad=0.09928p as=0.09928p pd=1.264u ps=1.264u $ 3*S1 = 4*S3, short for a late upper knee

@@ -39,6 +39,74 @@ Too much sink current on the upper side
 M3 width scaled from a narrow sample
    Scaling the width from a 1/10 um device underestimated the current factor, because of the narrow-width effect. The 7.3 um width was found at the final size, giving VB/AVDD = 0.4997 at typ.
 
+Centre offset
+-------------
+
+M3 to M6 are written in cells/ as the finger instances of the drawn core, so that the schematic draws the same mismatch as the extraction, where every finger is its own instance with its own width error. The layout interdigitates M3 with M5 and M4 with M6 finger by finger, with a dummy at each end, so each pair has the same finger count and size.
+
+======  ===========================  ==========  =====
+Device  Fingers                      W/L in all  Pair
+======  ===========================  ==========  =====
+M3      4 x 1.825 um / 10 um (PMOS)  0.73        M5
+M5      4 x 1.825 um / 10 um (PMOS)  0.73        M3
+M4      2 x 1.125 um / 30 um (NMOS)  0.075       M6
+M6      2 x 1.125 um / 30 um (NMOS)  0.075       M4
+======  ===========================  ==========  =====
+
+The centre offset was split by device group with ``make centre_shares`` (fast, 60 samples). For each group, ``benches/mismatch_groups.py`` writes a copy of the cells with the kit's mismatch turned off (mm_ok=0) on every other instance, and the centre bench runs on that copy (``signoff sim build/centre_shares/GROUP.toml centre --corner fast --samples 60``). The groups draw independently, so their variances add, and each share below is a part of the summed variance. The first column is the finger netlist at the first sizes (M4 and M6 as one 0.75 um / 10 um finger, commit cabb800), the second is the final sizes.
+
+==============================  =================  =================
+Group                           First sizes        Final sizes
+==============================  =================  =================
+M3, M4 (XM3_*, XM4_*)           24.01 nA, 33.1 %   10.22 nA, 13.0 %
+M5, M6 (XM5_*, XM6_*)           23.86 nA, 32.7 %   10.16 nA, 12.9 %
+Upper mirror (XMUD*, XMUO*)     3.04 nA, 0.5 %     3.03 nA, 1.1 %
+Lower mirror (XMLB1*, XMLB2*)   21.82 nA, 27.4 %   21.83 nA, 59.4 %
+Input pair (XM1A/B, XM2A/B)     0.005 nA, 0.0 %    0.005 nA, 0.0 %
+Slope resistors (XRU, XRD)      8.58 nA, 4.2 %     8.58 nA, 9.2 %
+All other devices               5.95 nA, 2.0 %     5.95 nA, 4.4 %
+Summed                          41.72 nA           28.33 nA
+==============================  =================  =================
+
+The kit's mismatch and the operating point at fast, code 0 (I_N of 3.2 uA, gm/Id of 3.4 /V in M4 and 5.3 /V in M3) give the same split inside the first M3, M4 group (24.3 nA against 24.0 nA). M4 alone contributed 23.6 nA: 0.53 % of I_N from the 4 nm width error of one 0.75 um finger, 0.48 % from its threshold and 0.18 % from its current factor. M3 contributed 5.7 nA. The lower mirror runs at the buffer's idle current (0.79 uA at typ, 1.12 uA at fast) in weak inversion, where the 0.98 mV sigma of the threshold difference between its two 16 um / 2 um sides is 2.2 % of that current, about 25 nA at fast against 21.8 nA in the split. The input pair only moves SUM, which the cascoded synapses do not see.
+
+M4 and M6 were therefore made 30 um long in two 1.125 um fingers, at the same W/L, which cut the M3, M4 group from 24.0 to 10.2 nA at fast. Wider fingers shrink the width term and the longer gate shrinks the threshold term. M3 and M5 keep 10 um, since their share is small and a 30 um PMOS pair would take nine times the area. The buffer was not changed. The lower mirror now sets most of the offset, and its share can only fall with a longer mirror or less idle current, which would move the buffer's layout, headroom and loop.
+
+The table gives the centre offset (``signoff sim signoff/anisig.toml centre --corner CORNER -j 2``, schematic) at the final sizes, and at fast over 200 samples (``make centre200``). The design target is 40 nA at every corner against the specification's 60 nA.
+
+=====================  ==========  =========
+Run                    Sigma       Mean
+=====================  ==========  =========
+typ, 30 samples        24.75 nA    -5.20 nA
+slow, 30 samples       21.84 nA    1.63 nA
+fast, 30 samples       31.43 nA    -15.22 nA
+fast, 200 samples      30.28 nA    -15.17 nA
+=====================  ==========  =========
+
+The other rows were run after the last change, at typ, slow and fast (``signoff sim signoff/anisig.toml BENCH --corner CORNER -j 2``, schematic). The transfer error is bound at typ only and is printed at slow and fast for reference. The wake bench was not run (about 10 minutes a run), so wake_ready and wake_settle have not been checked with the larger VB and GN gate capacitance of the 30 um devices.
+
+======================  ======  ======  ======
+Figure                  typ     slow    fast
+======================  ======  ======  ======
+transfer max_error_pct  4.719   16.296  15.881
+transfer min_step_mv    0.773   0.218   2.027
+vout_high_frac          0.9617  0.9840  0.9199
+vout_low_frac           0.0322  0.0126  0.1036
+vb_frac                 0.4994  0.4640  0.5391
+nfollower_margin_mv     380.0   215.4   537.9
+pfollower_margin_mv     286.7   114.0   465.5
+loop phase_margin_deg   65.04   68.47   65.04
+centre_drift_na         4.935   3.889   5.122
+======================  ======  ======  ======
+
+The powerdown bench at fast gave a supply current of 107.84 nA, VOUT at 0.0059 mV and READY at 0.0046 mV, and the power bench at typ gave 33.09 uW (READY held, CLAMP released), against 32.69 uW in the README's CI run, because I_N rose by 0.2 uA in the neuron and in the divider. The synapse bench was not run again, since the change does not reach SUM.
+
+Fingered PMOS stronger than one wide device
+   Splitting M3 and M5 into four 1.825 um fingers raised their current at a given gate voltage (narrow-width effect), so VB rose from 0.4997 to 0.5053 AVDD and I_N from 2.02 to 2.08 uA (typ, nominal operating point, with decks copied from the centre run's folders onto typical models). The longer M4 and M6, in fingers 1.5 times as wide, brought VB back to 0.4994 AVDD (transfer bench, vb_frac at typ) at the same W/L, and I_N is now 2.20 uA.
+
+A 30-sample sigma that moved with the netlist
+   With the same seeds, the centre sigma at fast was 50.04 nA before M3 to M6 were split into fingers and 28.65 nA after it (``signoff sim signoff/anisig.toml centre --corner fast``), while the group split of the fingered netlist sums to 41.72 nA. Every instance that is added moves the draws of the later ones, so a 30-sample figure can change by tens of percent with any edit of the netlist. The sizing aimed at about 30 nA in the group split rather than at the 30-sample figure, and the 200-sample run confirms it (30.28 nA against 31.43 nA over 30 samples).
+
 Power gate
 ----------
 

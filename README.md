@@ -64,6 +64,13 @@ Run the tests:
 make test
 ```
 
+Two longer runs stay outside CI, and their results are recorded in `doc/`:
+
+| Target | Run |
+|---|---|
+| `make centre200` | the centre bench over 200 samples at fast, into `build/centre200` (design notes, Centre offset) |
+| `make centre_shares` | the centre bench with mismatch in one device group at a time, 60 samples at fast (`SHARES_CORNER` and `SHARES_SAMPLES` change them) |
+
 While you work on one bench, run it at one corner, for example `signoff sim signoff/anisig.toml transfer --corner typ`. CI (`.ci/run`) installs its packages, runs `make all` and `make test`, runs `signoff run` on each configuration and prints `signoff/pending`.
 
 ## Layout of the repository
@@ -71,7 +78,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice`, the code steps of the transfer and synapse benches, is written by `code_steps.py` (`make stimuli`); `centre_walk.spice` is the crossing search that the centre and drift benches include |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice`, the code steps of the transfer and synapse benches, is written by `code_steps.py` (`make stimuli`); `centre_walk.spice` is the crossing search that the centre and drift benches include; `mismatch_groups.py` writes the cells of `make centre_shares` |
 | rtl/, tb/ | the sequencer in SystemVerilog and its Icarus testbench |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer |
 | signoff/ | the configuration, the locked limits and the pending list |
