@@ -13,12 +13,11 @@ import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 # matched pairs: fingers, finger width and length in um
-# The PCell snaps a width to its 10 nm grid (0.9125 is drawn 0.91), which LVS takes within its 1 %.
 MATCHED = {
-    "M3": (8, 0.9125, 10.0),
-    "M5": (8, 0.9125, 10.0),
-    "M4": (1, 0.75, 10.0),
-    "M6": (1, 0.75, 10.0),
+    "M3": (4, 1.825, 10.0),
+    "M5": (4, 1.825, 10.0),
+    "M4": (2, 1.125, 30.0),
+    "M6": (2, 1.125, 30.0),
 }
 
 # pitches and gaps in um
@@ -321,12 +320,12 @@ class Core:
             self.top.shapes(self.layer("Metal4", 25)).insert(pya.DText(name, x, y - 0.4))
 
 
-def matched_rows(core, kind, first, second, nets, rail):
+def matched_rows(core, kind, first, second, nets, rail, per_row=FINGERS_PER_ROW):
     """Interleave two matched devices finger by finger, a dummy at each end of every row."""
     order = []
     for index in range(max(MATCHED[first][0], MATCHED[second][0])):
         order += [name for name in (first, second) if index < MATCHED[name][0]]
-    rows = [order[start:start + FINGERS_PER_ROW] for start in range(0, len(order), FINGERS_PER_ROW)]
+    rows = [order[start:start + per_row] for start in range(0, len(order), per_row)]
     _, width, length = MATCHED[first]
     for number, names in enumerate(rows):
 
@@ -348,7 +347,8 @@ def floorplan(core):
     pmos = lambda w, l, ng, d, g, s, b="AVDD", name="": core.mos("pmos", w, l, ng, d, g, s, b, name)  # noqa: E731
 
     # neuron and divider matched pairs
-    matched_rows(core, "nmos", "M4", "M6", {"M4": ("VOUT", "GN"), "M6": ("VB", "G6")}, "AVSS")
+    # The 30 um fingers of M4 and M6 go two a row, so the two mirrored rows keep the core's width.
+    matched_rows(core, "nmos", "M4", "M6", {"M4": ("VOUT", "GN"), "M6": ("VB", "G6")}, "AVSS", per_row=2)
 
     # neuron and divider switches
     core.row("nmos", [

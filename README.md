@@ -90,6 +90,13 @@ Run the tests:
 make test
 ```
 
+Two longer runs stay outside CI, and their results are recorded in `doc/`:
+
+| Target | Run |
+|---|---|
+| `make centre200` | the centre bench over 200 samples at fast, into `build/centre200` (design notes, Centre offset) |
+| `make centre_shares` | the centre bench with mismatch in one device group at a time, 60 samples at fast (`SHARES_CORNER` and `SHARES_SAMPLES` change them) |
+
 While you work on one bench, run it at one corner, for example `signoff sim signoff/anisig.toml transfer --corner typ`. CI (`.ci/run`) installs its packages, runs `make all` and `make test`, runs `signoff run` on each configuration and prints `signoff/pending`.
 
 ## Layout of the repository
@@ -97,7 +104,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `mismatch_groups.py` writes the cells of `make centre_shares` |
 | rtl/, tb/ | the sequencer in SystemVerilog and its Icarus testbench |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer |
 | signoff/ | the configurations (whole channel, drawn core), the locked limits and the pending list |
