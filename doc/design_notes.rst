@@ -545,6 +545,8 @@ Where a wake run's iterations go
 
    reltol=2e-4 was then run over the whole 11 us at all nine corners and codes. All three fast runs stopped with 'timestep too small', at 1.94 us (code -60), 3.56 us (code 0) and 3.13 us (code +60), so it was not adopted, and the six other runs were ended before they finished. The two VDDL decks only tested where the cost lies, and the design keeps its header and capacitor. The wake deck stays as it is, and the miss stays in ``signoff/pending`` with these three attempts.
 
+   The slowest run was measured again with the core extracted and M3 to M6 in their finger sizes (commit d146705, the deck copied from ``signoff sim signoff/anisig.toml wake --corner slow`` with ``rusage all``, slow, code +60). It took 99,850 iterations and 26,271 time points, 6,856 of them rejected, against 99,385 on the schematic, and 1,031 s with six other simulations sharing the 8 cores. READY came at 128 clocks, settle_error_pct was 0.0027 % and VBQ settled at clock 125.2 against 113.2 on the schematic, still before READY. The cause of that later settling was not looked into.
+
 Power bench
    The power bench spent 85 % of its run on the 128 clocks of a wake before it could measure anything (97,407 iterations at typ). It now starts with PD low and the sequencer in the state that a wake leaves: both sync flops set, the count at 126, released and READY set, given by ``.ic`` on each flop's master nodes (the netlist writer names every flop after its register). The clock gate then holds the flops' clock high, as after a wake, and the CLK pin still toggles. READY and CLAMP are printed through the run and judged by the project's rows power_ready_held and power_clamp_released. At typ the run took 6,138 iterations, and active_uw is 32.693 uW against 32.694 uW from the deck that woke the macro (31.899 uW at code -60 in both).
 
