@@ -5,7 +5,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer stimuli logic test signoff centre200 centre_shares clean
+.PHONY: all sequencer stimuli logic test signoff centre200 centre_shares crossings clean
 
 all: sequencer
 
@@ -63,6 +63,12 @@ centre_shares: all
 	  signoff sim build/centre_shares/$$group.toml centre --corner $(SHARES_CORNER) \
 	    --samples $(SHARES_SAMPLES) --out build/centre_shares/$$group-$(SHARES_CORNER) -j 2 || exit 1; \
 	done
+
+# Shortest benches at the crossings of the specified ranges
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,tt_passives_wcs,tt_passives_bcs
+
+crossings: all
+	signoff sim benches/crossings.toml transfer loop powerdown synapse --corner $(CROSSINGS) --out build/crossings -j 2
 
 clean:
 	rm -rf build

@@ -58,7 +58,7 @@ def write_variant(group, out):
     old = 'schematic = "cells/{cell}.spice"'
     if old not in config:
         sys.exit("signoff/anisig.toml has no cells/{cell}.spice schematic line")
-    path = cells.relative_to(ROOT) / "{cell}.spice"
+    path = (cells.relative_to(ROOT) if cells.is_relative_to(ROOT) else cells) / "{cell}.spice"
     (out / f"{group}.toml").write_text(config.replace(old, f'schematic = "{path}"'))
     print(f"{group}: mismatch on {len(kept)} devices ({', '.join(kept)})")
 

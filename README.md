@@ -40,6 +40,8 @@ The model, logic and flow rows are not built yet and stand in `signoff/pending`.
 
 CI time: that run took 1490 s (24.8 minutes) on 8 cores, of which the spec group of signoff took 1328 s and the planted faults 155 s. Each wake run took 10.1 to 11.0 minutes in it (10.2 minutes at typ, code +60), and the power run 0.9 minutes. The nine wake runs still make two rounds on 8 cores. The wake deck drops PD after 0.55 us and stops 2.45 us after READY, the power bench starts in the state that a wake leaves, and the centre and drift benches walk from code 0 to the crossing. The design notes (Wake run cost, Wake lead and tail, Power bench, Centre and drift benches) give the figures before and after each change. A wake run still takes more than a third of signoff's 30-minute cap, which is listed in `signoff/pending`.
 
+Since the CI run of commit 62ce182, M3 to M6 are written as the fingers of the drawn core and M4 and M6 are 30 um long. The centre sigma is now 24.75, 21.84 and 31.43 nA at typ, slow and fast over 30 samples, and 30.28 nA at fast over 200 samples (`signoff sim`, schematic). The design notes (Centre offset) give these runs and the other rows run after the change.
+
 Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
 ## Setup and use
@@ -64,12 +66,13 @@ Run the tests:
 make test
 ```
 
-Two longer runs stay outside CI, and their results are recorded in `doc/`:
+Three longer runs stay outside CI, and their results are recorded in `doc/`:
 
 | Target | Run |
 |---|---|
 | `make centre200` | the centre bench over 200 samples at fast, into `build/centre200` (design notes, Centre offset) |
 | `make centre_shares` | the centre bench with mismatch in one device group at a time, 60 samples at fast (`SHARES_CORNER` and `SHARES_SAMPLES` change them) |
+| `make crossings` | the transfer, loop, powerdown and synapse benches at the crossings of the specified ranges, from `benches/crossings.toml`, into `build/crossings` (Crossings, in doc/) |
 
 While you work on one bench, run it at one corner, for example `signoff sim signoff/anisig.toml transfer --corner typ`. CI (`.ci/run`) installs its packages, runs `make all` and `make test`, runs `signoff run` on each configuration and prints `signoff/pending`.
 
@@ -78,7 +81,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice`, the code steps of the transfer and synapse benches, is written by `code_steps.py` (`make stimuli`); `centre_walk.spice` is the crossing search that the centre and drift benches include; `mismatch_groups.py` writes the cells of `make centre_shares` |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice`, the code steps of the transfer and synapse benches, is written by `code_steps.py` (`make stimuli`); `centre_walk.spice` is the crossing search that the centre and drift benches include; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` is the configuration of `make crossings`, kept out of `signoff/` so that CI does not run it |
 | rtl/, tb/ | the sequencer in SystemVerilog and its Icarus testbench |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer |
 | signoff/ | the configuration, the locked limits and the pending list |
