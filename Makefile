@@ -46,7 +46,7 @@ test: all
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# runs outside CI, each recorded in the design notes
+# Runs outside CI, recorded in doc/
 # Centre sigma over 200 samples at fast
 centre200: all
 	signoff sim signoff/anisig.toml centre --corner fast --samples 200 --out build/centre200 -j 2

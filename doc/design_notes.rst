@@ -101,6 +101,8 @@ centre_drift_na         4.935   3.889   5.122
 
 The powerdown bench at fast gave a supply current of 107.84 nA, VOUT at 0.0059 mV and READY at 0.0046 mV, and the power bench at typ gave 33.09 uW (READY held, CLAMP released), against 32.69 uW in the README's CI run, because I_N rose by 0.2 uA in the neuron and in the divider. The synapse bench was not run again, since the change does not reach SUM.
 
+The planted fault neuron_m4_as_m3 now widens both M4 fingers to 10.95 um at 30 um, the W/L of M3. With it, the transfer error at typ was 92.83 % of AVDD (``signoff run signoff/anisig.toml --only faults -j 2``). That run was stopped while its run without faults was still going, so the faults check itself gave no verdict, and the synapse fault was not judged.
+
 Fingered PMOS stronger than one wide device
    Splitting M3 and M5 into four 1.825 um fingers raised their current at a given gate voltage (narrow-width effect), so VB rose from 0.4997 to 0.5053 AVDD and I_N from 2.02 to 2.08 uA (typ, nominal operating point, with decks copied from the centre run's folders onto typical models). The longer M4 and M6, in fingers 1.5 times as wide, brought VB back to 0.4994 AVDD (transfer bench, vb_frac at typ) at the same W/L, and I_N is now 2.20 uA.
 
