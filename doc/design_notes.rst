@@ -83,7 +83,7 @@ fast, 30 samples       31.43 nA    -15.22 nA
 fast, 200 samples      30.28 nA    -15.17 nA
 =====================  ==========  =========
 
-The other rows were run after the last change, at typ, slow and fast (``signoff sim signoff/anisig.toml BENCH --corner CORNER -j 2``, schematic). The transfer error is bound at typ only and is printed at slow and fast for reference. The wake bench was not run (about 10 minutes a run), so wake_ready and wake_settle have not been checked with the larger VB and GN gate capacitance of the 30 um devices.
+The other rows were run after the last change, at typ, slow and fast (``signoff sim signoff/anisig.toml BENCH --corner CORNER -j 2``, schematic). The transfer error is bound at typ only and is printed at slow and fast for reference. Before the change it was 4.604 % at typ (the README's CI run) and 15.373 % at fast, with vout_low_frac at 0.0981 (the same command at fast on an export of commit 308c4d8), so the larger I_N costs about 0.1 to 0.5 points and 0.006 AVDD of low swing. The wake bench was not run (about 10 minutes a run), so wake_ready and wake_settle have not been checked with the larger VB and GN gate capacitance of the 30 um devices.
 
 ======================  ======  ======  ======
 Figure                  typ     slow    fast
