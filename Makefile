@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout plot generated logic test signoff centre200 centre_shares clean
+.PHONY: all sequencer layout plot generated logic test signoff centre200 centre_shares crossings clean
 
 all: sequencer layout
 
@@ -62,7 +62,7 @@ test: all
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-# runs outside CI, each recorded in the design notes
+# Runs outside CI, recorded in doc/
 # Centre sigma over 200 samples at fast
 centre200: all
 	signoff sim signoff/anisig.toml centre --corner fast --samples 200 --out build/centre200 -j 2
@@ -79,6 +79,12 @@ centre_shares: all
 	  signoff sim build/centre_shares/$$group.toml centre --corner $(SHARES_CORNER) \
 	    --samples $(SHARES_SAMPLES) --out build/centre_shares/$$group-$(SHARES_CORNER) -j 2 || exit 1; \
 	done
+
+# Shortest benches at the crossings of the specified ranges
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,tt_passives_wcs,tt_passives_bcs
+
+crossings: all
+	signoff sim benches/crossings.toml transfer loop powerdown synapse --corner $(CROSSINGS) --out build/crossings -j 2
 
 clean:
 	rm -rf build
