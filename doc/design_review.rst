@@ -76,7 +76,7 @@ The plan of the channel was read before any design work, by readers who had no p
      - The crossings left out fast and hot at low supply.
      - degrades margin
      - Added, with ss at 85 C and 1.08 V, ff at -40 C and 1.32 V, ss at -40 C and 1.32 V, and passives against transistors.
-     - not run yet: one run outside CI before the corners close (listed in ``signoff/pending``)
+     - one run of ``make crossings`` outside CI (Crossings, Results); the transfer error at tt with wcs passives misses 8 % and is listed in ``signoff/pending``
    * - 14
      - In power-down the follower gates float once VBA goes to its rail.
      - degrades powerdown_current
@@ -91,7 +91,7 @@ The plan of the channel was read before any design work, by readers who had no p
      - The layout paragraph pairs M3 with M4, but a PMOS and an NMOS can't share one interdigitated diffusion.
      - would block the drawn core
      - The matched pairs are M3 with M5 and M4 with M6.
-     - not built yet: drawn core (listed in ``signoff/pending``)
+     - lvs in ``signoff/core.toml``, and the centre bench on the extracted core
    * - 17
      - The upper swing budget had the wrong direction. At +6 uA VOUT settles where the neuron sinks 6 uA, and the sink current (M1 + M4 + resistor - M3) rises with VOUT. A neuron that sinks at least 7 uA at 0.85 AVDD, as first budgeted, holds VOUT below 0.85 AVDD.
      - blocks swing_high
@@ -101,7 +101,7 @@ The plan of the channel was read before any design work, by readers who had no p
 Review of the first cut
 -----------------------
 
-The first cut of the whole channel was read again before the core is drawn, and its plan for the drawn core was read by one reader who had no part in it. The table keeps the cases of that reading that the benches cover now, under that reading's numbers. Its other cases come with the drawn core and the faster wake run.
+The first cut of the whole channel was read again before the core was drawn: its netlists as a designer reads them, its CI run repeated on another machine of the same kind, and the wake deck profiled with ngspice's ``rusage all``. The cases below are that reading's, with the runs that cover them now.
 
 .. list-table::
    :header-rows: 1
@@ -113,22 +113,32 @@ The first cut of the whole channel was read again before the core is drawn, and 
      - Fix, or why none
      - Covered by
    * - 18
-     - The output cascode regulator of the buffer is a feedback amplifier whose stability is not shown.
+     - A wake run took 1,582 to 1,763 s in CI on another 8-core machine, against signoff's cap of 1,800 s a run. At typ, code +60 the deck took 100,218 Newton iterations, 88 % of its time in device evaluation, and extraction adds devices.
+     - blocks every landing on a slower machine
+     - PD falls after 0.55 us and the run stops 2.45 us after READY (4 to 5 % fewer iterations), and the power bench starts in the state that a wake leaves. A profile shows that 93 % of the iterations follow the clock through the kit's cells, which already take no more time points than they need at the default step control. Every looser step control that was tried stopped at some corner, so the aim of a quarter of the iterations is not reached.
+     - iteration counts in the design notes (Where a wake run's iterations go): 99,385 at slow, code +60 on the schematic and 99,850 with the core extracted. Listed in ``signoff/pending`` as ci:wake_run_time with three attempts
+   * - 19
+     - The buffer's output cascode regulator (XMGA, XMGB, XMGL1, XMGL2 driving GC) is a feedback amplifier whose stability is not shown. At code -60 VOUT is too low for the output stack, GC rails, and an AC run finds no unity-gain crossing, which voids the loop run.
      - blocks loop_stability
-     - The loop bench opens the regulator at GC (Tian's method) as well as the main loop, and prints both margins as phase_margin_deg. The regulator's pair was made smaller (5u/0.5u) for 60 degrees at code +60, slow.
-     - loop bench at every corner. Smallest regulator margin 70.3, 64.7 and 87.7 degrees at typ, slow and fast (codes -5, 0, +60), main loop 65.0, 68.5 and 65.0 degrees (codes -60, 0, +60), from ``signoff sim signoff/anisig.toml loop`` on the schematic
+     - The loop bench opens the regulator at GC as well as the main loop, and prints both margins as phase_margin_deg. The regulator is opened at codes -5, 0 and +60, where it is linear, and the bench prints OUTB - DNB there for the project's row cascode_tracking (at most 5 mV). Its pair is 5u/0.5u, for 60 degrees at code +60, slow. At fast, code +60, GC would have to fall to about 20 mV, so OUTB sits 25.7 mV above DNB.
+     - loop bench at every corner (the loop figures of the README); cascode_tracking is missed at fast and listed in ``signoff/pending``
    * - 20
-     - Three ways of driving codes in the benches.
-     - degrades upkeep
-     - One file, ``code_steps.spice``, with one code a window, which a deck defines as SPICE functions.
-     - tests of the decode against a Python decode; before and after figures in the design notes (Synapse code drive)
+     - The centre sigma was 42, 35 and 50 nA at typ, slow and fast (30 samples, schematic), against the 40 nA target, and each extracted finger draws its own width error.
+     - degrades margin of centre_sigma
+     - M3 to M6 are written as the drawn fingers. The offset was split by device group: the single 0.75 um finger of M4 and of M6 set two thirds of the variance. M4 and M6 became two 1.125 um / 30 um fingers each, and the buffer's lower mirror now sets most of the offset.
+     - centre bench on the extracted core at three corners (README); 200 samples at fast, 30.28 nA on the schematic (``make centre200``, design notes, Centre offset)
    * - 21
-     - The loop bench builds the core from its blocks, so it stays on the schematic after the core is drawn.
+     - The benches drove the synapse codes in three ways.
+     - degrades upkeep
+     - One file, ``code_steps.spice``, with one code a window, which each deck defines as SPICE functions. Every figure moved by less than 1e-4 of its value.
+     - tests of the decode against a Python decode; before and after figures in the design notes (Synapse code drive)
+   * - 22
+     - The loop bench builds the core from its blocks, so it stays on the schematic once the core is drawn.
      - hides the extracted core from the stability check
-     - The loop bench says so. The step bench instantiates the core as core through the channel, so it simulates the extraction once the core has its layout key, and steps the code from 0 to -60, 0, +60 and 0.
-     - step bench at every corner, the project's row step_overshoot (at most 10 %): 0.002, 0.015 and 0.026 % at typ, slow and fast, from ``signoff sim signoff/anisig.toml step`` on the schematic
+     - The loop bench says so. The step bench steps the code from 0 to -60, 0, +60 and 0 through the channel, so it runs on the extracted core, and prints the largest overshoot for the project's row step_overshoot (at most 10 %).
+     - step bench at every corner (README)
    * - 23
-     - At code -60 VOUT is too low for the output stack, GC rails and the regulator has no unity-gain crossing, and the failed measure voids the loop run.
-     - blocks loop_stability
-     - The regulator is opened at codes -5, 0 and +60 only, and the bench prints OUTB - DNB at each, judged by the project's row cascode_tracking (at most 5 mV). A run with no crossing prints a note instead of failing. At fast, code +60, the regulator is still out of its range: GC must fall to about 20 mV, its loop gain is 1.0 dB and OUTB sits 25.7 mV above DNB.
-     - loop bench at every corner; cascode_tracking is met at typ and slow (3.25 and 0.53 mV) and missed at fast (25.7 mV), listed in ``signoff/pending``
+     - The planted fault neuron_m4_as_m3 patched cells/neuron.spice. Once core has its layout key, the extraction of the unchanged layout is simulated, and the fault is no longer caught.
+     - blocks CI
+     - The fault patches ``layout/core.py`` (M4's fingers drawn at the count and W/L of M3's) and is rebuilt by ``make layout``. The probed inner nets of the core are labelled in the layout, so the transfer bench still finds them in a faulty layout that does not match.
+     - faults check on transfer_error (README)
