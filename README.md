@@ -11,54 +11,58 @@ PD ─► power_gate ─► PDI/PDB, gated VDDL       CLK RST_N ─► sequencer
 
 ## Results
 
-This is the first cut of the whole channel, on transistors and on the schematic, and of the drawn core. Each figure names the run that made it.
+The whole channel is on transistors, and the core (buffer, neuron and divider) is drawn and simulated from its extraction. The model, the logic bench and the sequencer's flow are not built yet.
 
-Every figure below comes from one run of `.ci/run` on a clean clone with an empty HOME (commit 62ce182, 2026-12-25, `signoff run signoff/anisig.toml` ended SIGNOFF OPEN), all on the schematic: nothing is extracted yet. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner; a dash is a corner that the row does not name.
+Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit 8f13be9, 2026-12-25), in which `signoff run signoff/anisig.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml` ended SIGNOFF PASS. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. In the column "core", extracted means that the row's bench simulated the extraction of the drawn core, with every other block (bias, synapses, power gate, sequencer) on its schematic; the loop bench builds the core from its schematic blocks to open its loops.
 
-| Row (bench) | Limit | typ | slow | fast |
-|---|---|---|---|---|
-| transfer_error (transfer) | at most 8 % of AVDD (stretch 5 %) | 4.604 % | - | - |
-| monotonic (transfer), smallest step | above 0 | 0.743 mV | 0.200 mV | 2.07 mV |
-| swing_high (transfer) | at least 0.85 AVDD | 0.9627 | 0.9853 | 0.9189 |
-| swing_low (transfer) | at most 0.15 AVDD | 0.0309 | 0.0116 | 0.0981 |
-| follower_margin_n, the project's row (transfer) | at least 100 mV | 380.0 mV | 215.4 mV | 537.9 mV |
-| follower_margin_p, the project's row (transfer) | at least 100 mV | 286.7 mV | 114.0 mV | 465.5 mV |
-| centre_sigma (centre, 30 samples) | at most 60 nA | 42.05 nA | 34.95 nA | 50.04 nA |
-| centre_drift, stretch (drift) | at most 30 nA | 4.91 nA | - | - |
-| synapse_error (synapse) | at most 50 nA | 15.89 nA | 8.13 nA | 17.52 nA |
-| wake_ready (wake, codes 60, 0, -60) | exactly 128 clocks | 128 | 128 | 128 |
-| wake_settle (wake, codes 60, 0, -60) | at most 1 % of final | 0.214 % | 0.165 % | 0.033 % |
-| powerdown_current (powerdown) | at most 200 nA | - | - | 107.6 nA |
-| powerdown_clamp (powerdown) | at most 10 mV | 0.00017 mV | 0.00002 mV | 0.0059 mV |
-| powerdown_ready (powerdown) | at most 100 mV | 0.00007 mV | 0.00002 mV | 0.0046 mV |
-| active_power (power) | at most 80 uW | 32.69 uW | - | - |
-| power_ready_held, the project's row (power) | READY at least 0.9 AVDD | 1.000 | - | - |
-| power_clamp_released, the project's row (power) | CLAMP at most 0.1 AVDD | 0.000001 | - | - |
-| loop_stability (loop, -6, 0, +6 uA) | at least 45 degrees | 65.04 | 68.47 | 65.04 |
+| Row (bench) | core | Limit | typ | slow | fast |
+|---|---|---|---|---|---|
+| transfer_error (transfer) | extracted | at most 8 % of AVDD (stretch 5 %) | 4.722 % | - | - |
+| monotonic (transfer), smallest step | extracted | above 0 | 0.771 mV | 0.218 mV | 2.03 mV |
+| swing_high (transfer) | extracted | at least 0.85 AVDD | 0.9618 | 0.9840 | 0.9201 |
+| swing_low (transfer) | extracted | at most 0.15 AVDD | 0.0321 | 0.0126 | 0.1036 |
+| follower_margin_n, the project's row (transfer) | extracted | at least 100 mV | 380.0 mV | 215.4 mV | 537.9 mV |
+| follower_margin_p, the project's row (transfer) | extracted | at least 100 mV | 286.6 mV | 114.0 mV | 465.5 mV |
+| centre_sigma (centre, 30 samples) | extracted | at most 60 nA | 25.12 nA | 20.91 nA | 29.70 nA |
+| centre_drift, stretch (drift) | extracted | at most 30 nA | 4.76 nA | - | - |
+| synapse_error (synapse) | extracted | at most 50 nA | 15.89 nA | 8.13 nA | 17.51 nA |
+| wake_ready (wake, codes 60, 0, -60) | extracted | exactly 128 clocks | 128 | 128 | 128 |
+| wake_settle (wake, codes 60, 0, -60) | extracted | at most 1 % of final | 0.481 % | 0.295 % | 0.064 % |
+| powerdown_current (powerdown) | extracted | at most 200 nA | - | - | 105.6 nA |
+| powerdown_clamp (powerdown) | extracted | at most 10 mV | 0.0005 mV | 0.0004 mV | 0.0061 mV |
+| powerdown_ready (powerdown) | extracted | at most 100 mV | 0.00007 mV | 0.00002 mV | 0.0046 mV |
+| active_power (power) | extracted | at most 80 uW | 33.08 uW | - | - |
+| power_ready_held, the project's row (power) | extracted | READY at least 0.9 AVDD | 1.000 | - | - |
+| power_clamp_released, the project's row (power) | extracted | CLAMP at most 0.1 AVDD | 0.0001 | - | - |
+| step_overshoot, the project's row (step) | extracted | at most 10 % of the step | 0.017 % | 0.229 % | 0.008 % |
+| loop_stability (loop; main loop at -6, 0, +6 uA, regulator at codes -5, 0, +60) | schematic | at least 45 degrees | 65.04 | 64.69 | 65.04 |
+| cascode_tracking, the project's row (loop, codes -5, 0, +60) | schematic | at most 5 mV | 3.25 mV | 0.53 mV | 25.7 mV, missed |
 
-The model, logic and flow rows are not built yet and stand in `signoff/pending`.
+cascode_tracking is missed at fast, code +60, where the regulator can't hold OUTB at DNB, and is listed in `signoff/pending` with its attempts. The model, logic and flow rows are not built yet and stand in `signoff/pending`. Over 200 samples at fast, on the schematic before the core was extracted, the centre sigma was 30.28 nA with a mean of -15.17 nA (`make centre200`, design notes, Centre offset).
 
-Since that run the loop bench also opens the buffer's cascode regulator, the regulator's pair was resized, and the step bench was added with the project's rows cascode_tracking and step_overshoot. Those benches have been run with `signoff sim` at typ, slow and fast only, not in CI. The resized pair moves the other figures little (at typ, centre sigma 42.14 nA against 42.05 nA and centre drift 4.71 nA against 4.91 nA, `signoff sim`). The smallest margin of loop_stability is now 65.04, 64.69 and 65.04 degrees at typ, slow and fast, cascode_tracking is missed at fast (25.7 mV at code +60, listed in `signoff/pending`), and the largest overshoot of a code step is 0.002, 0.015 and 0.026 %. The design notes (Current buffer) and the design review give the figures by code.
+The planted faults were all caught in that run: neuron_m4_as_m3 (M4's fingers drawn at M3's count and W/L in `layout/core.py`) gave a transfer error of 91.64 %, synapse_cascode_on_vbn a synapse error of up to 623.5 nA, and core_m5_finger_as_m3 failed lvs.
 
-CI time: that run took 1490 s (24.8 minutes) on 8 cores, of which the spec group of signoff took 1328 s and the planted faults 155 s. Each wake run took 10.1 to 11.0 minutes in it (10.2 minutes at typ, code +60), and the power run 0.9 minutes. The nine wake runs still make two rounds on 8 cores. The wake deck drops PD after 0.55 us and stops 2.45 us after READY, the power bench starts in the state that a wake leaves, and the centre and drift benches walk from code 0 to the crossing. The design notes (Wake run cost, Wake lead and tail, Power bench, Centre and drift benches) give the figures before and after each change. A wake run still takes more than a third of signoff's 30-minute cap, which is listed in `signoff/pending`.
+Each block's shortest bench was also run once at the crossings of process, supply, temperature and passives, outside CI (`make crossings`, doc/crossings.rst). Every row that binds at every corner held there. The transfer error at tt with wcs passives (8.62 %) and cascode_tracking at the two hot crossings at 1.08 V are listed in `signoff/pending`.
+
+CI time: that run took 2391 s (39.9 minutes) on 8 cores, over the aim of 30 minutes, of which the spec group of signoff took 2079 s and the planted faults 282 s. Each wake run took 14.6 to 16.9 minutes in it, against 10.1 to 11.0 minutes before the core was extracted. Both misses are listed in `signoff/pending` (ci:time, ci:wake_run_time), and the design notes (Where a wake run's iterations go, CI time with the core extracted) give the profile and the attempts.
 
 ### Drawn core
 
-The core (buffer, neuron and divider) is drawn by `layout/core.py` from the kit's SG13_dev PCells and signed off alone in `signoff/core.toml`. The figures below come from `signoff run signoff/core.toml -j 2` on commit 05e8b12, which ended SIGNOFF PASS. The swing rows run the core bench (`benches/core.sp`) on the extracted core, with the bias and power gate cells from their schematics, 6 uA drawn from or fed into SUM and VOUT loaded by a 200 fF cap_cmim.
+The core is drawn by `layout/core.py` from the kit's SG13_dev PCells and signed off alone in `signoff/core.toml`, whose rows run the core bench (`benches/core.sp`) on the extracted core, with the bias and power gate cells from their schematics, 6 uA drawn from or fed into SUM and VOUT loaded by a 200 fF cap_cmim. The figures come from the same CI run.
 
 | Check or row | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| drc (kit deck, one thread a run) | no violation | no violation | | |
-| lvs | match | 96 devices and 10 ports match | | |
-| swing_high (core), VOUT/AVDD at +6 uA | at least 0.85 | 0.9637 | 0.9855 | 0.9231 |
-| swing_low (core), VOUT/AVDD at -6 uA | at most 0.15 | 0.0327 | 0.0120 | 0.1083 |
+| drc (the kit's deck) | no violation | no violation | | |
+| lvs | match | 90 devices and 10 ports match | | |
+| swing_high (core), VOUT/AVDD at +6 uA | at least 0.85 | 0.9617 | 0.9840 | 0.9204 |
+| swing_low (core), VOUT/AVDD at -6 uA | at most 0.15 | 0.0322 | 0.0125 | 0.1035 |
 | core_m5_finger_as_m3, planted layout fault | caught | caught by lvs | | |
 
-The bounding box is 120.7 um by 190.0 um, so core.area_um2 is 22,934. The extracted netlist holds 221 devices (dummies, fingers and the two dummy resistors included) and 367 wiring capacitors. Mismatch is not simulated in this configuration, and the channel configuration still simulates core from its schematic (see `signoff/pending`).
+The bounding box is 172.2 um by 180.4 um, so core.area_um2 is 31,056. The extraction holds 212 transistors (each drawn finger and dummy its own device), the slope resistors with their two dummies, the compensation capacitor and 2,317 fF of wiring capacitance. Mismatch is not simulated in this configuration; the centre rows of the channel configuration simulate it on the extraction.
 
 ![Core layout](doc/core_layout.png)
 
-The picture is generated by `layout/plot.py` from the GDS (`make plot`). From the bottom, the rows hold the M4/M6 pair, the neuron and divider switches, the M3/M5 pair in four rows, then the buffer: its small NMOS devices, the input pair with the replica and the NMOS follower, the lower mirror, its output cascodes, the small PMOS devices, the PMOS followers in the SUM well beside the replica's well, and the upper mirror in two rows. Every matched pair is interleaved finger by finger (M3 with M5, M4 with M6, each diode line of a mirror with its output line), with a dummy at each end of every M3/M5 and M4/M6 row. The Metal4 trunks stand right of the rows, the MIM capacitor lies over them, and the slope resistors stand on the right between two dummies. The finger counts and sizes of M3 to M6 are the table `MATCHED` at the top of `layout/core.py`.
+The picture is generated by `layout/plot.py` from the GDS (`make plot`). From the bottom, the rows hold the M4/M6 pair in two mirrored rows of two 30 um fingers, the neuron and divider switches, the M3/M5 pair in two rows, then the buffer: its small NMOS devices, the input pair with the replica and the NMOS follower, the lower mirror, its output cascodes, the small PMOS devices, the PMOS followers in the SUM well beside the replica's well, and the upper mirror in two rows. Every matched pair is interleaved finger by finger (M3 with M5, M4 with M6, each diode line of a mirror with its output line), with a dummy at each end of every M3/M5 and M4/M6 row. The Metal4 trunks stand right of the rows, the MIM capacitor lies over them, and the slope resistors stand on the right between two dummies. The finger counts and sizes of M3 to M6 are the table `MATCHED` at the top of `layout/core.py`, and the inner nets that the transfer bench probes are labelled in the top cell.
 
 Rows that are not met, and parts that are not built yet, are listed with their reasons in `signoff/pending`.
 
