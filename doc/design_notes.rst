@@ -550,18 +550,19 @@ Where a wake run's iterations go
    The slowest run was measured again with the core extracted and M3 to M6 in their finger sizes (commit d146705, the deck copied from ``signoff sim signoff/anisig.toml wake --corner slow`` with ``rusage all``, slow, code +60). It took 99,850 iterations and 26,271 time points, 6,856 of them rejected, against 99,385 on the schematic, and 1,031 s with six other simulations sharing the 8 cores. READY came at 128 clocks, settle_error_pct was 0.0027 % and VBQ settled at clock 125.2 against 113.2 on the schematic, still before READY. The cause of that later settling was not looked into.
 
 CI time with the core extracted
-   The clean-clone CI of commit 8f13be9, the first with the core extracted in the channel configuration, took 2391 s against 1490 s for commit 62ce182. Its wake runs took 14.6 to 16.9 minutes each against 10.1 to 11.0, and the synapse and transfer runs 210 to 277 s against about 156 s. The iteration count of the slowest wake run barely moved (99,385 to 99,850), so each iteration costs more. Slices of 1.5 us of that run (slow, code +60), each run alone on the machine with ``rusage all``, split the cost:
+   The clean-clone CI of commit 8f13be9, the first with the core extracted in the channel configuration, took 2391 s against 1490 s for commit 62ce182. Its wake runs took 14.6 to 16.9 minutes each against 10.1 to 11.0, and the synapse and transfer runs 210 to 277 s against about 156 s. The iteration count of the slowest wake run barely moved (99,385 to 99,850), so each iteration took longer. Slices of 1.5 us of that run (slow, code +60, ``rusage all``) were timed to split the cost, but their times are too noisy for it:
 
-   =========================================================  ========  ==========
-   deck                                                       time      iterations
-   =========================================================  ========  ==========
-   cells and code drive of commit 308c4d8, schematic          107 s     12,405
-   cells and code drive of commit 8f13be9, core's schematic   128 s     12,420
-   the same with DC sources in place of the PWL code inputs   121 s     12,420
-   the same deck with the core extracted                      139 s     12,856
-   =========================================================  ========  ==========
+   ==========================================================  ==========  ============================
+   deck                                                        iterations  time
+   ==========================================================  ==========  ============================
+   cells and code drive of commit 308c4d8, schematic           12,405      107 s alone, 155 s beside one other run
+   cells and code drive of commit 8f13be9, core's schematic    12,420      128 s alone
+   the same with DC sources in place of the PWL code inputs    12,420      121 s alone
+   the same with the cells of commit 308c4d8                   12,405      122 s alone, 141 s beside one other run
+   the deck of 8f13be9 with the core extracted                 12,856      139 s alone
+   ==========================================================  ==========  ============================
 
-   The PWL code inputs cost 6 %, because every input carries a point at every window edge, even in the wake deck where a window lasts 1 s. The extraction costs 9 %: its 212 transistors (each drawn finger its own device, against 96 in the schematic) and 367 wiring capacitors. The remaining 13 % between the two schematics has not been traced; the cells differ only in the M3 to M6 fingers (eight devices more) and the regulator pair. The centre bench also re-parses its deck at each code of the walk since the code drive became one file (162 s to 275 s for 30 samples). The CI time is listed in ``signoff/pending`` as ci:time.
+   The same deck took 107 s and 155 s in two runs, so differences of 10 to 20 % between these decks are within the spread of the machine and do not show a cause. The extraction adds 212 transistors (each drawn finger its own device, against 96 in the schematic) and 367 wiring capacitors, about a tenth more devices in a wake run. The centre bench also re-parses its deck at each code of the walk since the code drive became one file (162 s to 275 s for 30 samples at one corner, ``signoff sim``). The CI time is listed in ``signoff/pending`` as ci:time.
 
 Power bench
    The power bench spent 85 % of its run on the 128 clocks of a wake before it could measure anything (97,407 iterations at typ). It now starts with PD low and the sequencer in the state that a wake leaves: both sync flops set, the count at 126, released and READY set, given by ``.ic`` on each flop's master nodes (the netlist writer names every flop after its register). The clock gate then holds the flops' clock high, as after a wake, and the CLK pin still toggles. READY and CLAMP are printed through the run and judged by the project's rows power_ready_held and power_clamp_released. At typ the run took 6,138 iterations, and active_uw is 32.693 uW against 32.694 uW from the deck that woke the macro (31.899 uW at code -60 in both).
