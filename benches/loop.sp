@@ -109,6 +109,12 @@ foreach run 1 2 3 4 5 6
     end
   else
     echo "no unity-gain crossing, DC loop gain $&loop_gain_db dB"
+
+    * fail the row when the main loop has no gain; the regulator's case shows in cascode_offset_mv
+    if $probe = 1
+      let phase_margin_deg = 0
+      print phase_margin_deg
+    end
   end
 end
 .endc
