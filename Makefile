@@ -68,6 +68,7 @@ centre200: all
 	signoff sim signoff/anisig.toml centre --corner fast --samples 200 --out build/centre200 -j 2
 
 # Centre sigma with mismatch in one device group at a time
+# The groups switch mismatch off in copies of cells/, so the core is taken from its schematic.
 SHARES_CORNER ?= fast
 SHARES_SAMPLES ?= 60
 SHARE_GROUPS := m3_m4 m5_m6 upper_mirror lower_mirror input_pair slope_resistors rest
@@ -76,7 +77,7 @@ centre_shares: all
 	$(PYTHON) benches/mismatch_groups.py $(SHARE_GROUPS)
 	@for group in $(SHARE_GROUPS); do \
 	  echo "centre_shares: $$group at $(SHARES_CORNER)"; \
-	  signoff sim build/centre_shares/$$group.toml centre --corner $(SHARES_CORNER) \
+	  signoff sim build/centre_shares/$$group.toml centre --corner $(SHARES_CORNER) --schematic \
 	    --samples $(SHARES_SAMPLES) --out build/centre_shares/$$group-$(SHARES_CORNER) -j 2 || exit 1; \
 	done
 

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note below is a failure met while the first cut of a block or bench was made, with its cause and its fix. Every figure outside Core layout is on the schematic. Unless a note names another run, the figures come from the block decks of that design work (ngspice, the corner named); the notes under Transfer and synapse sweeps and Wake bench name the signoff or CI run, or the copied deck, that made each figure.
+Each note below is a failure met while the first cut of a block or bench was made, with its cause and its fix. Every figure is on the schematic unless its note says that the core was extracted. Unless a note names another run, the figures come from the block decks of that design work (ngspice, the corner named); the notes under Transfer and synapse sweeps and Wake bench name the signoff or CI run, or the copied deck, that made each figure.
 
 Current buffer
 --------------
@@ -62,7 +62,7 @@ M4      2 x 1.125 um / 30 um (NMOS)  0.075       M6
 M6      2 x 1.125 um / 30 um (NMOS)  0.075       M4
 ======  ===========================  ==========  =====
 
-The centre offset was split by device group with ``make centre_shares`` (fast, 60 samples). For each group, ``benches/mismatch_groups.py`` writes a copy of the cells with the kit's mismatch turned off (mm_ok=0) on every other instance, and the centre bench runs on that copy (``signoff sim build/centre_shares/GROUP.toml centre --corner fast --samples 60``). The groups draw independently, so their variances add, and each share below is a part of the summed variance. The first column is the finger netlist at the first sizes (M4 and M6 as one 0.75 um / 10 um finger, commit cabb800), the second is the final sizes.
+The centre offset was split by device group with ``make centre_shares`` (fast, 60 samples). For each group, ``benches/mismatch_groups.py`` writes a copy of the cells with the kit's mismatch turned off (mm_ok=0) on every other instance, and the centre bench runs on that copy (``signoff sim build/centre_shares/GROUP.toml centre --corner fast --samples 60``, now with ``--schematic``, since the channel configuration takes the core from its extraction, where the copied cells can't switch mismatch off). The groups draw independently, so their variances add, and each share below is a part of the summed variance. The first column is the finger netlist at the first sizes (M4 and M6 as one 0.75 um / 10 um finger, commit cabb800), the second is the final sizes.
 
 ==============================  =================  =================
 Group                           First sizes        Final sizes
@@ -110,7 +110,7 @@ centre_drift_na         4.935   3.889   5.122
 
 The powerdown bench at fast gave a supply current of 107.84 nA, VOUT at 0.0059 mV and READY at 0.0046 mV, and the power bench at typ gave 33.09 uW (READY held, CLAMP released), against 32.69 uW in the README's CI run, because I_N rose by 0.2 uA in the neuron and in the divider. The synapse bench was not run again, since the change does not reach SUM.
 
-The planted fault neuron_m4_as_m3 now widens both M4 fingers to 10.95 um at 30 um, the W/L of M3. With it, the transfer error at typ was 92.83 % of AVDD (``signoff run signoff/anisig.toml --only faults -j 2``). That run was stopped while its run without faults was still going, so the faults check itself gave no verdict, and the synapse fault was not judged.
+While the core was still simulated from its schematic, the planted fault neuron_m4_as_m3 widened both M4 fingers in cells/neuron.spice to 10.95 um at 30 um, the W/L of M3, and gave a transfer error of 92.83 % at typ (``signoff run signoff/anisig.toml --only faults -j 2``, stopped before its run without faults ended, so that check gave no verdict). Since the core is simulated from its extraction, the fault draws M4's fingers at the count and W/L of M3's in ``layout/core.py`` instead, and gave 91.64 % in the clean-clone CI of commit 8f13be9.
 
 Fingered PMOS stronger than one wide device
    Splitting M3 and M5 into four 1.825 um fingers raised their current at a given gate voltage (narrow-width effect), so VB rose from 0.4997 to 0.5053 AVDD and I_N from 2.02 to 2.08 uA (typ, nominal operating point, with decks copied from the centre run's folders onto typical models). The longer M4 and M6, in fingers 1.5 times as wide, brought VB back to 0.4994 AVDD (transfer bench, vb_frac at typ) at the same W/L, and I_N is now 2.20 uA.
