@@ -588,7 +588,10 @@ M1.d under a single gate contact
    The Metal1 strap over the poly contact of a one-finger device was 0.29 by 0.30 um, 0.087 um2 against the 0.09 um2 of M1.d, and DRC reported 44 such straps. The strap is now 0.32 um wide.
 
 Widths off the PCell grid
-   The PCell snaps a finger width to 10 nm, so a 0.9125 um finger of M3 or M5 is drawn 0.91 um wide (7.28 um for eight fingers against 7.3 um in the schematic), and XM1 is drawn 0.29 um wide against 0.292 um. LVS takes both within its 1 % and matched; the extracted netlist carries the drawn widths. No finger under 0.3 um is off the 10 nm grid, so every device got its contacts.
+   The PCell snaps a finger width to 10 nm, so a 0.9125 um finger of M3 or M5 is drawn 0.91 um wide (7.28 um for eight fingers against 7.3 um in the schematic), and XM1 is drawn 0.29 um wide against 0.292 um. LVS takes both within its 1 % and matched; the extracted netlist carries the drawn widths. No finger under 0.3 um is off the 10 nm grid, so every device got its contacts. At the final sizes the extraction gives M3 and M5 at 1.825 um and M4 and M6 at 1.125 um, as in the schematic (``signoff extract signoff/core.toml``).
 
 Area of the first floorplan
-   With eight fingers of the M3/M5 pair in each row, the rows of 10 um long fingers set the width of the core, and the bounding box came to 28,530 um2. With four fingers a row (a dummy at each end of every row, every other row mirrored) it is 22,934 um2, with DRC and LVS still clean.
+   With eight fingers of the M3/M5 pair in each row, the rows of 10 um long fingers set the width of the core, and the bounding box came to 28,530 um2. With four fingers a row (a dummy at each end of every row, every other row mirrored) it is 22,934 um2, with DRC and LVS still clean. With M4 and M6 as two 30 um fingers each, their row grew to about 190 um and the core to 238 by 173 um. They now go two fingers a row, in two mirrored rows (M4, M6 and M6, M4 between dummies), and the core is 172.2 by 180.4 um, 31,056 um2 (``signoff run signoff/core.toml`` in the clean-clone CI of commit 8f13be9).
+
+Probes lost in the extracted core
+   With the core's layout key, the transfer bench stopped with "no such vector v(xchannel.xcore.xbuffer.aout)" (``signoff sim signoff/anisig.toml transfer --corner typ``), because the extraction is flat and names the net xbuffer_aout. The bench now probes the extracted names, and ``layout/core.py`` labels the three probed nets (xbuffer_aout, xbuffer_xstage_gp, vb) with a text in the top cell. A layout that fails to match keeps only such labelled names, so the transfer bench still runs under the planted neuron fault (91.64 % in the clean-clone CI of commit 8f13be9).

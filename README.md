@@ -68,7 +68,7 @@ Rows that are not met, and parts that are not built yet, are listed with their r
 
 ### Checks not written
 
-The specification asks for a script of the project's own that measures two of the kit's rules (LU.b and the spacing beside wide metal). signoff's drc runs the kit's deck, which holds both rules, and the project writes no copy of a check that signoff makes, so this script is not written.
+The specification asks for a script of the project's own that measures two of the kit's rules (LU.b and the spacing beside wide metal). signoff's drc runs the kit's deck, which holds both rules, and the project writes no copy of a check that signoff makes, so this script is not written. It stands in `signoff/pending` as own_rule_script.
 
 ## Setup and use
 
