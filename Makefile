@@ -6,9 +6,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer layout plot generated logic test signoff centre200 centre_shares crossings clean
+.PHONY: all sequencer model layout plot generated logic test signoff centre200 centre_shares crossings clean
 
-all: sequencer layout
+all: sequencer model layout
 
 # gate-level sequencer on the kit's standard cells
 sequencer: build/sequencer/sequencer.spice
@@ -22,6 +22,13 @@ build/sequencer/sequencer.json: rtl/sequencer.sv flow/sequencer.ys build/sequenc
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top sequencer --power VDDL --ground AVSS
+
+# Verilog-A model of the core, compiled by OpenVAF
+model: build/model/anisig.osdi
+
+build/model/anisig.osdi: model/anisig.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
 
 # drawn core from the kit's PCells (KLayout Python)
 layout: build/layout/core.gds
