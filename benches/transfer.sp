@@ -83,4 +83,14 @@ let pfollower_margin_mv = 1000 * vecmin(first * v(xchannel.xcore.xbuffer_xstage_
 
 print max_error_pct min_step_mv vout_low_frac vout_high_frac vb_frac settle_mv
 print nfollower_margin_mv pfollower_margin_mv
+
+* list VOUT/AVDD of every code near the end of its window
+let k = 0
+while k < 121
+  let index = k * 150 + 148
+  let point_code = k - 60
+  let sample = ratio[$&index]
+  echo "transfer_point $&point_code $&sample"
+  let k = k + 1
+end
 .endc

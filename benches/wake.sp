@@ -78,4 +78,16 @@ let vrefs_clock = vecmax(quiet * phase * (abs(vrefs - vrefs[last]) gt 1e-3 * vre
 
 print ready_clocks settle_error_pct vout_ready vout_final
 print vbn_clock vbnc_clock vbp_clock vbpc_clock vba_clock vbq_clock vrefs_clock
+
+* list PD, READY and VOUT every 50 ns
+linearize v(pd) v(ready) v(vout)
+let k = 0
+while k < length(time)
+  let at = time[$&k]
+  let pd_level = v(pd)[$&k]
+  let ready_level = v(ready)[$&k]
+  let vout_level = v(vout)[$&k]
+  echo "wake_point $&at $&pd_level $&ready_level $&vout_level"
+  let k = k + 10
+end
 .endc

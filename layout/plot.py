@@ -12,16 +12,10 @@ LAYER_PROPERTIES = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/tech/sg1
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0), (126, 0), (128, 0)}
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Write a PNG of the core layout.")
-    parser.add_argument("gds")
-    parser.add_argument("-o", "--output", default="doc/core_layout.png")
-    parser.add_argument("--width", type=int, default=900)
-    arguments = parser.parse_args()
-
+def write_picture(gds, output, width):
     # load the layout with the kit's colours
     view = lay.LayoutView()
-    view.load_layout(arguments.gds, True)
+    view.load_layout(gds, True)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
 
@@ -35,9 +29,18 @@ def main():
     # write the picture at the layout's aspect ratio
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    height = int(arguments.width * box.height() / box.width())
-    view.save_image(arguments.output, arguments.width, height)
-    print(f"plot: wrote {arguments.output} ({arguments.width} x {height})")
+    height = int(width * box.height() / box.width())
+    view.save_image(output, width, height)
+    print(f"plot: wrote {output} ({width} x {height})")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write a PNG of the core layout.")
+    parser.add_argument("gds")
+    parser.add_argument("-o", "--output", default="doc/core_layout.png")
+    parser.add_argument("--width", type=int, default=900)
+    arguments = parser.parse_args()
+    write_picture(arguments.gds, arguments.output, arguments.width)
 
 
 if __name__ == "__main__":
