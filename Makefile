@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout plot generated logic test signoff centre200 centre_shares crossings clean
+.PHONY: all sequencer model layout plot generated logic flow test signoff centre200 centre_shares crossings clean
 
 all: sequencer model layout
 
@@ -60,6 +60,10 @@ logic: build/tb/sequencer_tb
 build/tb/sequencer_tb: tb/sequencer_tb.sv rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ tb/sequencer_tb.sv rtl/sequencer.sv
+
+# sequencer through the stock ORFS flow, timed at slow and fast
+flow:
+	$(PYTHON) flow/run_flow.py build/flow
 
 # the project's own tests
 test: all
