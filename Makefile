@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout plot generated logic flow test signoff centre200 centre_shares crossings clean
+.PHONY: all sequencer model layout plot generated logic flow flow_plot test signoff centre200 centre_shares crossings clean
 
 all: sequencer model layout
 
@@ -64,6 +64,16 @@ build/tb/sequencer_tb: tb/sequencer_tb.sv rtl/sequencer.sv
 # sequencer through the stock ORFS flow, timed at slow and fast
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
+
+# picture of the routed sequencer from the last make flow (committed, written by its generator)
+FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+SEQUENCER_LAYERS := 1/0 5/0 31/0 8/0 10/0 30/0 50/0 67/0 126/0 134/0
+
+flow_plot: $(FLOW_GDS) layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) -o doc/sequencer_layout.png --width 500 --layers $(SEQUENCER_LAYERS)
+
+$(FLOW_GDS):
+	@echo "no routed sequencer in build/flow: run make flow first"; exit 1
 
 # the project's own tests
 test: all

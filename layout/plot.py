@@ -1,4 +1,4 @@
-# Core layout picture
+# Layout picture
 
 import argparse
 import os
@@ -12,11 +12,17 @@ LAYER_PROPERTIES = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/klayout/tech/sg1
 SHOWN = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0), (126, 0), (128, 0)}
 
 
+def layer_pair(text):
+    layer, datatype = text.split("/")
+    return int(layer), int(datatype)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Write a PNG of the core layout.")
+    parser = argparse.ArgumentParser(description="Write a PNG of a layout.")
     parser.add_argument("gds")
     parser.add_argument("-o", "--output", default="doc/core_layout.png")
     parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--layers", nargs="+", type=layer_pair, help="layer/datatype pairs shown")
     arguments = parser.parse_args()
 
     # load the layout with the kit's colours
@@ -26,10 +32,11 @@ def main():
     view.max_hier()
 
     # hide everything but the layers worth seeing
+    shown = set(arguments.layers) if arguments.layers else SHOWN
     item = view.begin_layers()
     while not item.at_end():
         node = item.current()
-        node.visible = (node.source_layer, node.source_datatype) in SHOWN
+        node.visible = (node.source_layer, node.source_datatype) in shown
         item.next()
 
     # write the picture at the layout's aspect ratio
