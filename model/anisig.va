@@ -5,15 +5,18 @@ module anisig_core(SUM, VOUT, CLAMP, AVDD, AVSS);
   inout SUM, VOUT, CLAMP, AVDD, AVSS;
   electrical SUM, VOUT, CLAMP, AVDD, AVSS, settle;
 
-  // static transfer, fitted at typical on the extracted core
-  parameter real centre = 0.0;                                // A, Isum at VOUT = AVDD/2
-  parameter real slope = 0.25e6 from (0:inf);                 // 1/A, d(VOUT/AVDD)/dIsum at the centre
-  parameter real knee_high = 0.75 from (0.5:1);               // VOUT/AVDD where the upper bend starts
-  parameter real knee_low = 0.25 from (0:0.5);                // VOUT/AVDD where the lower bend starts
+  // static transfer and tau, defaults as fitted by the model bench at typ on the extracted core
+  // (signoff sim signoff/anisig.toml model --corner typ)
+  parameter real centre = -3.48e-9;                           // A, Isum at VOUT = AVDD/2
+  parameter real slope = 0.3016e6 from (0:inf);               // 1/A, d(VOUT/AVDD)/dIsum at the centre
+  parameter real knee_high = 0.653 from [0.5:1);              // VOUT/AVDD where the upper bend starts
+  parameter real knee_low = 0.430 from (0:0.5];               // VOUT/AVDD where the lower bend starts
+  parameter real level_high = 0.953 from (0.5:inf);           // VOUT/AVDD that the upper bend approaches
+  parameter real level_low = 0.0188 from (-inf:0.5);          // VOUT/AVDD that the lower bend approaches
 
   // settling and terminals
-  parameter real tau = 300e-9 from (0:inf);                   // s, the VOUT pole after CLAMP falls
-  parameter real sum_frac = 0.45 from (0:1);                  // SUM held at this fraction of AVDD
+  parameter real tau = 525e-9 from (0:inf);                   // s, the VOUT pole after CLAMP falls
+  parameter real sum_frac = 0.449 from (0:1);                 // SUM held at this fraction of AVDD
   parameter real r_sum = 1e3 from (0:inf);                    // Ohm, input resistance at SUM
   parameter real r_out = 1e3 from (0:inf);                    // Ohm, output resistance at VOUT
   parameter real clamp_width = 20e-3 from (0:inf);            // V, smoothing of the CLAMP threshold
@@ -28,12 +31,12 @@ module anisig_core(SUM, VOUT, CLAMP, AVDD, AVSS);
     isum = (sum_frac * avdd - V(SUM, AVSS)) / r_sum;
 
     // straight line through the centre, bent at the knees
-    // Each bend is an exponential approach to its rail that meets the line with equal slope.
+    // Each bend is an exponential approach to its level that meets the line with equal slope.
     line = 0.5 + slope * (isum - centre);
     if (line > knee_high)
-      frac = 1 - (1 - knee_high) * exp(-(line - knee_high) / (1 - knee_high));
+      frac = level_high - (level_high - knee_high) * exp(-(line - knee_high) / (level_high - knee_high));
     else if (line < knee_low)
-      frac = knee_low * exp((line - knee_low) / knee_low);
+      frac = level_low + (knee_low - level_low) * exp((line - knee_low) / (knee_low - level_low));
     else
       frac = line;
 
