@@ -185,18 +185,31 @@ def simplex(cost, start, steps, iterations):
 def fit_transfer(isum, vout, avdd, iterations=1500):
     """Fit centre, slope, knees and levels to a core sweep.
 
-    The centre is the measured crossing of AVDD/2, so the model holds it exactly. The rest is a
-    minimax search of the largest deviation over the sweep, in units of 1/uA for the slope.
+    The centre is the measured crossing of AVDD/2, so the model holds it exactly. A sweep that
+    stays on one side of AVDD/2 has its centre fitted with the rest, beyond the sweep's end. The
+    rest is a minimax search of the largest deviation over the sweep, with the slope in 1/uA and
+    a free centre in uA.
     """
     isum, vout, avdd = check_sweep(isum, vout, avdd)
     frac = vout / avdd
-    centre = crossing(isum, frac)
-    slope = centre_slope(isum, frac, centre)
-    if not slope > 0:
-        raise SweepError("the sweep falls at its centre")
+    if np.all(frac < 0.5) or np.all(frac > 0.5):
+        end = -1 if frac[0] < 0.5 else 0
+        slope = centre_slope(isum, frac, isum[end])
+        if not slope > 0:
+            raise SweepError("the sweep falls at its end")
+        centre = None
+        reach = min((0.5 - frac[end]) / slope, 20 * UNIT_A)
+        centre_start = isum[end] + reach
+    else:
+        centre = crossing(isum, frac)
+        slope = centre_slope(isum, frac, centre)
+        if not slope > 0:
+            raise SweepError("the sweep falls at its centre")
 
     def params_of(point):
-        return dict(zip(SHAPE, (point[0] / UNIT_A,) + tuple(point[1:])), centre=centre)
+        shape = dict(zip(SHAPE, (point[0] / UNIT_A,) + tuple(point[1:5])))
+        shape["centre"] = centre if centre is not None else point[5] * UNIT_A
+        return shape
 
     def cost(point):
         try:
@@ -206,11 +219,14 @@ def fit_transfer(isum, vout, avdd, iterations=1500):
 
     # start from a plain line bent halfway to each end of the sweep
     start = [slope * UNIT_A,
-             0.5 + 0.5 * (frac[-1] - 0.5),
-             0.5 - 0.5 * (0.5 - frac[0]),
-             min(frac[-1] + 0.02, 1.2),
-             max(frac[0] - 0.02, -0.2)]
+             0.5 + 0.5 * max(frac[-1] - 0.5, 0.02),
+             0.5 - 0.5 * max(0.5 - frac[0], 0.02),
+             min(max(frac[-1], 0.52) + 0.02, 1.2),
+             max(min(frac[0], 0.48) - 0.02, -0.2)]
     steps = [0.05 * start[0], 0.05, -0.05, 0.01, -0.01]
+    if centre is None:
+        start.append(centre_start / UNIT_A)
+        steps.append(0.5)
     point, _ = simplex(cost, start, steps, iterations)
 
     # restart once from the result to leave a collapsed simplex
