@@ -147,6 +147,9 @@ def model_deck(params, vdd):
         "ISUM SUM AVSS dc 0",
         "NCORE SUM VOUT CLAMP AVDD AVSS core_model",
         f".model core_model anisig_core {values}",
+        "",
+        "* Tighten the Newton tolerances, because the default reltol leaves 1 mV near the knees.",
+        ".options reltol=1e-7 vntol=1e-9",
         ".control",
         f"pre_osdi {OSDI}",
         "set num_threads=1",
@@ -162,20 +165,27 @@ MODEL_PARAMETERS = ("centre", "slope", "knee_high", "knee_low", "level_high", "l
                     "sum_frac")
 
 
+def first_crossing(time, wave, level):
+    """Time at which wave first passes level, by linear interpolation."""
+    side = wave >= level
+    changes = np.nonzero(side[1:] != side[:-1])[0]
+    if changes.size == 0:
+        raise BenchError(f"the wave never crosses {level:.4g}")
+    k = changes[0]
+    return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
+
+
 def settling_time(time, vout, clamp, final):
     """Time from CLAMP's mid-point to VOUT at 1 - 1/e of its final level."""
     if not final > 0:
         raise BenchError("final VOUT is not positive")
-    released = np.nonzero(clamp < 0.5 * clamp[0])[0]
-    target = np.nonzero(vout >= (1 - np.exp(-1)) * final)[0]
-    if released.size == 0 or target.size == 0:
-        raise BenchError("VOUT did not settle after CLAMP fell")
-    k = target[0]
-    if k == 0 or target[0] < released[0]:
+    if vout[0] >= (1 - np.exp(-1)) * final:
         raise BenchError("VOUT was up before CLAMP fell")
-    level = (1 - np.exp(-1)) * final
-    crossed = time[k - 1] + (level - vout[k - 1]) * (time[k] - time[k - 1]) / (vout[k] - vout[k - 1])
-    return crossed - time[released[0]]
+    released = first_crossing(time, clamp, 0.5 * clamp[0])
+    risen = first_crossing(time, vout, (1 - np.exp(-1)) * final)
+    if risen < released:
+        raise BenchError("VOUT rose before CLAMP fell")
+    return risen - released
 
 
 def main():
