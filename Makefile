@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout plot generated logic test signoff centre200 centre_shares crossings clean
+.PHONY: all sequencer model layout plot generated logic test signoff centre200 centre_shares crossings model_codes model_spread clean
 
 all: sequencer model layout
 
@@ -93,6 +93,24 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,tt_passives_wcs,tt_
 
 crossings: all
 	signoff sim benches/crossings.toml transfer loop powerdown synapse --corner $(CROSSINGS) --out build/crossings -j 2
+
+# Fitted model over the 121 net codes at typ, slow and fast
+model_codes: all
+	rm -rf build/model_codes
+	signoff sim signoff/anisig.toml model --corner typ,slow,fast --out build/model_codes -j 2
+	$(PYTHON) model/runs.py codes build/model_codes/spec/model --out build/model_codes/codes
+
+# Typ-fitted model with its centre spread by the centre sigma at typ
+# The default sigma is centre_sigma at typ from the clean-clone CI of commit 8f13be9.
+SPREAD_SIGMA_NA ?= 25.12
+SPREAD_INSTANCES ?= 200
+SPREAD_SEED ?= 1
+
+model_spread: all
+	rm -rf build/model_spread
+	signoff sim signoff/anisig.toml model --corner typ --out build/model_spread/fit -j 2
+	$(PYTHON) model/runs.py spread build/model_spread/fit/spec/model/typ --sigma-na $(SPREAD_SIGMA_NA) \
+	  --instances $(SPREAD_INSTANCES) --seed $(SPREAD_SEED) --out build/model_spread
 
 clean:
 	rm -rf build
