@@ -6,7 +6,7 @@ module anisig_core(SUM, VOUT, CLAMP, AVDD, AVSS);
   electrical SUM, VOUT, CLAMP, AVDD, AVSS, settle;
 
   // static transfer and tau, defaults as fitted by the model bench at typ on the extracted core
-  // (signoff sim signoff/anisig.toml model --corner typ)
+  // (signoff sim signoff/anisig.toml model --corner typ, commit be2739e)
   parameter real centre = -3.48e-9;                           // A, Isum at VOUT = AVDD/2
   parameter real slope = 0.3016e6 from (0:inf);               // 1/A, d(VOUT/AVDD)/dIsum at the centre
   parameter real knee_high = 0.653 from [0.5:1);              // VOUT/AVDD where the upper bend starts
