@@ -189,9 +189,9 @@ def settling_time(time, vout, clamp, final):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    header = Path(environment("SIGNOFF_HEADER")).resolve()
+    netlist = Path(environment("SIGNOFF_NETLIST")).resolve()
     vdd = float(environment("SIGNOFF_VDD"))
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing; run make model")
