@@ -51,15 +51,22 @@ benches/code_steps.spice: benches/code_steps.py
 benches/buffer_open.spice: benches/buffer_open.py cells/buffer.spice
 	$(PYTHON) benches/buffer_open.py -i cells/buffer.spice -o $@
 
-# self-checking sequencer testbench in Icarus
-logic: build/tb/sequencer_tb
+# self-checking sequencer testbench and reset test in Icarus
+logic: build/tb/sequencer_tb build/tb/sequencer_reset_tb
 	vvp -n build/tb/sequencer_tb | tee build/tb/sequencer_tb.log
 	grep -q '^failures = 0$$' build/tb/sequencer_tb.log
 	grep -q '^unknown_outputs = 0$$' build/tb/sequencer_tb.log
+	vvp -n build/tb/sequencer_reset_tb | tee build/tb/sequencer_reset_tb.log
+	grep -q '^unknown_outputs = 0$$' build/tb/sequencer_reset_tb.log
+	grep -q '^reset_failures = 0$$' build/tb/sequencer_reset_tb.log
 
 build/tb/sequencer_tb: tb/sequencer_tb.sv rtl/sequencer.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ tb/sequencer_tb.sv rtl/sequencer.sv
+
+build/tb/sequencer_reset_tb: tb/sequencer_reset_tb.sv tb/anisig_logic.sv rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s sequencer_reset_tb -o $@ $^
 
 # the project's own tests
 test: all
