@@ -101,11 +101,16 @@ def read_columns(path, count, points):
     return data
 
 
+# bias and power gate from their schematics, as in the core's own bench; signoff's netlist holds the core
+CELL_INCLUDES = [f".include {ROOT / 'cells' / name}.spice" for name in ("bias", "power_gate")]
+
+
 def sweep_deck(header, netlist):
     return "\n".join([
         "* anisig core sweep for the model fit",
         f".include {header}",
         f".include {netlist}",
+        *CELL_INCLUDES,
         BENCH.format(clamp="dc 0"),
         ".save v(vout) v(avdd) v(sum)",
         ".control",
@@ -124,6 +129,7 @@ def clamp_deck(header, netlist):
         "* anisig core settling after CLAMP falls, code 0",
         f".include {header}",
         f".include {netlist}",
+        *CELL_INCLUDES,
         BENCH.format(clamp=f"pwl(0 {{vdd}} {fall} {{vdd}} {CLAMP_FALL_S + 1e-9:.4g} 0)"),
         ".save v(vout) v(clamp)",
         ".control",
