@@ -24,8 +24,8 @@ XM2D M2N4 GN M2N3 AVSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0
 XM2E AVDD GN M2N4 AVSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ segment of S2 = 2*S4
 
 * slope resistors
-XRU RTOP VOUT AVSS rhigh w=0.5u l=111u b=1 $ 2R, about 700 kOhm at typ
-XRD VOUT AVSS AVSS rhigh w=0.5u l=111u b=1 $ 2R, matched to XRU
+XRU RTOP VOUT AVSS rhigh w=0.5u l=100u b=1 $ 2R, about 630 kOhm at typ, sized for equal transfer error with wcs and bcs passives
+XRD VOUT AVSS AVSS rhigh w=0.5u l=100u b=1 $ 2R, matched to XRU
 XMRS RTOP PDI AVDD AVDD sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 0.2% of 2R, so the Thevenin centre stays at AVDD/2
 
 * gate switches

@@ -416,10 +416,10 @@ def floorplan(core):
     core.row("pmos", [output(), diode(), output(), diode()])
 
     # slope resistors between dummies
-    core.rhigh(0.5, 111, 1, "AVSS", "AVSS")
-    core.rhigh(0.5, 111, 1, "RTOP", "VOUT")
-    core.rhigh(0.5, 111, 1, "VOUT", "AVSS")
-    core.rhigh(0.5, 111, 1, "AVSS", "AVSS")
+    core.rhigh(0.5, 100, 1, "AVSS", "AVSS")
+    core.rhigh(0.5, 100, 1, "RTOP", "VOUT")
+    core.rhigh(0.5, 100, 1, "VOUT", "AVSS")
+    core.rhigh(0.5, 100, 1, "AVSS", "AVSS")
 
 
 def build(path):
