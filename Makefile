@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout plot generated logic flow flow_plot test signoff centre200 centre_shares crossings model_codes model_spread clean
+.PHONY: all sequencer model layout generated logic flow test signoff centre200 centre_shares crossings model_codes model_spread aperture datasheet clean
 
 all: sequencer model layout
 
@@ -35,12 +35,6 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.py
 	$(PYTHON_EXE) layout/core.py -o $@
-
-# picture of the drawn core (committed, written by its generator)
-plot: doc/core_layout.png
-
-doc/core_layout.png: build/layout/core.gds layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $< -o $@ --width 700
 
 # bench netlists written by their generators (committed)
 generated: benches/code_steps.spice benches/buffer_open.spice
@@ -71,16 +65,6 @@ build/tb/sequencer_reset_tb: tb/sequencer_reset_tb.sv tb/anisig_logic.sv rtl/seq
 # sequencer through the stock ORFS flow, timed at slow and fast
 flow:
 	$(PYTHON) flow/run_flow.py build/flow
-
-# picture of the routed sequencer from the last make flow (committed, written by its generator)
-FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
-SEQUENCER_LAYERS := 1/0 5/0 31/0 8/0 10/0 30/0 50/0 67/0 126/0 134/0
-
-flow_plot: $(FLOW_GDS) layout/plot.py
-	$(PYTHON_EXE) layout/plot.py $(FLOW_GDS) -o doc/sequencer_layout.png --width 500 --layers $(SEQUENCER_LAYERS)
-
-$(FLOW_GDS):
-	@echo "no routed sequencer in build/flow: run make flow first"; exit 1
 
 # the project's own tests
 test: all
@@ -132,6 +116,19 @@ model_spread: all
 	signoff sim signoff/anisig.toml model --corner typ --out build/model_spread/fit -j 2
 	$(PYTHON) model/runs.py spread build/model_spread/fit/spec/model/typ --sigma-na $(SPREAD_SIGMA_NA) \
 	  --instances $(SPREAD_INSTANCES) --seed $(SPREAD_SEED) --out build/model_spread
+
+# PD aperture before a rising CLK edge, on transistors at typ, slow and fast
+APERTURE_LEADS ?= 3n,3.5n,4n,4.5n,5n,5.5n,6n,6.5n
+
+aperture: all
+	signoff sim benches/datasheet.toml aperture --corner typ,slow,fast --at lead=$(APERTURE_LEADS) --out build/aperture -j 2
+
+# datasheet plots (committed, written by their generator) from a signoff run of the channel,
+# make model_spread and make flow
+DATASHEET_RUN ?= build/signoff/anisig
+
+datasheet: layout
+	$(PYTHON) doc/datasheet_plots.py --run $(DATASHEET_RUN) -o doc
 
 clean:
 	rm -rf build

@@ -53,12 +53,23 @@ Every row that binds at every corner is met at every crossing: monotonic, swing_
 Transfer error
 --------------
 
-transfer_error binds at typical only (8 % of AVDD, stretch 5 %), and the run prints it at every crossing. It is missed at two of them:
+transfer_error binds at typical only (8 % of AVDD, stretch 5 %), and the run prints it at every crossing. In the run above it was missed at two of them:
 
-* tt_passives_wcs, 8.62 %. The transistors are typical here, so this case is listed in ``signoff/pending``. The slope resistors take the kit's wcs sheet resistance (1700 ohm against 1360 ohm typical), and the centre slope of VOUT follows them. With bcs passives the error is 5.52 %. It has not been mended. A mend needs a slope that depends less on the absolute resistance of rhigh, for example the kit's rppd, whose sheet resistance moves by 10 % between wcs and bcs against 25 % for rhigh, or a trim. Either changes the neuron's resistors, their layout and the knees, so it is left to a change of its own.
+* tt_passives_wcs, 8.62 %. The transistors are typical here. The slope resistors take the kit's wcs sheet resistance (1700 ohm against 1360 ohm typical), and the centre slope of VOUT follows them. With bcs passives the error was 5.52 %.
 * ff_cold_high, 9.33 %. No transfer row binds at this corner, because the specification holds the error at typical only.
 
-The stretch row (5 %) is missed at every crossing, between 5.35 % and 9.33 %.
+The slope resistors were then shortened from 111 to 100 um, which gives about the same error with wcs and bcs passives (design notes, Transfer error with wcs passives). The transfer bench was run again at every crossing and at typ on commit d5986d4 (``signoff sim benches/crossings.toml transfer --corner ...`` with the core extracted, in two runs), and every other bench was left as above:
+
+============================  ==========  ==========  ============  ============  ===============  ===============  =======
+Figure                        ss_hot_low  ff_hot_low  ff_cold_high  ss_cold_high  tt_passives_wcs  tt_passives_bcs  typ
+============================  ==========  ==========  ============  ============  ===============  ===============  =======
+transfer.max_error_pct        3.273       7.217       9.736         4.173         6.870            6.619            4.387
+transfer.min_step_mv          0.5214      0.8616      1.774         0.7001        0.7236           1.011            0.8204
+transfer.vout_high_frac       0.9690      0.9522      0.9306        0.9637        0.9634           0.9543           0.9602
+transfer.vout_low_frac        0.02734     0.04570     0.06333       0.02622       0.03068          0.03883          0.03361
+============================  ==========  ==========  ============  ============  ===============  ===============  =======
+
+With the shorter resistors the transfer error at tt is 6.87 % with wcs passives and 6.62 % with bcs passives, so the case with wcs passives is met. The error is 9.74 % at ff_cold_high, where no transfer row binds. The stretch row (5 %) is met at typ and at the two slow crossings and missed at the other four.
 
 Cascode regulator
 -----------------

@@ -16,6 +16,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("typ", "slow", "fast")
 CODES = ("60", "0", "-60")
+
+# layers of the routed sequencer: devices, poly, metals and the top metals
+SEQUENCER_LAYERS = {(1, 0), (5, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -109,11 +112,13 @@ def plot_spread(path, output):
     plt.close(figure)
 
 
-def plot_layout(gds, output, width):
+def plot_layout(gds, output, width, shown=None):
     sys.path.insert(0, str(ROOT / "layout"))
     import plot
 
-    plot.write_picture(str(gds), str(output), width)
+    if not Path(gds).is_file():
+        raise FileNotFoundError(f"{gds} is missing")
+    plot.write_picture(str(gds), str(output), width, shown or plot.SHOWN)
 
 
 def main():
@@ -121,6 +126,7 @@ def main():
     parser.add_argument("--run", default="build/signoff/anisig", help="signoff's folder of the channel configuration")
     parser.add_argument("--spread", default="build/model_spread/spread.csv", help="CSV of make model_spread")
     parser.add_argument("--gds", default="build/layout/core.gds")
+    parser.add_argument("--flow-gds", default="build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds", help="routed sequencer of make flow")
     parser.add_argument("--wake-corner", default="typ")
     parser.add_argument("-o", "--output", default="doc")
     arguments = parser.parse_args()
@@ -140,6 +146,8 @@ def main():
     plot_spread(arguments.spread, output / "spread.png")
     print("datasheet_plots: core layout")
     plot_layout(arguments.gds, output / "core_layout.png", 700)
+    print("datasheet_plots: routed sequencer")
+    plot_layout(arguments.flow_gds, output / "sequencer_layout.png", 500, SEQUENCER_LAYERS)
     print(f"datasheet_plots: wrote the plots into {output}")
 
 

@@ -48,6 +48,20 @@ Too much sink current on the upper side
 M3 width scaled from a narrow sample
    Scaling the width from a 1/10 um device underestimated the current factor, because of the narrow-width effect. The 7.3 um width was found at the final size, giving VB/AVDD = 0.4997 at typ.
 
+Transfer error with wcs passives
+   At tt with the kit's wcs passives the transfer error was 8.62 % against the specification's 8 % (crossings run on commit 7e6d5c0), because the slope resistors take the 25 % higher sheet resistance of rhigh and the centre slope follows them. At 111 um the slope was already steeper than the logistic's at typ (0.30 /uA against 0.25 /uA in the model bench), so the resistors were shortened. The core alone was swept on its schematic with the model bench (``signoff sim benches/crossings.toml model --schematic``), which gave 8.57 % at tt with wcs passives against 8.62 % for the channel:
+
+   ======  ==============  ==============  =====
+   Length  tt, wcs         tt, bcs         typ
+   ======  ==============  ==============  =====
+   111 um  8.57 %          5.55 %          4.68 %
+   100 um  6.82 %          6.65 %          4.42 %
+   94 um   5.69 %          7.38 %          4.63 %
+   89 um   4.73 %          8.08 %          4.92 %
+   ======  ==============  ==============  =====
+
+   At 100 um the two passive extremes give about the same error, and the error at typ falls too. The layout and the schematic now draw 100 um, and the channel's transfer bench on the extracted core gave 6.87 % at tt with wcs passives and 4.39 % at typ (commit d5986d4). VOUT/AVDD at fast is 0.916 at +6 uA and 0.110 at -6 uA on the core's schematic, against 0.85 and 0.15.
+
 Centre offset
 -------------
 
@@ -595,3 +609,38 @@ Area of the first floorplan
 
 Probes lost in the extracted core
    With the core's layout key, the transfer bench stopped with "no such vector v(xchannel.xcore.xbuffer.aout)" (``signoff sim signoff/anisig.toml transfer --corner typ``), because the extraction is flat and names the net xbuffer_aout. The bench now probes the extracted names, and ``layout/core.py`` labels the three probed nets (xbuffer_aout, xbuffer_xstage_gp, vb) with a text in the top cell. A layout that fails to match keeps only such labelled names, so the transfer bench still runs under the planted neuron fault (91.64 % in the clean-clone CI of commit 8f13be9).
+
+Core model
+----------
+
+The notes below come from fitting ``model/anisig.va`` in the model bench (``signoff sim signoff/anisig.toml model``) on the extracted core. The model itself is described in Core model, in doc/.
+
+Bends towards the rails
+   With the two bends approaching 0 and AVDD, the best minimax fit of the core's sweeps left 2.90, 2.23 and 3.19 % of AVDD at typ, slow and fast, so fast missed the specification's 3 %. These figures came from a scratch script over the same sweeps, not from a project run. The levels that the bends approach are now free parameters (level_high, level_low), because the transistors flatten well inside the rails (0.93 AVDD at fast), and the model bench gave 1.01, 0.93 and 1.23 % (commit be2739e).
+
+Model sweep off its own equations
+   With ngspice's default reltol, the compiled model was up to 0.96 mV away from its own equations near the upper knee, because Newton stopped within its tolerance at each step of the DC sweep. The model sweep now runs with reltol=1e-7 and vntol=1e-9, which leaves 5 nV.
+
+No crossing under the neuron fault
+   With M4 drawn at M3's W/L, VOUT stays below AVDD/2 over the whole sweep, and the bench first stopped with an error where it interpolates the crossing. A missing crossing is a real result under that fault, so the fit now places the centre beyond the end of the sweep and the project's row model_centre reports it (about 16 to 32 uA, an extrapolation that only shows that the crossing lies far outside the sweep).
+
+Logic bench
+-----------
+
+Reset from time 0 in Icarus
+   A reset held from time 0 through a declaration's initial value gives the flops no edge, so they stayed unknown (PDL also stops the clock, so no clock edge cleared them either). The reset test now starts every input unknown and asserts the resets 1 ns later, as the supplies come up.
+
+Node names in XSPICE
+   ngspice node names ignore case, so a source node DCLK and a digital node dclk were one node, and the adc_bridge stayed unknown without any error. The decks keep analog source nodes (SRC_*) and digital nodes (*_logic) apart.
+
+d_cosim delay and start-up
+   d_cosim has a default output delay of 1 ns, as the bridges have, and its outputs are still 0 in the operating point, before Icarus posts any value, so CLAMP was low and VOUT unclamped at the start. The decks set 10 ps delays on every bridge and on d_cosim, start from zero with uic, and begin the power-down checks 100 ns into each run.
+
+A vvp that can't be loaded
+   ngspice then prints only a warning about mismatched port counts and exits with 0. The bench treats any error or warning line in an ngspice log as a failed run.
+
+Sequencer flow
+--------------
+
+Power grid on a 40 um core
+   With a 40 by 40 um core in an 80 um die, the platform's power grid stopped with PDN-0185 ("Insufficient width (39.84 um) to add straps on layer TopMetal1"). The platform draws 2.2 um TopMetal1 and TopMetal2 stripes at a 75.6 um pitch, 13.6 um from the core's edge. The die is now 100 by 100 um with the core from 20 to 80 um, so the die is much larger than the 904 um2 of cells. In the macro, the sequencer's cells are placed without a ring of their own, and the area estimate in the datasheet counts the cells only.
