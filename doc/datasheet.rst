@@ -13,21 +13,21 @@ for the net code n = x0 w0 + x1 w1 + x2 w2 + x3 w3 from -60 to +60, where each w
 Pins
 ----
 
-===========  =========  ======================================================================
-Pin          Direction  Function
-===========  =========  ======================================================================
-AVDD         supply     1.08 to 1.32 V
-AVSS         supply     ground
-IREF         input      reference current, 1 uA into the pin
-X3 to X0     input      activation bits, one a synapse
-Wi_4         input      sign of weight i (1 is negative)
-Wi_3 to Wi_0 input      magnitude of weight i, 0 to 15 units of 100 nA
-PD           input      power-down, asserted high
-CLK          input      16 MHz clock of the sequencer
-RST_N        input      asynchronous reset of the sequencer, asserted low
-VOUT         output     neuron output, for a sampling capacitor
-READY        output     high once VOUT has settled after power-down
-===========  =========  ======================================================================
+============  =========  ======================================================================
+Pin           Direction  Function
+============  =========  ======================================================================
+AVDD          supply     1.08 to 1.32 V
+AVSS          supply     ground
+IREF          input      reference current, 1 uA into the pin
+X3 to X0      input      activation bits, one a synapse
+Wi_4          input      sign of weight i (1 is negative), i from 0 to 3
+Wi_3 to Wi_0  input      magnitude of weight i, 0 to 15 units of 100 nA
+PD            input      power-down, asserted high
+CLK           input      16 MHz clock of the sequencer
+RST_N         input      asynchronous reset of the sequencer, asserted low
+VOUT          output     neuron output, for a sampling capacitor
+READY         output     high once VOUT has settled after power-down
+============  =========  ======================================================================
 
 Every digital input is a CMOS level of the AVDD domain.
 
@@ -48,9 +48,214 @@ VOUT load                200 fF cap_cmim to AVSS, and no DC load
 Operation
 ---------
 
-The net code n sets the net current into the neuron. A positive weight steers NMOS unit sinks onto the summing node and a negative one steers PMOS unit sources, so a positive code raises VOUT. VOUT is a DC level: sample it with the 200 fF capacitor once READY is high, and change the inputs only while you are not sampling. VOUT moves within a few microseconds of a code change (the model's pole, tau, is 0.29 to 0.85 us over the corners).
+The net code n sets the net current into the neuron. A positive weight steers NMOS unit sinks onto the summing node and a negative one steers PMOS unit sources, so a positive code raises VOUT. VOUT is a DC level. Sample it with the 200 fF capacitor once READY is high, and change the inputs only while you are not sampling. VOUT follows a code change within a few microseconds (the model's pole, tau, is 0.29 to 0.85 us over the corners in the model bench of CI 3f187e8).
 
 While PD is high, the bias, buffer, neuron and logic supply are off, IREF is pulled to AVSS, VOUT is clamped to AVSS and READY is low. After PD falls, the sequencer counts rising CLK edges, releases the clamp at the 64th and raises READY at the 128th, by which time VOUT is within 1 % of its final value.
 
 .. image:: wake.png
    :alt: PD, READY and VOUT through one wake-up at typ, codes +60, 0 and -60
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit 3f187e8 (``.ci/run``, which runs ``signoff run signoff/anisig.toml``), with AVDD, IREF, the inputs and the 200 fF load as in Operating conditions. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. "Extracted" means the drawn core (buffer, neuron, divider) simulated from its extraction with every other block on its schematic. Where a bench runs several codes, the worst one is given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 10 16 16 12
+
+   * - Parameter
+     - Conditions
+     - Netlist
+     - typ / slow / fast
+     - Limit
+     - Run
+   * - Transfer error, max \|VOUT/AVDD - f(n/10)\|
+     - channel, all 121 codes
+     - extracted
+     - 4.387 % / - / -
+     - at most 8 % at typ (5 % stretch)
+     - CI 3f187e8
+   * - Transfer error of the core alone
+     - core, Isum -6 to +6 uA in 0.1 uA steps
+     - extracted
+     - 4.40 / 14.58 / 16.68 %
+     - none away from typ
+     - CI 3f187e8, model bench
+   * - Smallest step between adjacent codes
+     - channel, all 121 codes
+     - extracted
+     - 0.820 / 0.233 / 2.161 mV
+     - above 0 (monotonic)
+     - CI 3f187e8
+   * - VOUT/AVDD at code +60
+     - channel
+     - extracted
+     - 0.9602 / 0.9833 / 0.9158
+     - at least 0.85
+     - CI 3f187e8
+   * - VOUT/AVDD at code -60
+     - channel
+     - extracted
+     - 0.0336 / 0.0133 / 0.1100
+     - at most 0.15
+     - CI 3f187e8
+   * - Centre offset, sigma
+     - Isum at VOUT = AVDD/2, 30 mismatch samples
+     - extracted
+     - 25.38 / 21.03 / 30.31 nA
+     - at most 60 nA
+     - CI 3f187e8
+   * - Centre drift
+     - -40, 27 and 85 C
+     - extracted
+     - 4.60 nA / - / -
+     - at most 30 nA (stretch)
+     - CI 3f187e8
+   * - Summed synapse current error
+     - current into the buffer at SUM, 121 codes and mixed-sign codes
+     - extracted
+     - 15.89 / 8.13 / 17.52 nA
+     - at most 50 nA
+     - CI 3f187e8
+   * - READY after PD falls
+     - codes +60, 0, -60, PD falling 15.6 ns before a rising CLK edge
+     - extracted, gate-level sequencer
+     - 128 / 128 / 128 clocks
+     - exactly 128
+     - CI 3f187e8
+   * - VOUT error at READY
+     - against its final value, codes +60, 0, -60
+     - extracted, gate-level sequencer
+     - 0.469 / 0.282 / 0.061 %
+     - at most 1 %
+     - CI 3f187e8
+   * - Supply current in power-down
+     - PD high, CLK running, IREF excluded, 1.32 V, 85 C
+     - extracted, gate-level sequencer
+     - - / - / 105.6 nA
+     - at most 200 nA
+     - CI 3f187e8
+   * - VOUT in power-down
+     - PD high, CLK running
+     - extracted, gate-level sequencer
+     - 0.0005 / 0.0004 / 0.0061 mV
+     - at most 10 mV
+     - CI 3f187e8
+   * - Active power
+     - after READY, codes +60 and -60, 1.2 V
+     - extracted, gate-level sequencer
+     - 33.25 uW / - / -
+     - at most 80 uW
+     - CI 3f187e8
+   * - Overshoot of a code step
+     - code 0, -60, 0, +60, 0
+     - extracted
+     - 0.010 / 0.149 / 0.008 %
+     - at most 10 % of the step
+     - CI 3f187e8
+   * - Phase margin, both buffer loops
+     - main loop at -6, 0, +6 uA; cascode regulator at codes -5, 0, +60
+     - schematic
+     - 65.04 / 64.69 / 65.04 deg
+     - at least 45 deg
+     - CI 3f187e8
+   * - Model agreement, max \|VOUT(model) - VOUT(transistors)\|
+     - core, Isum -6 to +6 uA, model fitted at the same corner
+     - model against extracted
+     - 0.875 / 0.843 / 0.804 % of AVDD
+     - at most 3 %
+     - CI 3f187e8
+   * - Fitted centre of the model
+     - core, no mismatch
+     - model of extracted
+     - -3.27 / 3.51 / -11.90 nA
+     - -100 to +100 nA (the project's row model_centre)
+     - CI 3f187e8
+   * - Transfer error over 200 offset instances
+     - model fitted at typ, centre spread with a sigma of 25.38 nA, seed 1
+     - model
+     - mean 4.623 %, worst 4.636 %
+     - 
+     - ``make model_spread`` on commit 3f187e8
+   * - PD aperture
+     - PD's fall before a rising CLK edge, 50 % points
+     - extracted, gate-level sequencer
+     - 4.0 to 4.5 / 5.5 to 6.0 / 3.0 to 3.5 ns
+     - 
+     - aperture bench, ``signoff sim`` on commit 55d7cac
+   * - Sequencer bench failures
+     - RTL in Icarus with the core model, PD swept over one clock period, both orders of RST_N and PD
+     - RTL and model
+     - 0
+     - 0
+     - CI 3f187e8
+   * - Unknown outputs after reset
+     - reset test in Icarus alone
+     - RTL
+     - 0
+     - 0
+     - CI 3f187e8
+   * - Sequencer setup and hold slack
+     - routed, slow (1.08 V) and fast (1.32 V) Liberty, 5 % derate
+     - routed gates
+     - setup 8.780 ns, hold 0.129 ns
+     - at least 0
+     - CI 3f187e8
+   * - Routing violations of the sequencer
+     - the PDK's stock OpenROAD flow
+     - routed gates
+     - 0
+     - 0
+     - CI 3f187e8
+
+The transfer binds at typical only. Away from typ the slope follows the process and the passives: it is steeper at slow and flatter at fast, as the transfer plot shows, while every corner keeps the swing and the monotonic step.
+
+.. image:: spread.png
+   :alt: Histogram of the model's transfer error over 200 instances with spread centres
+
+Area
+----
+
+The drawn core (buffer, neuron and divider) is 172.2 by 180.4 um, so core.area_um2 is 31,056 um2 (its bounding box, as signoff reports it in the CI run of commit 3f187e8). The macro is estimated at about 0.09 mm2 (89,700 um2) by ``doc/area_estimate.py``: each schematic block's device footprints (every device grown by 1 um on both axes) are scaled by the drawn core's ratio of area to footprint (5.75), the sequencer's cells (800 um2 after synthesis) are placed at 50 % utilisation, and the sum is multiplied by 1.2 for the wiring between blocks. The bias block, the four synapses and the power gate are not drawn yet, so the figure is an estimate.
+
+.. image:: core_layout.png
+   :alt: Layout of the core
+
+The sequencer, routed alone by the PDK's stock OpenROAD flow, takes 904 um2 of cells (46 cells). The flow puts it in a 100 by 100 um die because the platform's power grid needs that much room, which the macro does not.
+
+.. image:: sequencer_layout.png
+   :alt: Routed sequencer
+
+Integration notes
+-----------------
+
+IREF
+   Feed IREF from a 1 uA source whose output resistance is at least 1 GOhm and whose capacitance, with the wiring, is at most 1 pF, because the IREF node must settle within the wake-up (at most 2.5 pF in all). The source should be 0 A while PD is high and may ramp up with PD's fall over 100 ns. IREF is pulled to AVSS inside the macro while PD is high. Every current in the macro is a copy of IREF, so the unit current and the transfer scale with it.
+
+PD and RST_N
+   PD is the normal way into and out of power-down. RST_N clears the sequencer whatever PD does, and the macro's outputs follow the sequencer after it (CLAMP high, READY low). Release RST_N before PD falls, or hold PD high until RST_N has risen. When RST_N rises after PD has fallen, the count starts from RST_N's rise instead. Both orders are checked in the logic bench.
+
+CLK
+   Run CLK whenever you wake the macro. Inside the macro the flops see CLK OR PD OR READY, so no clock runs in power-down or after READY, and PD's fall makes no clock edge. You may stop CLK after READY has risen or keep it running, because the flops see no edges then.
+
+PD aperture
+   READY rises at the 128th rising CLK edge after PD falls, provided PD falls far enough ahead of a rising edge for that edge to count. If PD falls inside an aperture before a rising edge, that edge is lost and READY rises one clock later (the 129th edge). The aperture was measured on transistors (the aperture bench, with the power gate, the clock gate, the gate-level sequencer and the rest of the macro, the core extracted), as the time from PD's 50 % point to CLK's 50 % point:
+
+   ======  ====================  ====================
+   Corner  Edge counted at       Edge lost at
+   ======  ====================  ====================
+   typ     4.5 ns ahead or more  4.0 ns ahead or less
+   slow    6.0 ns ahead or more  5.5 ns ahead or less
+   fast    3.5 ns ahead or more  3.0 ns ahead or less
+   ======  ====================  ====================
+
+   Drop PD at least 6 ns before a rising CLK edge, for example in the middle of CLK's low phase (15.6 ns ahead), to get exactly 128 clocks. The aperture is set by the PD buffer, the VDDL header, PDL (2.9 to 4.7 ns from PD's fall) and the flops' recovery time.
+
+VOUT
+   VOUT is a high-impedance node (about 320 kOhm at the centre at typ, from the slope of the transfer) and must drive capacitance only. The transfer and the wake-up are specified with a 200 fF cap_cmim, and the total capacitance on VOUT must stay at or below 0.35 pF for VOUT to settle within 1 % by READY. A resistive load of R_L shifts VOUT by about 320 kOhm / R_L of its distance from AVDD/2, so 30 MOhm already costs 1 % of the swing. Sample VOUT after READY and keep switching edges away from it. Note that VOUT kicks up briefly when PD falls, while it is still clamped: the wake runs, which list VOUT every 50 ns, show 0.10 V at typ (0.034 V at slow, 0.061 V at fast) 3 ns after PD's fall and 2 mV 50 ns later (CI 3f187e8).
+
+Plots
+-----
+
+The plots are written by ``doc/datasheet_plots.py`` (``make datasheet``) from signoff's run folder of the channel (spec/values.csv and the transfer and wake run logs), the CSV of ``make model_spread`` and the two layouts. The ones in this folder come from the run folder of the clean-clone CI run of commit 3f187e8 and from ``make model_spread`` on that commit.

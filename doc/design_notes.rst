@@ -33,6 +33,20 @@ Cascode regulator margin short at code +60, slow
 Cascode regulator out of range at fast, high codes
    At fast the cascode gate GC falls as the code rises, because the cascodes carry little current at 1.1 V of drain-source voltage. At +60 GC has to reach about 20 mV to hold OUTB at DNB, below where XMGL2 stays saturated, so the regulator's loop gain is 1.0 dB and OUTB sits 25.7 mV above DNB (``signoff sim signoff/anisig.toml loop --corner fast``). No size of the pair or the load reaches the 5 mV of the project's row cascode_tracking: a 4u/4u load gave 21.9 mV, an 8u/2u load 17.8 mV and a 2u/2u pair 33.3 mV. The mirror carries about 0.27 uA there, so the error is part of what the transfer bench measures at fast, where its rows are met. The row is listed in ``signoff/pending``.
 
+Cascode regulator at the hot crossings
+   cascode_tracking is also missed at ss, 1.08 V, 85 C (6.6 mV) and ff, 1.08 V, 85 C (28.9 mV), both at code +60 (Crossings, in doc/). Three sizes of the regulator were run there with the loop bench on commit 3f187e8 (``signoff sim benches/crossings.toml loop --corner ss_hot_low,ff_hot_low`` in a copy of the project with the size changed and ``make generated`` rerun). The drawn sizes are from the crossings run on commit 7e6d5c0:
+
+   ====================================  ==========  ==========
+   Regulator                             ss_hot_low  ff_hot_low
+   ====================================  ==========  ==========
+   as drawn (pair 5u/0.5u, load 1u/2u)   6.6 mV      28.9 mV
+   load 4u/4u                            3.85 mV     25.4 mV
+   load 8u/2u                            4.80 mV     21.3 mV
+   pair 2u/2u                            9.86 mV     36.5 mV
+   ====================================  ==========  ==========
+
+   The larger loads meet the row at ss_hot_low and none comes near 5 mV at ff_hot_low, where GC has to fall below the saturation of XMGL2, as at the fast corner. The phase margins stayed above 66 degrees in every case. None of the three was adopted, because none removes the miss at the fast corner or at ff_hot_low.
+
 Nested continue in the loop deck
    In ngspice's control language, ``continue`` in an inner ``foreach`` went on with the next pass of the outer loop and skipped the rest of the inner one (ngspice-45). The loop deck therefore walks one flat list of runs, each naming its break and its code.
 
@@ -578,6 +592,8 @@ CI time with the core extracted
 
    The same deck took 107 s and 155 s in two runs, so differences of 10 to 20 % between these decks are within the spread of the machine and do not show a cause. The extraction adds 212 transistors (each drawn finger its own device, against 96 in the schematic) and 367 wiring capacitors, about a tenth more devices in a wake run. The centre bench also re-parses its deck at each code of the walk since the code drive became one file (162 s to 275 s for 30 samples at one corner, ``signoff sim``). The CI time is listed in ``signoff/pending`` as ci:time.
 
+   The clean-clone CI of commit 3f187e8, which adds the model, logic and flow benches and two planted faults, took 2326 s. Its wake runs took 13.3 to 14.9 minutes each, the model bench 15 to 19 s a corner, the logic bench 31 s and the flow 65 s, and signoff's faults group grew from 282 s to 426 s. The nine wake runs on eight cores set the time of the spec group (1874 s).
+
 Power bench
    The power bench spent 85 % of its run on the 128 clocks of a wake before it could measure anything (97,407 iterations at typ). It now starts with PD low and the sequencer in the state that a wake leaves: both sync flops set, the count at 126, released and READY set, given by ``.ic`` on each flop's master nodes (the netlist writer names every flop after its register). The clock gate then holds the flops' clock high, as after a wake, and the CLK pin still toggles. READY and CLAMP are printed through the run and judged by the project's rows power_ready_held and power_clamp_released. At typ the run took 6,138 iterations, and active_uw is 32.693 uW against 32.694 uW from the deck that woke the macro (31.899 uW at code -60 in both).
 
@@ -644,3 +660,18 @@ Sequencer flow
 
 Power grid on a 40 um core
    With a 40 by 40 um core in an 80 um die, the platform's power grid stopped with PDN-0185 ("Insufficient width (39.84 um) to add straps on layer TopMetal1"). The platform draws 2.2 um TopMetal1 and TopMetal2 stripes at a 75.6 um pitch, 13.6 um from the core's edge. The die is now 100 by 100 um with the core from 20 to 80 um, so the die is much larger than the 904 um2 of cells. In the macro, the sequencer's cells are placed without a ring of their own, and the area estimate in the datasheet counts the cells only.
+
+PD aperture
+-----------
+
+The aperture bench (``benches/aperture.sp``, run by ``make aperture`` from ``benches/datasheet.toml``, outside CI) is the wake bench cut down to three clocks: PD falls a time lead before the third rising CLK edge, both at their 50 % points, and the bench prints the edge, counted from PD's fall, at which the first synchroniser flop sets, and PDL's delay from PD. The DC point is taken with PD high, so VDDL starts discharged, as after a long power-down. The first version ran to the ninth edge and took 5 minutes a run, and the three-clock version takes 75 to 150 s. The figures come from ``signoff sim benches/datasheet.toml aperture --corner C --at lead=...`` on commit 55d7cac, in several runs:
+
+======  ===============  ====================  ===============
+Corner  PDL after PD     First edge counted    Edge lost
+======  ===============  ====================  ===============
+typ     3.38 ns          4.5 ns and 5 ns       3 to 4 ns
+slow    4.70 ns          6, 8 and 10 ns        4 to 5.5 ns
+fast    2.87 ns          3.5 to 5 ns           1.5 to 3 ns
+======  ===============  ====================  ===============
+
+The aperture is about 1 ns longer than PDL's delay, which is the flops' recovery time and the reset gate. The wake bench drops PD 15.6 ns ahead of an edge, well outside it at every corner.
