@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Sequencer logic bench
-
-    python3 benches/logic.py [--dir DIR] [--keep]     (DIR defaults to $SIGNOFF_DIR)
-"""
+"""Sequencer logic bench"""
 
 import argparse
 import os
