@@ -50,6 +50,19 @@ module sequencer_reset_tb;
     end
   endtask
 
+  // assert both resets, check the outputs, release a quarter period after the next falling edge
+  task automatic pulse_reset(input string when);
+    rst_pd = 1'b1;
+    rst_n = 1'b0;
+    #1;
+    check_reset(by_pdl, "PDL instance", when);
+    check_reset(by_rst_n, "RST_N instance", when);
+    @(negedge clk);
+    #(PERIOD / 4);
+    rst_pd = 1'b0;
+    rst_n = 1'b1;
+  endtask
+
   // check outputs at both CLK edges through a whole count
   task automatic follow_count(input string when);
     repeat (2 * (LAST + 4)) begin
@@ -99,25 +112,9 @@ module sequencer_reset_tb;
     // reset after READY, then in the middle of a count
     $display("reset test: reset after READY and during a count");
     @(negedge clk);
-    rst_pd = 1'b1;
-    rst_n = 1'b0;
-    #1;
-    check_reset(by_pdl, "PDL instance", "after a reset after READY");
-    check_reset(by_rst_n, "RST_N instance", "after a reset after READY");
-    @(negedge clk);
-    #(PERIOD / 4);
-    rst_pd = 1'b0;
-    rst_n = 1'b1;
+    pulse_reset("after a reset after READY");
     repeat (LAST / 2) @(posedge clk);
-    rst_pd = 1'b1;
-    rst_n = 1'b0;
-    #1;
-    check_reset(by_pdl, "PDL instance", "after a reset at half count");
-    check_reset(by_rst_n, "RST_N instance", "after a reset at half count");
-    @(negedge clk);
-    #(PERIOD / 4);
-    rst_pd = 1'b0;
-    rst_n = 1'b1;
+    pulse_reset("after a reset at half count");
     follow_count("after a reset at half count");
 
     $display("unknown_outputs = %0d", unknown_outputs);
