@@ -61,13 +61,29 @@ def read_spread(path):
     return [float(row["max_error_pct"]) for row in rows]
 
 
+def read_values(path):
+    """Figures of signoff's spec/values.csv by row and corner."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or not {"row", "where", "value"} <= set(rows[0]):
+        raise ValueError(f"{path}: not a table of row, where and value")
+    values = {}
+    for row in rows:
+        values.setdefault((row["row"], row["where"].split()[0]), []).append(float(row["value"]))
+    return values
+
+
 def plot_transfer(run, output):
+    values = read_values(run / "spec" / "values.csv")
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     ideal = [1 / (1 + math.exp(-code / 10)) for code in range(-60, 61)]
     axes.plot(range(-60, 61), ideal, color="black", linewidth=2.5, alpha=0.3, label="1/(1+exp(-n/10))")
     for corner, style in zip(CORNERS, ("-", "--", ":")):
         codes, ratios = transfer_points(run / "spec" / "transfer" / corner / "run.log")
-        axes.plot(codes, ratios, style, linewidth=1.2, label=corner)
+        label = corner
+        if ("transfer_error", corner) in values:
+            label += f" (max error {max(values[('transfer_error', corner)]):.2f} % of AVDD)"
+        axes.plot(codes, ratios, style, linewidth=1.2, label=label)
     axes.set_xlabel("net code n (Isum = n x 100 nA)")
     axes.set_ylabel("VOUT / AVDD")
     axes.set_xlim(-60, 60)

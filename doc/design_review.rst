@@ -56,7 +56,7 @@ The plan of the channel was read before any design work, by readers who had no p
      - READY comes at edge 129 at some corners when PD falls inside a flop's recovery window around a CLK edge.
      - can fail wake_ready
      - Aperture written in the datasheet. Benches drop PD in the middle of the CLK low phase. The testbench sweeps PD's fall across one period.
-     - sequencer testbench (sweep of 25 offsets); wake bench
+     - logic bench (16 offsets of PD's fall over one period, around the model); wake bench; the aperture bench on transistors (4.0 to 4.5 ns at typ, 5.5 to 6.0 ns at slow, 3.0 to 3.5 ns at fast), written in the datasheet
    * - 10
      - A 3 pF IREF node that carries the unit gates is within 0.1% only at clock 60 at slow, and VBP near clock 100, after CLAMP releases at 64.
      - degrades wake_settle

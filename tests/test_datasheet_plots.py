@@ -69,3 +69,15 @@ def test_spread_needs_its_column(tmp_path):
     table.write_text("instance,error\n0,4.5\n")
     with pytest.raises(ValueError):
         datasheet_plots.read_spread(table)
+
+
+def test_values_by_row_and_corner(tmp_path):
+    table = tmp_path / "values.csv"
+    table.write_text("row,where,value,unit,netlist\nwake_settle,typ code=60,0.4,%,schematic\nwake_settle,typ code=0,0.1,%,schematic\n"
+                     "transfer_error,typ,4.39,% of AVDD,schematic\n")
+    values = datasheet_plots.read_values(table)
+    assert values[("wake_settle", "typ")] == [0.4, 0.1]
+    assert values[("transfer_error", "typ")] == [4.39]
+    table.write_text("name,value\nwake_settle,0.4\n")
+    with pytest.raises(ValueError):
+        datasheet_plots.read_values(table)
