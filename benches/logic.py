@@ -28,7 +28,7 @@ PD_HOLD = 16 * PERIOD
 
 # A PD fall within one edge time of a rising CLK edge may count that edge or not, so both
 # counts are accepted there. The RTL has no other aperture, and the one on transistors is set by
-# the power gate and is measured by the wake bench.
+# the power gate and is measured by the aperture bench.
 APERTURE = EDGE
 
 # the specification's power-down clamp limit

@@ -20,28 +20,13 @@ CLAMP_FALL_S = 100e-9
 STOP_S = 3e-6
 
 BENCH = """\
-* supplies and reference
+* supplies
 VAVDD AVDD 0 dc {{vdd}}
 VAVSS AVSS 0 dc 0
-IIREF 0 IREF dc 1u
-RIREF IREF 0 1g
-CIREF IREF 0 1p
 
-* power-down low, clamp through 1 kOhm
-VPD DPD 0 dc 0
-RPD DPD PD 1k
+* clamp through 1 kOhm
 VCLAMP DCLAMP 0 {clamp}
 RCLAMP DCLAMP CLAMP 1k
-
-XPOWER PD PDI PDB VDDL PDL AVDD AVSS power_gate
-XBIAS IREF PDI PDB VBN VBNC VBP VBPC VBA VBQ VREFS AVDD AVSS bias
-XCORE SUM VOUT CLAMP VREFS VBA VBQ PDI PDB AVDD AVSS core
-XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
-
-* net current drawn out of SUM
-ISUM SUM AVSS dc 0
-RSUM SUM AVSS 1g
-CSUM SUM AVSS 60f
 
 .options method=gear reltol=1e-4
 """
@@ -101,8 +86,9 @@ def read_columns(path, count, points):
     return data
 
 
-# bias and power gate from their schematics, as in the core's own bench; signoff's netlist holds the core
-CELL_INCLUDES = [f".include {ROOT / 'cells' / name}.spice" for name in ("bias", "power_gate")]
+# bias, power gate, reference and load as in the core's own bench; signoff's netlist holds the core
+CELL_INCLUDES = [f".include {ROOT / 'cells' / name}.spice" for name in ("bias", "power_gate")] + [
+    f".include {ROOT / 'benches' / 'core_drive.spice'}"]
 
 
 def sweep_deck(header, netlist):

@@ -131,7 +131,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches |
 | rtl/, tb/ | the sequencer in SystemVerilog, its Icarus testbenches, the reset test and the top's clock and output gates for the logic bench |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer; `run_flow.py`, `sta_corner.tcl` and `orfs/`, the stock ORFS flow with its settings and constraints |
 | signoff/ | the configurations (whole channel, drawn core), the locked limits and the pending list |
