@@ -253,7 +253,7 @@ PD aperture
    Drop PD at least 6 ns before a rising CLK edge, for example in the middle of CLK's low phase (15.6 ns ahead), to get exactly 128 clocks. The aperture is set by the PD buffer, the VDDL header, PDL (2.9 to 4.7 ns from PD's fall) and the flops' recovery time.
 
 VOUT
-   VOUT is a high-impedance node (about 320 kOhm at the centre at typ, from the slope of the transfer) and must drive capacitance only. The transfer and the wake-up are specified with a 200 fF cap_cmim, and the total capacitance on VOUT must stay at or below 0.35 pF for VOUT to settle within 1 % by READY. A resistive load of R_L shifts VOUT by about 320 kOhm / R_L of its distance from AVDD/2, so 30 MOhm already costs 1 % of the swing. Sample VOUT after READY and keep switching edges away from it. Note that VOUT kicks up briefly when PD falls, while it is still clamped: the wake runs, which list VOUT every 50 ns, show 0.10 V at typ (0.034 V at slow, 0.061 V at fast) 3 ns after PD's fall and 2 mV 50 ns later (CI 3f187e8).
+   VOUT is a high-impedance node (about 320 kOhm at the centre at typ, from the slope of the transfer) and must drive capacitance only. The transfer and the wake-up are specified with a 200 fF cap_cmim, and the total capacitance on VOUT must stay at or below 0.35 pF for VOUT to settle within 1 % by READY. A resistive load of R_L shifts VOUT by about 320 kOhm / R_L of its distance from AVDD/2, so 30 MOhm already costs 1 % of the swing. Sample VOUT after READY and keep switching edges away from it. Note that VOUT kicks up briefly when PD falls, while it is still clamped: the wake runs (extracted core), which list VOUT every 50 ns, show 0.10 V at typ (0.034 V at slow, 0.061 V at fast) 3 ns after PD's fall and 2 mV 50 ns later (CI 3f187e8).
 
 Plots
 -----

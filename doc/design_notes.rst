@@ -34,7 +34,7 @@ Cascode regulator out of range at fast, high codes
    At fast the cascode gate GC falls as the code rises, because the cascodes carry little current at 1.1 V of drain-source voltage. At +60 GC has to reach about 20 mV to hold OUTB at DNB, below where XMGL2 stays saturated, so the regulator's loop gain is 1.0 dB and OUTB sits 25.7 mV above DNB (``signoff sim signoff/anisig.toml loop --corner fast``). No size of the pair or the load reaches the 5 mV of the project's row cascode_tracking: a 4u/4u load gave 21.9 mV, an 8u/2u load 17.8 mV and a 2u/2u pair 33.3 mV. The mirror carries about 0.27 uA there, so the error is part of what the transfer bench measures at fast, where its rows are met. The row is listed in ``signoff/pending``.
 
 Cascode regulator at the hot crossings
-   cascode_tracking is also missed at ss, 1.08 V, 85 C (6.6 mV) and ff, 1.08 V, 85 C (28.9 mV), both at code +60 (Crossings, in doc/). Three sizes of the regulator were run there with the loop bench on commit 3f187e8 (``signoff sim benches/crossings.toml loop --corner ss_hot_low,ff_hot_low`` in a copy of the project with the size changed and ``make generated`` rerun). The drawn sizes are from the crossings run on commit 7e6d5c0:
+   cascode_tracking is also missed at ss, 1.08 V, 85 C (6.6 mV) and ff, 1.08 V, 85 C (28.9 mV), both at code +60 (Crossings, in doc/). Three sizes of the regulator were run there with the loop bench (the channel on its schematic blocks) on commit 3f187e8 (``signoff sim benches/crossings.toml loop --corner ss_hot_low,ff_hot_low`` in a copy of the project with the size changed and ``make generated`` rerun). The drawn sizes are from the crossings run on commit 7e6d5c0:
 
    ====================================  ==========  ==========
    Regulator                             ss_hot_low  ff_hot_low
@@ -637,6 +637,9 @@ Bends towards the rails
 Model sweep off its own equations
    With ngspice's default reltol, the compiled model was up to 0.96 mV away from its own equations near the upper knee, because Newton stopped within its tolerance at each step of the DC sweep. The model sweep now runs with reltol=1e-7 and vntol=1e-9, which leaves 5 nV.
 
+Model rows printed as schematic
+   The first model bench listed core, bias and power_gate in its cell key, so that signoff's netlist held the bias and power gate. signoff then printed the model rows as met on the schematic, although the core in the sweep was extracted. The bench now names core alone and includes the bias, the power gate and the drive around the core from cells/ and benches/, as the core's own bench does, and the figures did not move (0.8748 % at typ).
+
 No crossing under the neuron fault
    With M4 drawn at M3's W/L, VOUT stays below AVDD/2 over the whole sweep, and the bench first stopped with an error where it interpolates the crossing. A missing crossing is a real result under that fault, so the fit now places the centre beyond the end of the sweep and the project's row model_centre reports it (about 16 to 32 uA, an extrapolation that only shows that the crossing lies far outside the sweep).
 
@@ -664,7 +667,7 @@ Power grid on a 40 um core
 PD aperture
 -----------
 
-The aperture bench (``benches/aperture.sp``, run by ``make aperture`` from ``benches/datasheet.toml``, outside CI) is the wake bench cut down to three clocks: PD falls a time lead before the third rising CLK edge, both at their 50 % points, and the bench prints the edge, counted from PD's fall, at which the first synchroniser flop sets, and PDL's delay from PD. The DC point is taken with PD high, so VDDL starts discharged, as after a long power-down. The first version ran to the ninth edge and took 5 minutes a run, and the three-clock version takes 75 to 150 s. The figures come from ``signoff sim benches/datasheet.toml aperture --corner C --at lead=...`` on commit 55d7cac, in several runs:
+The aperture bench (``benches/aperture.sp``, run by ``make aperture`` from ``benches/datasheet.toml``, outside CI) is the wake bench cut down to three clocks: PD falls a time lead before the third rising CLK edge, both at their 50 % points, and the bench prints the edge, counted from PD's fall, at which the first synchroniser flop sets, and PDL's delay from PD. The DC point is taken with PD high, so VDDL starts discharged, as after a long power-down. The first version ran to the ninth edge and took 5 minutes a run, and the three-clock version takes 75 to 150 s. The bench runs the whole macro with the core extracted and every other block, the gate-level sequencer included, on its schematic. The figures come from ``signoff sim benches/datasheet.toml aperture --corner C --at lead=...`` on commit 55d7cac, in several runs:
 
 ======  ===============  ====================  ===============
 Corner  PDL after PD     First edge counted    Edge lost
@@ -675,3 +678,6 @@ fast    2.87 ns          3.5 to 5 ns           1.5 to 3 ns
 ======  ===============  ====================  ===============
 
 The aperture is about 1 ns longer than PDL's delay, which is the flops' recovery time and the reset gate. The wake bench drops PD 15.6 ns ahead of an edge, well outside it at every corner.
+
+A lead that signoff did not see
+   The first sweep stopped with "the deck of bench aperture never uses {lead}", although the deck set ``.param pd_fall={3 * period - lead}``. signoff reads a parameter's use from the text after the equals sign up to the first space, so it saw only ``{3``. The expression is now written without spaces, ``{3*period-lead}``.

@@ -71,7 +71,7 @@ The plan of the channel was read before any design work, by readers who had no p
      - About 1,500 PSP devices over three 13 us wake cycles take 9 to 47 minutes a corner.
      - misses the CI aim
      - Clock stopped in power-down and after READY, PD high for 0.55 us (2 us in the first cut), one PD cycle and one code a run. One typ run is timed first. The power bench starts in the state that a wake leaves instead of waking the macro.
-     - CI time in the README: 2391 s on the clean-clone run of commit 8f13be9, over the aim of 30 minutes, with wake runs of 14.6 to 16.9 minutes each; listed in ``signoff/pending`` as ci:time and ci:wake_run_time (1490 s and 10.1 to 11.0 minutes on the schematic at commit 62ce182)
+     - CI time in the README: 2326 s on the clean-clone run of commit 3f187e8 (2391 s at 8f13be9), over the aim of 30 minutes, with wake runs of 13.3 to 14.9 minutes each; listed in ``signoff/pending`` as ci:time and ci:wake_run_time (1490 s and 10.1 to 11.0 minutes on the schematic at commit 62ce182)
    * - 13
      - The crossings left out fast and hot at low supply.
      - degrades margin
@@ -116,17 +116,17 @@ The first cut of the whole channel was read again before the core was drawn: its
      - A wake run took 1,582 to 1,763 s in CI on another 8-core machine, against signoff's cap of 1,800 s a run. At typ, code +60 the deck took 100,218 Newton iterations, 88 % of its time in device evaluation, and extraction adds devices.
      - blocks every landing on a slower machine
      - PD falls after 0.55 us and the run stops 2.45 us after READY (4 to 5 % fewer iterations), and the power bench starts in the state that a wake leaves. A profile shows that 93 % of the iterations follow the clock through the kit's cells, which already take no more time points than they need at the default step control. Every looser step control that was tried stopped at some corner, so the aim of a quarter of the iterations is not reached.
-     - iteration counts in the design notes (Where a wake run's iterations go): 99,385 at slow, code +60 on the schematic and 99,850 with the core extracted. Wake runs of 14.6 to 16.9 minutes and 2391 s in all in the clean-clone CI of commit 8f13be9, listed in ``signoff/pending`` as ci:wake_run_time (three attempts) and ci:time
+     - iteration counts in the design notes (Where a wake run's iterations go): 99,385 at slow, code +60 on the schematic and 99,850 with the core extracted. Wake runs of 13.3 to 14.9 minutes and 2326 s in all in the clean-clone CI of commit 3f187e8, listed in ``signoff/pending`` as ci:wake_run_time (three attempts) and ci:time
    * - 19
      - The buffer's output cascode regulator (XMGA, XMGB, XMGL1, XMGL2 driving GC) is a feedback amplifier whose stability is not shown. At code -60 VOUT is too low for the output stack, GC rails, and an AC run finds no unity-gain crossing, which voids the loop run.
      - blocks loop_stability
      - The loop bench opens the regulator at GC as well as the main loop, and prints both margins as phase_margin_deg. The regulator is opened at codes -5, 0 and +60, where it is linear, and the bench prints OUTB - DNB there for the project's row cascode_tracking (at most 5 mV). Its pair is 5u/0.5u, for 60 degrees at code +60, slow. At fast, code +60, GC would have to fall to about 20 mV, so OUTB sits 25.7 mV above DNB.
-     - loop bench at every corner: smallest margin 65.04, 64.69 and 65.04 degrees at typ, slow and fast in the clean-clone CI of commit 8f13be9; cascode_tracking is missed at fast (25.7 mV) and listed in ``signoff/pending``
+     - loop bench at every corner: smallest margin 65.04, 64.69 and 65.04 degrees at typ, slow and fast in the clean-clone CI of commit 3f187e8; cascode_tracking is missed at fast (25.7 mV) and at the two hot crossings at 1.08 V, and listed in ``signoff/pending`` with its attempts
    * - 20
      - The centre sigma was 42, 35 and 50 nA at typ, slow and fast (30 samples, schematic), against the 40 nA target, and each extracted finger draws its own width error.
      - degrades margin of centre_sigma
      - M3 to M6 are written as the drawn fingers. The offset was split by device group: the single 0.75 um finger of M4 and of M6 set two thirds of the variance. M4 and M6 became two 1.125 um / 30 um fingers each, and the buffer's lower mirror now sets most of the offset.
-     - centre bench on the extracted core at three corners: 25.12, 20.91 and 29.70 nA at typ, slow and fast in the clean-clone CI of commit 8f13be9; 200 samples at fast, 30.28 nA on the schematic (``make centre200``, design notes, Centre offset)
+     - centre bench on the extracted core at three corners: 25.38, 21.03 and 30.31 nA at typ, slow and fast in the clean-clone CI of commit 3f187e8; 200 samples at fast, 30.28 nA on the schematic (``make centre200``, design notes, Centre offset)
    * - 21
      - The benches drove the synapse codes in three ways.
      - degrades upkeep
@@ -136,9 +136,9 @@ The first cut of the whole channel was read again before the core was drawn: its
      - The loop bench builds the core from its blocks, so it stays on the schematic once the core is drawn.
      - hides the extracted core from the stability check
      - The loop bench says so. The step bench steps the code from 0 to -60, 0, +60 and 0 through the channel, so it runs on the extracted core, and prints the largest overshoot for the project's row step_overshoot (at most 10 %).
-     - step bench at every corner: 0.017, 0.229 and 0.008 % at typ, slow and fast in the clean-clone CI of commit 8f13be9
+     - step bench at every corner: 0.010, 0.149 and 0.008 % at typ, slow and fast in the clean-clone CI of commit 3f187e8
    * - 23
      - The planted fault neuron_m4_as_m3 patched cells/neuron.spice. Once core has its layout key, the extraction of the unchanged layout is simulated, and the fault is no longer caught.
      - blocks CI
      - The fault patches ``layout/core.py`` (M4's fingers drawn at the count and W/L of M3's) and is rebuilt by ``make layout``. The probed inner nets of the core are labelled in the layout, so the transfer bench still finds them in a faulty layout that does not match.
-     - faults check on transfer_error: 91.64 % under the fault in the clean-clone CI of commit 8f13be9
+     - faults check on transfer_error: 91.50 % under the fault in the clean-clone CI of commit 3f187e8; its second entry fails the project's row model_centre (16,130 to 31,182 nA)
