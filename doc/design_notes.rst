@@ -594,7 +594,7 @@ CI time with the core extracted
 
    The clean-clone CI of commit 3f187e8, which adds the model, logic and flow benches and two planted faults, took 2326 s. Its wake runs took 13.3 to 14.9 minutes each, the model bench 15 to 19 s a corner, the logic bench 31 s and the flow 65 s, and signoff's faults group grew from 282 s to 426 s. The nine wake runs on eight cores set the time of the spec group (1874 s).
 
-   ``signoff run signoff/anisig.toml --only faults`` on its own first reruns the whole spec group on a clean copy, two runs at a time, and on commit 1316242 it stopped after 60 minutes with every fault reported as an error ("signoff had not finished after 60 minutes"), before any fault had run. In a whole run the faults reuse the spec group's results (426 s in the CI of commit 3f187e8). To check one fault while you work, apply its patch to a copy and run its bench with ``signoff sim``.
+   ``signoff run signoff/anisig.toml --only faults`` on its own first reruns the whole spec group on a clean copy (two ngspice runs were seen at a time), and on commit 1316242 it stopped after 60 minutes with every fault reported as an error ("signoff had not finished after 60 minutes"), before any fault had run. In a whole run the faults reuse the spec group's results (426 s in the CI of commit 3f187e8). To check one fault while you work, apply its patch to a copy and run its bench with ``signoff sim``.
 
 Power bench
    The power bench spent 85 % of its run on the 128 clocks of a wake before it could measure anything (97,407 iterations at typ). It now starts with PD low and the sequencer in the state that a wake leaves: both sync flops set, the count at 126, released and READY set, given by ``.ic`` on each flop's master nodes (the netlist writer names every flop after its register). The clock gate then holds the flops' clock high, as after a wake, and the CLK pin still toggles. READY and CLAMP are printed through the run and judged by the project's rows power_ready_held and power_clamp_released. At typ the run took 6,138 iterations, and active_uw is 32.693 uW against 32.694 uW from the deck that woke the macro (31.899 uW at code -60 in both).
