@@ -33,8 +33,13 @@ build/model/anisig.osdi: model/anisig.va
 # drawn core from the kit's PCells (KLayout Python)
 layout: build/layout/core.gds
 
+# The kit's PCell library writes and deletes its modules in the temporary folder, so each
+# build gets a folder of its own: signoff builds faults side by side.
 build/layout/core.gds: layout/core.py
-	$(PYTHON_EXE) layout/core.py -o $@
+	mkdir -p $(@D)
+	scratch=$$(mktemp -d $(CURDIR)/$(@D)/pcells.XXXXXX) && \
+	  TMPDIR=$$scratch $(PYTHON_EXE) layout/core.py -o $@; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 # bench netlists written by their generators (committed)
 generated: benches/code_steps.spice benches/buffer_open.spice
