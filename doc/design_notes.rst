@@ -628,6 +628,9 @@ Area of the first floorplan
 Probes lost in the extracted core
    With the core's layout key, the transfer bench stopped with "no such vector v(xchannel.xcore.xbuffer.aout)" (``signoff sim signoff/anisig.toml transfer --corner typ``), because the extraction is flat and names the net xbuffer_aout. The bench now probes the extracted names, and ``layout/core.py`` labels the three probed nets (xbuffer_aout, xbuffer_xstage_gp, vb) with a text in the top cell. A layout that fails to match keeps only such labelled names, so the transfer bench still runs under the planted neuron fault (91.64 % in the clean-clone CI of commit 8f13be9).
 
+Layout builds side by side
+   The clean-clone CI of commit 3904474 ended SIGNOFF FAIL because one build of a planted neuron fault stopped with FileNotFoundError. signoff builds the faults neuron_m4_as_m3 and neuron_m4_as_m3_model side by side, both with ``make layout``, and the kit's PCell library writes each preprocessed module to the temporary folder as NAME_pre.py, imports it and deletes it, so two builds with one TMPDIR can delete each other's file. Seventeen pairs of ``make layout`` in two copies of commit 3904474 with the neuron fault applied, started together or 0.05 to 0.8 s apart, did not fail, so the window is narrow. Eight imports of the PCell library at once, six times over, lost a file in 7 of 48 imports with TMPDIR=/tmp (rfcmim, bondpad and via_stack modules) and in none of 48 with a folder of their own (a scratch script that imports the library, not kept). The layout rule of the Makefile now makes a fresh folder under build/layout for each build, points TMPDIR at it and removes it afterwards.
+
 Core model
 ----------
 
