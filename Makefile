@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout generated logic flow test signoff centre200 centre_shares crossings model_codes model_spread aperture datasheet clean
+.PHONY: all sequencer model layout generated logic flow test signoff centre200 centre_shares crossings wake_cube model_codes model_spread aperture datasheet clean
 
 all: sequencer model layout
 
@@ -103,6 +103,12 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,tt_passives_wcs,tt_
 
 crossings: all
 	signoff sim benches/crossings.toml transfer loop powerdown synapse --corner $(CROSSINGS) --out build/crossings -j 2
+
+# Wake at code -60 at every corner of the cube of ss and ff, supplies and temperatures
+CUBE := slow,fast,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_cold_low,ss_hot_high
+
+wake_cube: all
+	signoff sim benches/crossings.toml wake --corner $(CUBE) --at code=-60 --out build/wake_cube -j 4
 
 # Fitted model over the 121 net codes at typ, slow and fast
 model_codes: all
