@@ -61,26 +61,40 @@ XMUO4 VOUT DP AVDD AVDD sg13_lv_pmos w=40u l=4u ng=4 ad=13.6p as=13.6p pd=80.68u
 * cascode gate GC is regulated to hold OUTB at DNB. The diode-side cascode may
 * drop out of saturation at idle (fast corner); the regulator still matches Vds.
 XMLC1 DN VBQ DNB AVSS sg13_lv_nmos w=16u l=2u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ sets the bottom Vds near 0.07 V at 6 uA
-XMLB1A DNB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ narrow enough to keep Vgs above the cascode drop at idle
-XMLB1B DNB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ narrow enough to keep Vgs above the cascode drop at idle
-XMLB1C DNB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ narrow enough to keep Vgs above the cascode drop at idle
-XMLB1D DNB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ narrow enough to keep Vgs above the cascode drop at idle
-XMLB2A OUTB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the diode side line for line
-XMLB2B OUTB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the diode side line for line
-XMLB2C OUTB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the diode side line for line
-XMLB2D OUTB DN AVSS AVSS sg13_lv_nmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ matches the diode side line for line
-XMLC2A VOUT GC OUTB AVSS sg13_lv_nmos w=16u l=2u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for swing down to 0.16 V
-XMLC2B VOUT GC OUTB AVSS sg13_lv_nmos w=16u l=2u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for swing down to 0.16 V
-XMLC2C VOUT GC OUTB AVSS sg13_lv_nmos w=16u l=2u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for swing down to 0.16 V
-XMLC2D VOUT GC OUTB AVSS sg13_lv_nmos w=16u l=2u ng=2 ad=5.44p as=5.44p pd=32.68u ps=32.68u $ wide for swing down to 0.16 V
+XMLB1A DNB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ W/L kept at 4 times the area, halving the Vt spread that sets most of the centre sigma
+XMLB1B DNB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ W/L kept at 4 times the area, halving the Vt spread that sets most of the centre sigma
+XMLB1C DNB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ W/L kept at 4 times the area, halving the Vt spread that sets most of the centre sigma
+XMLB1D DNB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ W/L kept at 4 times the area, halving the Vt spread that sets most of the centre sigma
+XMLB2A OUTB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches the diode side line for line
+XMLB2B OUTB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches the diode side line for line
+XMLB2C OUTB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches the diode side line for line
+XMLB2D OUTB DN AVSS AVSS sg13_lv_nmos w=8u l=4u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ matches the diode side line for line
+XMLC2A VOUT GC OUTB AVSS sg13_lv_nmos w=8u l=3u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ narrow, so GC clears XMGL2's saturation at code +60, fast; 3 um long for the gate load that the regulator's margin needs
+XMLC2B VOUT GC OUTB AVSS sg13_lv_nmos w=8u l=3u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ narrow, so GC clears XMGL2's saturation at code +60, fast; 3 um long for the gate load that the regulator's margin needs
+XMLC2C VOUT GC OUTB AVSS sg13_lv_nmos w=8u l=3u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ narrow, so GC clears XMGL2's saturation at code +60, fast; 3 um long for the gate load that the regulator's margin needs
+XMLC2D VOUT GC OUTB AVSS sg13_lv_nmos w=8u l=3u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ narrow, so GC clears XMGL2's saturation at code +60, fast; 3 um long for the gate load that the regulator's margin needs
 
 * cascode regulator
 XMGT gtailsw PDI AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ regulator off in power-down
 XMGS gtail VBA gtailsw AVDD sg13_lv_pmos w=2u l=2u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ 1 uA tail, copy of the VBA reference
 XMGA gdiode DNB gtail AVDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ small gate on OUTB holds the regulator margin at code +60, slow; body at AVDD
 XMGB GC OUTB gtail AVDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u $ small gate on OUTB holds the regulator margin at code +60, slow; body at AVDD
-XMGL1 gdiode gdiode AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies of the VBQ reference
-XMGL2 GC gdiode AVSS AVSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ copies of the VBQ reference
+XMGL1 gdiode gdiode AVSS AVSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ W/L of the VBQ reference, 8 um2 for a lower regulator offset
+XMGL2 GC gdiode AVSS AVSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ W/L of the VBQ reference, 8 um2 for a lower regulator offset
+
+* minimum current of each half
+* Each mirror carries one VBA copy's current on top of its follower's, so neither half idles
+* at full code. Both copies hang on the VBA line, so its error cancels at VOUT. The sink on DP
+* is a cascoded mirror of XMFR, because a plain NMOS copy of VBQ moves by about 20 % between
+* its diode's Vds and DP.
+XMFRS floorsw1 PDI AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ reference off in power-down
+XMFR floorcas VBA floorsw1 AVDD sg13_lv_pmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 0.65 uA, enough for the regulator at code +60, fast
+XMFC floorcas floorcas floormid AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode, wide so XMFR keeps 0.4 V at slow
+XMFD floormid floormid AVSS AVSS sg13_lv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ W/L of XMQ; 128 um2 keeps its mismatch to XMFK near 1 %
+XMFKC DP floorcas floorsink AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMFC, holds XMFK at the Vds of XMFD
+XMFK floorsink floormid AVSS AVSS sg13_lv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as XMFD, the upper half's minimum
+XMFSS floorsw2 PDI AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XMFRS
+XMFS DN VBA floorsw2 AVDD sg13_lv_pmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMFR, the lower half's minimum
 
 * power-down pulls
 * Follower gates go to their rails. XMLS and XMRS open the two paths that pulls
@@ -90,6 +104,7 @@ XMPDP GP PDB AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u
 XMPDU DP PDB AVDD AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ upper mirror gates to AVDD
 XMPDL DN PDI AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ lower mirror gates to AVSS
 XMPDC GC PDI AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ output cascode gate to AVSS
+XMPDF floorcas PDI AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ sink mirror gates to AVSS
 
 .ends buffer_stage
 

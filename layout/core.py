@@ -374,7 +374,7 @@ def floorplan(core):
         nmos(1, 2, 1, "tail", "VBQ", "tailsw"), nmos(2, 0.13, 1, "tailsw", "PDB", "AVSS"),
         nmos(1, 2, 1, "FGP", "VBQ", "battsnk"), nmos(1, 2, 1, "battsnk", "VBQ", "battsw2"),
         nmos(2, 0.13, 1, "battsw2", "PDB", "AVSS"),
-        nmos(1, 2, 1, "gdiode", "gdiode", "AVSS"), nmos(1, 2, 1, "GC", "gdiode", "AVSS"),
+        nmos(2, 4, 1, "gdiode", "gdiode", "AVSS"), nmos(2, 4, 1, "GC", "gdiode", "AVSS"),
         nmos(1, 0.13, 1, "AOUT", "PDI", "AVSS"), nmos(1, 0.13, 1, "DN", "PDI", "AVSS"),
         nmos(1, 0.13, 1, "GC", "PDI", "AVSS"),
     ])
@@ -389,9 +389,9 @@ def floorplan(core):
     # buffer: lower mirror, diode and output lines interleaved
     lower = [nmos(16, 2, 2, "DN", "VBQ", "DNB")]
     for _ in range(4):
-        lower += [nmos(4, 2, 2, "DNB", "DN", "AVSS"), nmos(4, 2, 2, "OUTB", "DN", "AVSS")]
+        lower += [nmos(8, 4, 2, "DNB", "DN", "AVSS"), nmos(8, 4, 2, "OUTB", "DN", "AVSS")]
     core.row("nmos", lower)
-    core.row("nmos", [nmos(16, 2, 2, "VOUT", "GC", "OUTB") for _ in range(4)])
+    core.row("nmos", [nmos(8, 3, 2, "VOUT", "GC", "OUTB") for _ in range(4)])
 
     # buffer: small PMOS
     core.row("pmos", [
@@ -414,6 +414,23 @@ def floorplan(core):
     output = lambda: pmos(40, 4, 4, "VOUT", "DP", "AVDD")  # noqa: E731
     core.row("pmos", [diode(), output(), diode(), output()])
     core.row("pmos", [output(), diode(), output(), diode()])
+
+    # buffer: minimum-current sink, its mirror pair in common centroid between dummies
+    sink = lambda: nmos(4, 16, 1, "floorsink", "floormid", "AVSS")  # noqa: E731
+    sink_diode = lambda: nmos(4, 16, 1, "floormid", "floormid", "AVSS")  # noqa: E731
+    core.row("nmos", [
+        nmos(4, 16, 1, "AVSS", "AVSS", "AVSS"), sink_diode(), sink(), sink(), sink_diode(),
+        nmos(4, 16, 1, "AVSS", "AVSS", "AVSS"),
+        nmos(4, 2, 1, "floorcas", "floorcas", "floormid"), nmos(4, 2, 1, "DP", "floorcas", "floorsink"),
+        nmos(1, 0.13, 1, "floorcas", "PDI", "AVSS"),
+    ])
+
+    # buffer: minimum-current sources, a matched pair between dummies
+    core.row("pmos", [
+        pmos(4, 6, 1, "AVDD", "AVDD", "AVDD"), pmos(4, 6, 1, "floorcas", "VBA", "floorsw1"),
+        pmos(4, 6, 1, "DN", "VBA", "floorsw2"), pmos(4, 6, 1, "AVDD", "AVDD", "AVDD"),
+        pmos(2, 0.13, 1, "floorsw1", "PDI", "AVDD"), pmos(2, 0.13, 1, "floorsw2", "PDI", "AVDD"),
+    ])
 
     # slope resistors between dummies
     core.rhigh(0.5, 100, 1, "AVSS", "AVSS")
