@@ -90,9 +90,11 @@ XMGL2 GC gdiode AVSS AVSS sg13_lv_nmos w=2u l=4u ng=1 ad=0.68p as=0.68p pd=4.68u
 XMFRS floorsw1 PDI AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ reference off in power-down
 XMFR floorcas VBA floorsw1 AVDD sg13_lv_pmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 0.65 uA, enough for the regulator at code +60, fast
 XMFC floorcas floorcas floormid AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ cascode diode, wide so XMFR keeps 0.4 V at slow
-XMFD floormid floormid AVSS AVSS sg13_lv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ W/L of XMQ; 128 um2 keeps its mismatch to XMFK near 1 %
+XMFD floormid floormid floorsw3 AVSS sg13_lv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ W/L of XMQ; 128 um2 keeps its mismatch to XMFK near 1 %
+XMFDS floorsw3 PDB AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XMFKS, so both legs see the same drop
 XMFKC DP floorcas floorsink AVSS sg13_lv_nmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMFC, holds XMFK at the Vds of XMFD
-XMFK floorsink floormid AVSS AVSS sg13_lv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as XMFD, the upper half's minimum
+XMFK floorsink floormid floorsw4 AVSS sg13_lv_nmos w=8u l=16u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u $ as XMFD, the upper half's minimum
+XMFKS floorsw4 PDB AVSS AVSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ short, cuts the sink's 9 nA from DP in power-down, fast
 XMFSS floorsw2 PDI AVDD AVDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ as XMFRS
 XMFS DN VBA floorsw2 AVDD sg13_lv_pmos w=4u l=6u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ as XMFR, the lower half's minimum
 

@@ -416,12 +416,13 @@ def floorplan(core):
     core.row("pmos", [output(), diode(), output(), diode()])
 
     # buffer: minimum-current sink, its mirror pair in common centroid between dummies
-    sink = lambda: nmos(4, 16, 1, "floorsink", "floormid", "AVSS")  # noqa: E731
-    sink_diode = lambda: nmos(4, 16, 1, "floormid", "floormid", "AVSS")  # noqa: E731
+    sink = lambda: nmos(4, 16, 1, "floorsink", "floormid", "floorsw4")  # noqa: E731
+    sink_diode = lambda: nmos(4, 16, 1, "floormid", "floormid", "floorsw3")  # noqa: E731
     core.row("nmos", [
         nmos(4, 16, 1, "AVSS", "AVSS", "AVSS"), sink_diode(), sink(), sink(), sink_diode(),
         nmos(4, 16, 1, "AVSS", "AVSS", "AVSS"),
         nmos(4, 2, 1, "floorcas", "floorcas", "floormid"), nmos(4, 2, 1, "DP", "floorcas", "floorsink"),
+        nmos(2, 0.13, 1, "floorsw3", "PDB", "AVSS"), nmos(2, 0.13, 1, "floorsw4", "PDB", "AVSS"),
         nmos(1, 0.13, 1, "floorcas", "PDI", "AVSS"),
     ])
 
