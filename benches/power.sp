@@ -48,6 +48,9 @@ CREADY READY AVSS 50f
 .ic v(xanisig.xsequencer.xcount_6.net4)={vdd} v(xanisig.xsequencer.xcount_6.net6)=0
 .ic v(xanisig.xsequencer.xreleased.net4)={vdd} v(xanisig.xsequencer.xreleased.net6)=0
 .ic v(xanisig.xsequencer.xready.net4)={vdd} v(xanisig.xsequencer.xready.net6)=0
+* Set READYL as well: the clock gate holds the clock high only while READYL is high, and a
+* slave latch left to the operating point can settle low.
+.ic v(xanisig.readyl)={vdd}
 
 * The kit's flops on a supply node stopped ngspice with 'timestep too small' (design notes, Wake bench).
 * cshunt stands in for the wire capacitance of the drawn logic, rshunt draws 1.2 pA a node at most.
