@@ -22,7 +22,7 @@ RRST DRST RST_N 1k
 XPOWER PD PDI PDB VDDL PDL AVDD AVSS power_gate
 XSEQUENCER GCLK RST_N PDL CLAMPL READYL VDDL AVSS sequencer
 XCLKGATE GCLK CLK PDI READYL AVDD AVSS sg13g2_or3_1
-XCLAMPGATE CLAMP CLAMPL PDI AVDD AVSS sg13g2_or2_1
+XCLAMPGATE CLAMP CLAMPL PDL AVDD AVSS sg13g2_or2_1
 XREADYGATE READY READYL PDB AVDD AVSS sg13g2_and2_1
 
 * wire loads of the macro and the channel
@@ -75,8 +75,8 @@ let clamp_clock = floor((clamp_time - first_edge) / 62.5n + 1e-3) + 1
 let ready_clocks = floor((ready_time - first_edge) / 62.5n + 1e-3) + 1
 
 * CLAMP low before its release
-* The sequencer's CLAMP output is low while VDDL is still down, and PD no longer forces CLAMP
-* once PDI has fallen, so CLAMP can drop for a moment at the wake.
+* The sequencer's CLAMP output is low while VDDL is still down, so any dip after PD's fall
+* shows that the always-on gate let go of CLAMP before VDDL was up.
 let clamp_glitch_ns = 0
 let glitch_fall = -1
 let glitch_rise = -1

@@ -16,7 +16,8 @@ XSEQUENCER GCLK RST_N PDL CLAMPL READYL VDDL AVSS sequencer
 XCLKGATE GCLK CLK PDI READYL AVDD AVSS sg13g2_or3_1
 
 * always-on outputs
-XCLAMPGATE CLAMP CLAMPL PDI AVDD AVSS sg13g2_or2_1
+* CLAMP is held by PDL, not PDI: PDL stays high until VDDL is up, while CLAMPL is still low.
+XCLAMPGATE CLAMP CLAMPL PDL AVDD AVSS sg13g2_or2_1
 XREADYGATE READY READYL PDB AVDD AVSS sg13g2_and2_1
 
 * wire loads

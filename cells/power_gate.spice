@@ -19,7 +19,7 @@ XMD VDDL PDI AVSS AVSS sg13_lv_nmos w=0.5u l=0.2u ng=1 ad=0.17p as=0.17p pd=1.68
 XCL VDDL AVSS cap_cmim w=20u l=20u $ about 0.6 pF, holds VDDL through clock edges
 
 * logic reset until VDDL is up
-* PDL = NAND(VDDL, PDB): the weak VDDL input device trips above about 0.7 AVDD.
+* PDL = NAND(VDDL, PDB): the weak VDDL input device trips at about 0.6 to 0.7 AVDD.
 XMP4 PDL VDDL AVDD AVDD sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ strong pull-up moves the trip point up
 XMP5 PDL PDB AVDD AVDD sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ PDL high in power-down
 XMN4 PDL VDDL NPDL AVSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ weak, long: trips late on the VDDL ramp
