@@ -6,9 +6,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer model layout generated logic flow test signoff centre200 centre_shares crossings model_codes model_spread aperture datasheet clean
+.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings model_codes model_spread aperture datasheet clean
 
-all: sequencer model layout
+all: sequencer wake_logic model layout
 
 # gate-level sequencer on the kit's standard cells
 sequencer: build/sequencer/sequencer.spice
@@ -17,11 +17,20 @@ build/sequencer/typ.lib: $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 	mkdir -p $(@D)
 	cp $< $@
 
-build/sequencer/sequencer.json: rtl/sequencer.sv flow/sequencer.ys build/sequencer/typ.lib
+build/sequencer/sequencer.json build/sequencer/sequencer.v &: rtl/sequencer.sv flow/sequencer.ys build/sequencer/typ.lib
 	TMPDIR=/tmp yosys -q -s flow/sequencer.ys -l build/sequencer/yosys.log
 
 build/sequencer/sequencer.spice: build/sequencer/sequencer.json flow/spice_netlist.py
 	$(PYTHON) flow/spice_netlist.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ --top sequencer --power VDDL --ground AVSS
+
+# gate-level sequencer and clock gate in Icarus, for the wake bench's cosimulation
+# Icarus can't model some timing paths of the kit's cell models and says so on every cell, so
+# its messages go to a log. The cells' specify blocks hold zero delays only.
+wake_logic: build/wake/anisig_wake.vvp
+
+build/wake/anisig_wake.vvp: tb/anisig_wake.sv build/sequencer/sequencer.v $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
+	mkdir -p $(@D)
+	iverilog -g2012 -s anisig_wake -o $@ $^ > $(@D)/iverilog.log 2>&1 || { cat $(@D)/iverilog.log; exit 1; }
 
 # Verilog-A model of the core, compiled by OpenVAF
 model: build/model/anisig.osdi
