@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings model_codes model_spread aperture datasheet clean
+.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings model_codes model_spread aperture wake_transistors datasheet clean
 
 all: sequencer wake_logic model layout
 
@@ -136,6 +136,14 @@ APERTURE_LEADS ?= 3n,3.5n,4n,4.5n,5n,5.5n,6n,6.5n
 
 aperture: all
 	signoff sim benches/datasheet.toml aperture --corner typ,slow,fast --at lead=$(APERTURE_LEADS) --out build/aperture -j 2
+
+# Wake runs with the sequencer on transistors, the reference of the mixed wake bench
+WAKE_CODES ?= 60,0,-60
+WAKE_JOBS ?= 3
+
+wake_transistors: all
+	signoff sim benches/wake_transistors.toml wake_transistors --corner typ,slow,fast --at code=$(WAKE_CODES) \
+	  --out build/wake_transistors -j $(WAKE_JOBS)
 
 # datasheet plots (committed, written by their generator) from a signoff run of the channel,
 # make model_spread and make flow
