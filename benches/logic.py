@@ -14,6 +14,7 @@ RTL = ROOT / "rtl" / "sequencer.sv"
 WRAPPER = ROOT / "tb" / "anisig_logic.sv"
 RESET_TB = ROOT / "tb" / "sequencer_reset_tb.sv"
 MODEL = ROOT / "build" / "model" / "anisig.osdi"
+BRIDGES = ROOT / "benches" / "bridges.spice"
 
 VDD = 1.2
 PERIOD = 62.5e-9
@@ -312,8 +313,7 @@ RRST SRC_RST RST_N 1k
 
 * sequencer and top gates in Icarus
 * Every bridge and the cosimulation get 10 ps, against XSPICE's default of 1 ns.
-.model to_logic adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=10p fall_delay=10p)
-.model from_logic dac_bridge(out_low=0 out_high={VDD} out_undef={VDD / 2} t_rise=1n t_fall=1n)
+.include {BRIDGES}
 .model sequencer_rtl d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)
 ABRIDGE_IN [CLK PD RST_N] [clk_logic pd_logic rst_n_logic] to_logic
 ALOGIC [clk_logic pd_logic rst_n_logic] [clamp_logic ready_logic clampl_logic readyl_logic] sequencer_rtl
