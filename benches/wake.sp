@@ -51,10 +51,9 @@ ABRIDGE_OUT [clampl_logic readyl_logic] [CLAMPL READYL] from_logic
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 CREADY READY AVSS 50f
 
-* rshunt draws 1.2 pA a node at most, as in the transistor deck. That deck's 2 fF a node (cshunt)
-* stands in for the wire capacitance of the logic, which runs in Icarus here, and took 13 % more
-* iterations, so it is left out.
-.options method=gear reltol=1e-4 rshunt=1e12 klu
+* The options are those of the transistor deck, so that the two decks differ only in the logic.
+* Without cshunt the bias lines settled up to 2 clocks earlier.
+.options method=gear reltol=1e-4 cshunt=2e-15 rshunt=1e12 klu
 .save v(clk) v(pd) v(ready) v(vout) v(avdd) v(iref) v(xchannel.xfront.vbn) v(xchannel.xfront.vbnc)
 + v(xchannel.xfront.vbp) v(xchannel.xfront.vbpc) v(xchannel.vba) v(xchannel.vbq) v(xchannel.vrefs)
 
@@ -91,7 +90,7 @@ else
 end
 
 * clock periods from PD's fall to the last sample of each bias line outside 0.1 % of its
-* value at the end; samples 9 to 15 ns before each rising CLK edge, away from the clock's kick
+* value at the end; samples in the 6 ns before each rising CLK edge, away from the clock's kick
 let phase = (time - pd_time) / 62.5n
 let quiet = (phase gt 0) * (phase - floor(phase) gt 0.15) * (phase - floor(phase) lt 0.24)
 let vbn = v(xchannel.xfront.vbn)

@@ -69,7 +69,7 @@ else
 end
 
 * clock periods from PD's fall to the last sample of each bias line outside 0.1 % of its
-* value at the end; samples 9 to 15 ns before each rising CLK edge, away from the clock's kick
+* value at the end; samples in the 6 ns before each rising CLK edge, away from the clock's kick
 let phase = (time - pd_time) / 62.5n
 let quiet = (phase gt 0) * (phase - floor(phase) gt 0.15) * (phase - floor(phase) lt 0.24)
 let vbn = v(xanisig.xchannel.xfront.vbn)
