@@ -63,7 +63,9 @@ set num_threads=1
 * XSPICE lowers trtol from 7 to 1 in a deck that holds a bridge, which took 1.6 times the
 * iterations, so trtol is kept at the transistor deck's 7.
 set xtrtol=7
-tran 5n 13.5u
+
+* Steps of up to 20 ns between the clock edges took 11 % fewer iterations than the default 5 ns.
+tran 5n 13.5u 0 20n
 rusage totiter
 
 * clocks from PD's fall to READY
@@ -90,8 +92,14 @@ else
 end
 
 * clock periods from PD's fall to the last sample of each bias line outside 0.1 % of its
-* value at the end; samples in the 6 ns before each rising CLK edge, away from the clock's kick
-let phase = (time - pd_time) / 62.5n
+* value at the end, away from the clock's kick
+* Sample on a 5 ns grid, which puts one sample in the 6 ns before each rising CLK edge whatever
+* steps the run took.
+set pd_at = $&pd_time
+linearize v(pd) v(ready) v(vout) v(avdd) v(xchannel.xfront.vbn) v(xchannel.xfront.vbnc)
++ v(xchannel.xfront.vbp) v(xchannel.xfront.vbpc) v(xchannel.vba) v(xchannel.vbq) v(xchannel.vrefs)
+let last = length(time) - 1
+let phase = (time - $pd_at) / 62.5n
 let quiet = (phase gt 0) * (phase - floor(phase) gt 0.15) * (phase - floor(phase) lt 0.24)
 let vbn = v(xchannel.xfront.vbn)
 let vbnc = v(xchannel.xfront.vbnc)
@@ -119,7 +127,6 @@ let bias_settle_clock = vecmax(settle_clocks)
 print vbn_clock vbnc_clock vbp_clock vbpc_clock vba_clock vbq_clock vrefs_clock bias_settle_clock
 
 * list PD, READY and VOUT every 50 ns
-linearize v(pd) v(ready) v(vout)
 let k = 0
 while k < length(time)
   let at = time[$&k]

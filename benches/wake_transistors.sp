@@ -69,8 +69,14 @@ else
 end
 
 * clock periods from PD's fall to the last sample of each bias line outside 0.1 % of its
-* value at the end; samples in the 6 ns before each rising CLK edge, away from the clock's kick
-let phase = (time - pd_time) / 62.5n
+* value at the end, away from the clock's kick
+* Sample on a 5 ns grid, which puts one sample in the 6 ns before each rising CLK edge whatever
+* steps the run took.
+set pd_at = $&pd_time
+linearize v(pd) v(ready) v(vout) v(avdd) v(xanisig.xchannel.xfront.vbn) v(xanisig.xchannel.xfront.vbnc)
++ v(xanisig.xchannel.xfront.vbp) v(xanisig.xchannel.xfront.vbpc) v(xanisig.xchannel.vba) v(xanisig.xchannel.vbq) v(xanisig.xchannel.vrefs)
+let last = length(time) - 1
+let phase = (time - $pd_at) / 62.5n
 let quiet = (phase gt 0) * (phase - floor(phase) gt 0.15) * (phase - floor(phase) lt 0.24)
 let vbn = v(xanisig.xchannel.xfront.vbn)
 let vbnc = v(xanisig.xchannel.xfront.vbnc)
@@ -98,7 +104,6 @@ let bias_settle_clock = vecmax(settle_clocks)
 print vbn_clock vbnc_clock vbp_clock vbpc_clock vba_clock vbq_clock vrefs_clock bias_settle_clock
 
 * list PD, READY and VOUT every 50 ns
-linearize v(pd) v(ready) v(vout)
 let k = 0
 while k < length(time)
   let at = time[$&k]
