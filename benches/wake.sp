@@ -51,8 +51,8 @@ ABRIDGE_OUT [clampl_logic readyl_logic] [CLAMPL READYL] from_logic
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 CREADY READY AVSS 50f
 
-* The options are those of the transistor deck, so that the two decks differ only in the logic.
-* Without cshunt the bias lines settled up to 2 clocks earlier.
+* Keep the transistor deck's options, cshunt included: without it the bias lines settled up to
+* 2 clocks earlier than on transistors.
 .options method=gear reltol=1e-4 cshunt=2e-15 rshunt=1e12 klu
 .save v(clk) v(pd) v(ready) v(vout) v(avdd) v(iref) v(xchannel.xfront.vbn) v(xchannel.xfront.vbnc)
 + v(xchannel.xfront.vbp) v(xchannel.xfront.vbpc) v(xchannel.vba) v(xchannel.vbq) v(xchannel.vrefs)
