@@ -31,7 +31,7 @@ Cascode regulator margin short at code +60, slow
    The loop bench now opens the regulator at GC as well as the main loop at the amplifier output (Tian's method at each break). With the first pair (XMGA and XMGB at 10u/1u) the regulator's margin was 55.4 degrees at slow, code +60, against the 60-degree target (63.5 at typ). At +60 the output cascodes carry 50 nA at slow (gm 2.1 uS), so the OUTB pole sits close to the crossover, and the wide pair's gate adds to OUTB. The pair is now 5u/0.5u, which gives 64.7 degrees there with no added device. A cap_cmim of 13 to 17 um at GC gave 61.6 to 65.6 degrees, a 2u/2u pair gave 62.5 degrees with OUTB - DNB at 5.0 mV (typ, +60), and a 4u/4u load lost margin (48.8 degrees) to its own mirror pole. These figures come from copies of the loop deck of ``signoff sim signoff/anisig.toml loop`` at typ, slow and fast, with the regulator's sizes changed.
 
 Cascode regulator out of range at fast, high codes
-   At fast the cascode gate GC falls as the code rises, because the cascodes carry little current at 1.1 V of drain-source voltage. At +60 GC has to reach about 20 mV to hold OUTB at DNB, below where XMGL2 stays saturated, so the regulator's loop gain is 1.0 dB and OUTB sits 25.7 mV above DNB (``signoff sim signoff/anisig.toml loop --corner fast``). No size of the pair or the load reaches the 5 mV of the project's row cascode_tracking: a 4u/4u load gave 21.9 mV, an 8u/2u load 17.8 mV and a 2u/2u pair 33.3 mV. The mirror carries about 0.27 uA there, so the error is part of what the transfer bench measures at fast, where its rows are met. The row is listed in ``signoff/pending``.
+   At fast the cascode gate GC falls as the code rises, because the cascodes carry little current at 1.1 V of drain-source voltage. At +60 GC has to reach about 20 mV to hold OUTB at DNB, below where XMGL2 stays saturated, so the regulator's loop gain is 1.0 dB and OUTB sits 25.7 mV above DNB (``signoff sim signoff/anisig.toml loop --corner fast``). No size of the pair or the load reaches the 5 mV of the project's row cascode_tracking: a 4u/4u load gave 21.9 mV, an 8u/2u load 17.8 mV and a 2u/2u pair 33.3 mV. The mirror carries about 0.27 uA there, so the error is part of what the transfer bench measures at fast, where its rows are met. The minimum current in each half of the class-AB stage mended it (Class-AB stage's idle half): 2.09 mV at fast.
 
 Cascode regulator at the hot crossings
    cascode_tracking is also missed at ss, 1.08 V, 85 C (6.6 mV) and ff, 1.08 V, 85 C (28.9 mV), both at code +60 (Crossings, in doc/). Three sizes of the regulator were run there with the loop bench (the channel on its schematic blocks) on commit 3f187e8 (``signoff sim benches/crossings.toml loop --corner ss_hot_low,ff_hot_low`` in a copy of the project with the size changed and ``make generated`` rerun). The drawn sizes are from the crossings run on commit 7e6d5c0:
@@ -45,10 +45,121 @@ Cascode regulator at the hot crossings
    pair 2u/2u                            9.86 mV     36.5 mV
    ====================================  ==========  ==========
 
-   The larger loads meet the row at ss_hot_low and none comes near 5 mV at ff_hot_low, where GC has to fall below the saturation of XMGL2, as at the fast corner. The phase margins stayed above 66 degrees in every case. None of the three was adopted, because none removes the miss at the fast corner or at ff_hot_low.
+   The larger loads meet the row at ss_hot_low and none comes near 5 mV at ff_hot_low, where GC has to fall below the saturation of XMGL2, as at the fast corner. The phase margins stayed above 66 degrees in every case. None of the three was adopted, because none removes the miss at the fast corner or at ff_hot_low. The minimum current in each half of the class-AB stage later gave 1.32 and 2.14 mV at these two crossings (Class-AB stage's idle half).
 
 Nested continue in the loop deck
    In ngspice's control language, ``continue`` in an inner ``foreach`` went on with the next pass of the outer loop and skipped the rest of the inner one (ngspice-45). The loop deck therefore walks one flat list of runs, each naming its break and its code.
+
+Class-AB stage's idle half
+--------------------------
+
+The notes below come from the buffer's output stage after each half of its class-AB stage was given a minimum current. Figures of the project's benches come from ``signoff sim CONFIG BENCH --corner C -j 1``, one bench at one corner, on the commit that each note names (9c1e813 is the design before this work, 2199cbe adds the minimum current, 886b01e adds the sink's source switches, and 7a8f44d changes only the power bench). The loop bench runs on the schematic blocks, every other bench on the extracted core. Figures called scratch come from decks that were not committed: a wake probe (the extracted core with the bias and power gate schematics, PD falling at 0.5 us with the reference and an ideal 6 uA at SUM following it in 100 ns, the clamp released at 4.5 us, run to 30 us, READY taken at 8.5 us and the final value as the mean over 29 to 30 us), an operating point of the core with the bias and power gate, and the same operating point over 30 mismatch samples that prints the current of each mirror line.
+
+Idle half after power-down
+   The wake probe on 9c1e813 showed the cause of both wake tails. At slow, code +60, the lower half carries only the PMOS followers' idle current, and DN, DNB and GC climbed from their power-down level on it alone: at 8.5 us GC was 75.8 mV against a final 346.1 mV, DN 141.2 mV against 215.4 mV and DNB 140.8 mV against 181.6 mV, and they came within 0.1 % of final only at 11.0 to 11.4 us. VBQ, which gates XMLC1 and the regulator's load, followed them and came within 0.1 % at 8.12 us. At ff, -40 C, 1.08 V with bcs passives, code -60, the upper half is the idle one, and DP came down from AVDD on the NMOS follower's idle current: 913.6 mV at 8.5 us against a final 851.2 mV, within 0.1 % only at 15.4 us, so VOUT was 32.03 mV at READY against a final 32.57 mV (1.66 %). At fast, code +60, the scratch operating point put DN at 55 mV and DNB at 54 mV with 0.23 uA in the lower mirror's diode line, GC had to sit at 47 mV, below the saturation of XMGL2, and OUTB stayed 25.7 mV above DNB (``signoff sim signoff/anisig.toml loop --corner fast``: cascode_offset_mv 25.67).
+
+Minimum current in each half
+   An ideal current of equal size drawn from DP and fed into DN (scratch operating point, fast, code +60, schematic) gave OUTB - DNB of 25.7, 21.2, 17.8, 13.1, 6.58 and 3.46 mV at 0, 50, 100, 200, 500 nA and 1 uA, so the lower mirror needs several hundred nanoamperes of its own. The two currents cancel at VOUT only as well as they match. A plain NMOS copy of VBQ on DP would not match a PMOS copy of VBA into DN: a 1u/2u NMOS copy carried 19 % more current at 0.8 V of drain voltage than at its diode's 0.26 V (scratch output characteristics, fast), while a 2u/2u PMOS copy moved by about 2 %. Both minimum currents therefore come from two matched VBA copies, XMFR and XMFS. XMFS feeds DN directly. XMFR feeds a cascoded NMOS mirror (XMFC and XMFD on the diode side, XMFKC and XMFK on the output side) whose output sinks the same current from DP at the Vds of its diode, so the VBA line's own error is common to both halves and cancels at VOUT. A short switch at the source of each VBA copy and under each leg of the sink mirror, and a pull of the sink mirror's cascode gates to AVSS, turn the branch off in power-down.
+
+   ======  ==================  ==============================================================
+   Device  Size                Reason
+   ======  ==================  ==============================================================
+   XMFR    4u/6u               about 0.65 uA at the VBA gate, enough for the regulator at code +60, fast
+   XMFS    4u/6u               matched to XMFR, the lower half's minimum
+   XMFC    4u/2u               cascode diode, wide so XMFR keeps 0.43 V of Vsd at slow
+   XMFD    8u/16u, 2 fingers   W/L of the VBQ reference, 128 um2 for about 1 % against XMFK
+   XMFKC   4u/2u               as XMFC, holds XMFK at the Vds of XMFD
+   XMFK    8u/16u, 2 fingers   as XMFD, the upper half's minimum
+   XMFRS   2u/0.13u            switch of XMFR, off in power-down
+   XMFSS   2u/0.13u            switch of XMFS, as XMFRS
+   XMFDS   2u/0.13u            switch under XMFD, matches XMFKS
+   XMFKS   2u/0.13u            switch under XMFK, cuts the sink's leakage from DP in power-down
+   XMPDF   1u/0.13u            pulls the sink mirror's cascode gates to AVSS in power-down
+   XMLB1x  8u/4u, 2 fingers    same W/L as before at four times the area (was 4u/2u)
+   XMLB2x  8u/4u, 2 fingers    matches the diode side line for line (was 4u/2u)
+   XMLC2x  8u/3u, 2 fingers    narrow, so GC clears XMGL2's saturation at code +60, fast (was 16u/2u)
+   XMGL1   2u/4u               W/L of the VBQ reference, four times the area (was 1u/2u)
+   XMGL2   2u/4u               as XMGL1
+   ======  ==================  ==============================================================
+
+   The scratch operating point (886b01e's schematic, code 0) gives 0.65 uA in XMFS and XMFK at slow and at fast, and the two differ by -6.4 nA at slow and 1.8 nA at fast. XMFR keeps 0.43 V and XMFS 0.75 V of Vsd at slow, code -60, and XMFKC has 0.32 V of Vds with 0.34 V of Vgs at slow, code +60, where DP is lowest (0.626 V). The sink's Vds sits about 20 mV above its diode's at fast (208 against 189 mV). The drawn core places XMFD and XMFK as four 4u/16u fingers in common centroid (XMFD, XMFK, XMFK, XMFD) between two dummies, with XMFC, XMFKC and the switches beside them, and XMFR and XMFS side by side between two dummies.
+
+Centre sigma from the lower mirror
+   The first minimum current of about 0.97 uA (XMFR and XMFS at 4u/4u, the other devices as drawn before) met cascode_tracking at fast with 3.54 mV and at ss_hot_low and ff_hot_low with 1.33 and 3.51 mV, and the wake probe settled every node by 5.2 us (schematic), but the centre sigma at fast rose from 32.40 to 56.80 nA (``signoff sim signoff/anisig.toml centre --corner fast --samples 30 --schematic``). The scratch mismatch run showed why: the lower mirror's own gain error (XMLB2 against XMLB1 in weak inversion, 32 um2 a line) had a sigma of 52.7 nA at the 2.08 uA that the lower mirror carries at code 0 with the minimum current, against 31.0 nA at about 1.1 uA without it, while the two minimum currents differed by only 11.5 nA. The centre sigma follows the lower mirror's current at code 0, so every attempt below acted on that term or on the minimum current. Each was run on the schematic of the working tree over 9c1e813, with the change named, and none of them was committed except the last.
+
+   ====  ==================================================  ==============  ======================  ==========================
+   Step  Change                                              Min. current    cascode_tracking, fast   Centre sigma at fast
+   ====  ==================================================  ==============  ======================  ==========================
+   1     minimum current, XMFR and XMFS 4u/4u                0.97 uA         3.54 mV                 56.80 nA (centre bench)
+   2     XMFR and XMFS 4u/7u                                 0.56 uA         5.92 mV                 44.8 nA (scratch, net)
+   3     as 1, battery copies 4 um long (half the idle)      0.97 uA         4.03 mV                 48.92 nA (centre bench)
+   4     as 1, XMLB1x and XMLB2x 8u/4u                       0.97 uA         4.85 mV                 36.6 nA (scratch, net)
+   5     as 4, XMGL1 and XMGL2 2u/4u                         0.97 uA         4.23 mV                 33.7 nA (scratch, net)
+   6     as 5, XMLC2x 8u/2u                                  0.97 uA         1.62 mV                 not run
+   7     as 6, XMFR and XMFS 4u/8u                           0.49 uA         3.79 mV                 25.8 nA (scratch, net)
+   8     as 6, XMFR and XMFS 4u/6u                           0.65 uA         2.72 mV                 28.4 nA (scratch, net)
+   ====  ==================================================  ==============  ======================  ==========================
+
+   The scratch figure is the sigma of the net mirror current at VOUT, code 0, over 30 samples at fast. It read 30.6 nA on 9c1e813, where the centre bench gives 32.40 nA on the schematic, so it stands for the buffer's share of the centre. Step 3 lowered the loop margins (59.2 degrees at fast, 58.5 at typ and 60.5 at ss_hot_low against 65.0, 65.0 and 66.5) and was dropped. In step 4 the longer XMLB lines have a lower threshold, which lowered DN and DNB at fast and cost cascode margin. Step 5 brought the regulator's offset sigma from 2.92 to 2.04 mV, which matters because XMLB sits at about 90 mV of Vds at fast, where its current follows Vds strongly. Step 6 makes XMLC2 need more gate voltage, so GC sits higher at code +60, fast (131 mV at step 8 against 114 mV at step 5, scratch operating point). The loop bench gave the cascode figures (``signoff sim signoff/anisig.toml loop --corner fast``). At the crossings (``signoff sim benches/crossings.toml loop``) steps 1, 3, 6, 7 and 8 gave 3.51, 3.93, 1.61, 3.92 and 2.77 mV at ff_hot_low, and steps 1 and 3 gave 1.33 and 1.36 mV at ss_hot_low.
+
+Regulator margin with narrower output cascodes
+   With XMLC2x at 8u/2u (step 8 above) the regulator's margin at slow, code +60, fell to 58.98 degrees (64.69 on 9c1e813), because the smaller gate load at GC moved the regulator's crossover at that code from 6.9 MHz to about 17 MHz. 12u/2u gave 64.98 degrees but 4.58 mV at fast, and 8u/3u gave 64.62 degrees (crossover 12.9 MHz) and 2.09 mV (loop bench at slow and fast on copies of the working tree). 8u/3u is drawn, and GC then sits at 141 mV at code +60, fast.
+
+Sink leakage in power-down
+   On 2199cbe the powerdown bench gave 115.25 nA at fast against 105.59 nA on 9c1e813. A scratch power-down transient (fast, schematic) put 9.04 nA through XMFKC and XMFK: in power-down DP sits at AVDD, the long XMFK has a low threshold, and with its gate at 0 V it still conducts at 49 mV of Vds. A 2u/0.13u switch under each leg of the sink mirror (XMFKS, and XMFDS to keep the legs matched) brought that path to 0.96 nA. The other added devices carry 0.10 nA (XMFR, XMFS, each through its off switch) and 0.36 nA (XMPDF).
+
+Power bench's starting state
+   On 886b01e the power bench printed READY low and CLAMP high through the whole run (power_ready_held -1.5e-6, power_clamp_released 1.0002 of AVDD, 52.51 uW), while 2199cbe had given 36.337 uW with READY held. The bench sets only the master latch of each flop, and the clock gate holds the flops' clock high only while READYL is high. In 886b01e's operating point the READY flop's slave settled low, so the clock ran and the sequencer left the state that a wake leaves. A scratch copy of the bench showed READYL at 0 V at the first time point with its master at AVDD. The bench now sets READYL too (7a8f44d), which gives 36.337 uW with READY held on 7a8f44d and 33.245 uW on 9c1e813, as the bench of 9c1e813 gave there.
+
+Rows before and after
+   Each figure below is one run of ``signoff sim signoff/anisig.toml BENCH --corner C -j 1`` (``benches/crossings.toml`` for the two crossings), before on 9c1e813 and after on 886b01e. The loop rows give the lowest margin and the largest OUTB - DNB of the bench's runs. transfer_error binds at typ only, and its slow and fast figures are listed for comparison. active_power was taken with the power bench of 7a8f44d on both designs (Power bench's starting state), and the power bench of 9c1e813 gives the same 33.245 uW on 9c1e813.
+
+   ===================  ============  ============  ============
+   Row                  Corner        9c1e813       886b01e
+   ===================  ============  ============  ============
+   loop_stability       typ           65.04 deg     65.03 deg
+   loop_stability       slow          64.69 deg     64.62 deg
+   loop_stability       fast          65.04 deg     65.01 deg
+   loop_stability       ss_hot_low    66.51 deg     66.46 deg
+   loop_stability       ff_hot_low    67.38 deg     67.34 deg
+   cascode_tracking     typ           3.25 mV       1.18 mV
+   cascode_tracking     slow          0.53 mV       1.38 mV
+   cascode_tracking     fast          25.67 mV      2.09 mV
+   cascode_tracking     ss_hot_low    6.60 mV       1.32 mV
+   cascode_tracking     ff_hot_low    28.85 mV      2.14 mV
+   transfer_error       typ           4.387 %       4.546 %
+   transfer_error       slow          14.56 %       14.13 %
+   transfer_error       fast          16.68 %       16.85 %
+   monotonic            typ           0.820 mV      0.803 mV
+   monotonic            slow          0.233 mV      0.266 mV
+   monotonic            fast          2.161 mV      2.107 mV
+   swing_high           typ           0.9602        0.9581
+   swing_high           slow          0.9833        0.9806
+   swing_high           fast          0.9158        0.9156
+   swing_low            typ           0.0336        0.0368
+   swing_low            slow          0.0133        0.0168
+   swing_low            fast          0.1100        0.1136
+   follower_margin_n    typ           380.0 mV      379.8 mV
+   follower_margin_n    slow          215.4 mV      215.2 mV
+   follower_margin_n    fast          537.9 mV      537.6 mV
+   follower_margin_p    typ           286.7 mV      286.8 mV
+   follower_margin_p    slow          114.0 mV      114.3 mV
+   follower_margin_p    fast          465.5 mV      465.7 mV
+   step_overshoot       typ           0.0100 %      0.0043 %
+   step_overshoot       slow          0.149 %       0.084 %
+   step_overshoot       fast          0.0080 %      0.0007 %
+   active_power         typ           33.245 uW     36.337 uW
+   powerdown_current    fast          105.59 nA     107.16 nA
+   centre_sigma         fast          30.31 nA      29.62 nA
+   model_agreement      typ           0.875 %       0.866 %
+   model_centre         typ           -3.27 nA      -9.41 nA
+   ===================  ============  ============  ============
+
+   The core's own configuration (``signoff sim signoff/core.toml core --corner C -j 1``) gives swing_low 0.0369, 0.0168 and 0.1136 and swing_high 0.9580, 0.9806 and 0.9159 at typ, slow and fast on 7a8f44d, against 0.1100 and 0.9161 at fast on 9c1e813.
+
+   The wake probe on 886b01e (extracted core) shows every probed node within 0.1 % of final well before READY. At slow, code +60, DN, DNB, GC, VBQ and DP come within 0.1 % by 5.77 us (5.27 us after PD falls), and VOUT at 8.5 us is within 3.3e-7 % of final. At ff, -40 C, 1.08 V with bcs passives, code -60, they do so by 5.03 us, DP by 3.46 us, and VOUT at 8.5 us is within 3.2e-6 % of final (35.41 mV). VBQ comes within 0.1 % at 4.77 and 4.53 us, right after the clamp releases at 4.5 us. The same probe at code +60 and -60 at each of the eight corners of the ss and ff cube (1.08 and 1.32 V, -40 and 85 C, typical passives) put every probed node, VOUT included, within 0.1 % of final by 6.64 us, and VOUT at 8.5 us within 1.7e-5 % of final.
+
+   Both planted layout faults were regenerated against the new ``layout/core.py``; the regenerated patches are identical to the committed ones, because every change lies below their hunks. On a copy of 886b01e, core_m5_finger_as_m3 fails the core's lvs (``signoff run signoff/core.toml --only lvs``), and neuron_m4_as_m3 gives a transfer error of 91.47 % at typ (``signoff sim signoff/anisig.toml transfer --corner typ``). The drawn core is DRC and LVS clean and grows from 31,056 to 35,376 um2 (176.35 by 200.60 um).
 
 Neuron
 ------
@@ -604,6 +715,212 @@ Centre and drift benches
 
 Power-down figures read as missing a prefix
    In the CI run on commit a545ca6, signoff failed powerdown_clamp because VOUT in power-down, 0.0059 mV at fast, looked like a figure printed without its unit's prefix. The figure is right: the clamp holds VOUT within microvolts of AVSS. The powerdown bench now lists vout_mv and ready_mv in as_printed, and the next CI run (commit 3fbb9f6) judged the row met.
+
+Wake bench in mixed signal
+--------------------------
+
+The wake bench (``benches/wake.sp``) runs the sequencer's gate netlist and the top's clock gate in Icarus, inside ngspice through d_cosim, and keeps every other part of the macro on the kit's transistors. ``cells/anisig.spice`` stays the product netlist with the sequencer and clock gate on transistors, so the deck builds its own top around ``cells/channel.spice`` and the two always-on output gates, with the wire loads that ``cells/anisig.spice`` gives them.
+
+==============================================================  ===================================================
+Part                                                            Simulated as
+==============================================================  ===================================================
+bias, four synapses, core (extracted), channel wire loads       the kit's transistors, ``cells/channel.spice``
+power gate: PD buffer, VDDL header and capacitor, PDL gate      the kit's transistors, ``cells/channel.spice``
+XCLAMPGATE (sg13g2_or2_1), XREADYGATE (sg13g2_and2_1) on AVDD   the kit's transistors, with CLAMP's 30 fF wire load
+sequencer (``build/sequencer/sequencer.v``, the Yosys netlist)  Icarus, on the kit's Verilog cell models
+clock gate (sg13g2_or3_1)                                       Icarus, on the kit's Verilog cell model
+==============================================================  ===================================================
+
+The Icarus top is ``tb/anisig_wake.sv``, with one input vector and one output vector. ``make all`` builds it into ``build/wake/anisig_wake.vvp`` from the netlist that the Yosys run of the transistor netlist also writes, so a patch of ``rtl/`` rebuilds both. The deck names the image under ``$ROOT``, which signoff replaces with the project's root. GCLK's 40 fF wire load and the flops' load on VDDL go into Icarus with the logic.
+
+========  ================  ================================================================
+Signal    Crosses           Bridge
+========  ================  ================================================================
+CLK       into Icarus       adc_bridge ``to_logic``, threshold vdd/2, 10 ps
+PDI       into Icarus       as CLK, and it drives XCLAMPGATE on transistors
+PDL       into Icarus       as CLK
+RST_N     into Icarus       as CLK
+CLAMPL    out of Icarus     dac_bridge ``from_logic``, 0 to vdd with 1 ns edges, into XCLAMPGATE
+READYL    out of Icarus     as CLAMPL, into XREADYGATE
+========  ================  ================================================================
+
+READYL also closes the clock gate inside Icarus, and d_cosim has a 10 ps delay. The two bridge models are the logic bench's, now in ``benches/bridges.spice``, which both benches include. Analog nodes keep their names and digital ones end in ``_logic``, because ngspice node names ignore case. CLK meets only the input bridge, and the power gate, the clamp and the output gates still see transistor edges. The stimulus is that of the transistor deck: IREF as 1 uA in parallel with 1 GOhm and 1 pF, rising with PD's fall, CLK at 16 MHz through 1 kOhm with 1 ns edges, PD falling in the middle of a CLK low phase at 0.547 us, RST_N high, the 200 fF cap_cmim on VOUT and 50 fF on READY. The deck keeps the transistor deck's options (gear, reltol=1e-4, cshunt=2 fF, rshunt=1e12 ohm, KLU) and trtol of 7, and takes steps of up to 20 ns between clock edges.
+
+The run stops at 13.5 us, 80 clocks after READY. VOUT's final value is its mean over the last 0.25 us, and the bench prints how far VOUT moved over the last 2 us (vout_final_drift_pct, in % of VOUT at the end). Where that is more than 0.01 %, the final value is not final and the bench prints no settle_error_pct, so wake_settle and wake_settle_margin fail as missing figures. Each bias line's settle clock is still measured against its value at the end of the run, now on a 5 ns grid interpolated from the run, and bias_settle_clock is the latest of the seven. newton_iterations is ngspice's ``rusage totiter``, read from the run's log by ``benches/newton_iterations.py`` (the bench's post), since ngspice prints it as "Total iterations = N", which is not a figure line.
+
+The transistor deck is kept as ``benches/wake_transistors.sp`` with the same stop time and figures, in ``benches/wake_transistors.toml`` outside ``signoff/`` so that CI does not run it. ``make wake_transistors`` runs it at typ, slow and fast and codes +60, 0 and -60 into ``build/wake_transistors`` (``WAKE_CODES`` and ``WAKE_JOBS`` change the codes and the parallel runs). It keeps the 5 ns step limit.
+
+XSPICE lowers trtol
+   The first mixed deck took 9,428 Newton iterations and 2,977 time points for the first 3 us at slow, code +60, and 31,697 iterations for the whole run to 14 us. ngspice prints "Reducing trtol to 1 for xspice 'A' devices": a deck that holds any XSPICE device runs with trtol=1 instead of the default 7 that the transistor deck uses. ``set xtrtol=7`` in the control block keeps the default. The same slice then took 5,753 iterations and 1,904 time points, and the whole run 21,270, with every figure within 0.03 of a clock or the fifth digit of the other run (settle_error_pct 0.030039 % in both, vbq_clock 126.18 against 126.20).
+
+Where a mixed run's time points go
+   A 1.5 us slice at slow, code +60 took 34 time points a clock period while the sequencer counted and 37 in power-down. Each 1 ns CLK ramp takes 4 points, and after each ramp's end the step starts again from 37 ps and doubles to the 5 ns limit in 8 more. Each flat half period takes about 5 points at 5 ns. No time point was added at the bridges' events. With the 5 ns limit the mixed run took about 1,400 to 1,500 iterations a microsecond from start to end, READY's tail included, so the CLK pin's edges set its cost, against about 10,100 a microsecond on transistors while the sequencer counts (Wake run cost).
+
+Node capacitance in the mixed deck
+   The transistor deck gives every node 2 fF (cshunt), which stands in for the wire capacitance of the drawn logic and got the kit's flops through their clock edges (Wake transient stopped by the kit's flops). Slices of 3 us at typ, code -60, then the dearest run (22,257 iterations to 14 us), were cut from the deck with the 5 ns step limit:
+
+   =========================================  ==========  ===========  ========
+   deck                                       iterations  time points  rejected
+   =========================================  ==========  ===========  ========
+   as run (cshunt 2 fF, rshunt 1e12 ohm)      5,967       1,884        131
+   largest step 20 ns (``tran 5n 3u 0 20n``)  5,514       1,707        139
+   method=trap                                5,524       1,833        122
+   no cshunt, no rshunt                       5,211       1,647        29
+   rshunt only                                5,165       1,654        30
+   =========================================  ==========  ===========  ========
+
+   Without cshunt the nine whole runs took 17,629 to 19,013 iterations (commit b637fd5), but the bias lines settled up to 2 clocks earlier than on transistors. At slow, code +60 VREFS settled at clock 80.24 against 82.16 on transistors, more than a tenth of its margin to the 100 clocks of bias_settled (1.78), and VBNC, VBPC and VBA moved by one clock. With cshunt every line agreed within 0.06 of a clock. The mixed deck therefore keeps every option of the transistor deck, and cshunt's cost is taken back by the step limit below. Which nodes rejected the extra points was not looked into.
+
+Step limit and the bias settle clocks
+   With cshunt and the 5 ns limit the nine whole runs took 19,814 to 21,497 iterations (commit ed7a296, 21,497 at typ, code -60). A 20 ns limit (``tran 5n 13.5u 0 20n``) lets the flat half periods take fewer points, and a whole run at slow, code +60 then took 18,276 iterations against 20,598, with ready_clocks, settle_error_pct and the drift unchanged. Its bias settle clocks came out wrong, though (28.15 for five lines that settle at clocks 35 to 75), because the bench read each line only at the run's own time points inside the 6 ns before each rising CLK edge, and with 20 ns steps many periods have none there. Both decks now interpolate the bias lines on a 5 ns grid (``linearize``), which puts exactly one sample 2.5 or 5 ns before each rising edge, and the mixed deck takes the 20 ns limit. The run at slow, code +60 then gave every bias settle clock within 0.04 of the 5 ns run. Over the nine runs (commit 15ed84f against ed7a296) the grid and the step limit moved two lines by one clock (VREFS at typ, code 0, from 84.19 to 85.16, and VBN at fast, code +60, from 64.18 to 63.16), every other line by at most 0.05 of a clock and settle_error_pct by at most 7e-5 %. Trapezoidal steps were also tried in a whole run at slow, code +60 (20,330 iterations, figures unchanged) and not adopted.
+
+Stop time and the drift check
+   The bench's wake points (VOUT every 50 ns, six digits) of the nine mixed runs to 14 us (cshunt and the 5 ns limit, the deck before commit b637fd5) give the drift over the 2 us before each candidate stop, in % of VOUT at the stop:
+
+   =============  =======  =======  =======  =======  =======  =======
+   corner, code   11 us    12 us    12.5 us  13 us    13.5 us  14 us
+   =============  =======  =======  =======  =======  =======  =======
+   typ, +60       0.0000   0.0000   0.0000   0.0000   0.0000   0.0000
+   typ, 0         0.0007   0.0005   0.0003   0.0003   0.0003   0.0002
+   typ, -60       0.2042   0.1012   0.0699   0.0481   0.0327   0.0226
+   slow, +60      0.0282   0.0320   0.0424   0.0028   0.0019   0.0009
+   slow, 0        0.0080   0.0009   0.0006   0.0004   0.0002   0.0002
+   slow, -60      0.0413   0.0442   0.0463   0.0499   0.0549   0.0613
+   fast, +60      0.0000   0.0000   0.0000   0.0000   0.0000   0.0000
+   fast, 0        0.0003   0.0002   0.0002   0.0002   0.0000   0.0000
+   fast, -60      0.0021   0.0007   0.0000   0.0000   0.0000   0.0000
+   =============  =======  =======  =======  =======  =======  =======
+
+   At slow, code +60, VOUT is flat from READY to 9.8 us, rises by 0.15 mV to 10.4 us, falls by 0.45 mV at 10.55 us and settles by 11.2 us at 1.06197 V, in both decks. The design review's probe at this corner found the idle lower half of the class-AB stage still recovering from the clamp's release until about 12 us, which is the likely cause. No node was probed here. That step sets the stop time: the 2 us window has to start after 11.2 us, so the run stops at 13.5 us, 80 clocks after READY. At code -60 VOUT still moves, as the design review found for today's buffer. At typ it decays with a time constant of about 1.4 us (0.023 % at 14 us), and at slow its drift still grows toward the end. Both runs print no settle figure, and the bench does not work around them.
+
+VOUT at READY on transistors
+   At slow, code +60 the transistor deck reads VOUT at READY 0.26 mV lower than the mixed deck (1.062028 V against 1.062283 V), and settle_error_pct is 0.0060 % against 0.0300 %. At typ, code +60 it is 0.38 mV lower (0.0333 % against 0.0016 %). The transistor deck's VOUT moves by tens of microvolts at each counting clock (1.06226 to 1.06234 V from 8.1 to 8.4 us at slow, code +60) and is read at READY's crossing, in the middle of the 128th edge's switching on VDDL. The mixed deck has no switching logic on VDDL and reads a quiet VOUT. The difference, 0.024 and 0.032 % of final, is within a tenth of the margin of wake_settle (0.099 and 0.097) and of wake_settle_margin (0.049 and 0.047), and within a tenth of 1 % of final.
+
+VBQ at the edge of its band at typ, code -60
+   On transistors, vbq_clock at typ, code -60 read 64.16 against 55.19 in the mixed deck, more than a tenth of its margin (3.6), while bias_settle_clock agreed (82.18 against 82.19). Probes of the first 5 us of both decks, saving VBQ, CLAMP, VDDL, SUM and VOUT, agree within 6 uV on VBQ at the sampled clocks from 48 to 70. In the mixed run VBQ lies 290 to 301 uV from its final value at clocks 62 to 64, against a band of 328 uV (0.1 % of 0.328 V), so a few tens of microvolts at one sample move this line's settle clock by nine clocks. The difference is a property of the measure and not of the two decks.
+
+Icarus and the kit's cell models
+   iverilog prints "sorry: ifnone with an edge-sensitive path is not supported" for 68 lines of the kit's specify blocks, which hold zero delays only. The Makefile writes these messages to ``build/wake/iverilog.log`` and prints them only when iverilog fails. d_cosim maps each port of the Icarus top with its most significant bit first, so ``pins[3]`` is CLK, the first node of the input vector. ``tb/anisig_wake_tb.sv`` checks on the gate netlist in Icarus alone that CLAMPL falls at the 64th and READYL rises at the 128th edge (``tests/test_wake_logic.py``).
+
+Runs of the mixed and the transistor deck
+   Each slice below is the run folder's deck cut to 3 us with ``rusage all`` and run by ngspice with signoff's start-up file, at slow, code +60:
+
+   ===========================================================  ==========  ===========  ========  ========
+   deck                                                         iterations  time points  rejected  analysis
+   ===========================================================  ==========  ===========  ========  ========
+   mixed, commit 15ed84f (from ``build/mixed_grid``)            5,440       1,634        145       28 s
+   transistors, commit b637fd5 (from ``build/tr_b637``)         30,661      7,839        2,098     302 s
+   ===========================================================  ==========  ===========  ========  ========
+
+   The transistor deck's simulation is the same at 15ed84f, which changed only how it reads the bias lines after the run. The whole mixed run comes from ``signoff sim signoff/anisig.toml wake --corner typ,slow,fast -j 2 --out build/mixed_grid`` on commit 15ed84f, with two workers instead of three because a transistor run took the third of this work's three ngspice runs. Each run took 84 to 89 s on 8 cores shared with other work (6 to 8 ngspice runs at a time), against 14 to 19 minutes for the transistor runs made here, so the bench's cap is 10 minutes. ready_clocks was 128 in every run.
+
+   =============  ==========  ================  ==============  =================  =======================
+   corner, code   iterations  settle_error_pct  drift (%)       bias_settle_clock  latest line
+   =============  ==========  ================  ==============  =================  =======================
+   typ, +60       18,513      0.0016            0.0000          94.20              VBQ
+   typ, 0         18,923      0.0071            0.0003          85.16              VREFS
+   typ, -60       19,004      none              0.0328          82.20              VBPC
+   slow, +60      18,276      0.0300            0.0011          126.20             VBQ
+   slow, 0        17,729      0.0292            0.0002          99.16              VREFS
+   slow, -60      18,404      none              0.0547          83.16              VBPC, VREFS
+   fast, +60      18,220      0.0028            0.0000          73.16              VREFS
+   fast, 0        18,212      0.0069            0.0001          78.20              VREFS
+   fast, -60      18,199      0.0285            0.0001          68.20              VREFS
+   =============  ==========  ================  ==============  =================  =======================
+
+   The dearest run, typ, code -60, took 19,004 iterations, under the 20,000 aimed at. bias_settled is missed at slow, code +60 (VBQ at clock 126.20), and at codes -60 of typ and slow VOUT still moves, so wake_settle and wake_settle_margin get no figure there.
+
+   The side by side at slow, code +60 comes from ``signoff sim benches/wake_transistors.toml wake_transistors --corner slow --at code=60 -j 1 --out build/tr_grid`` on commit 15ed84f (103,571 iterations, 832 s) against the mixed run above:
+
+   ====================  ===========  ===========
+   figure                transistors  mixed
+   ====================  ===========  ===========
+   ready_clocks          128          128
+   vout_ready            1.062028 V   1.062283 V
+   vout_final            1.061964 V   1.061964 V
+   settle_error_pct      0.0060       0.0300
+   vout_final_drift_pct  0.0011       0.0011
+   vbn_clock             59.16        59.16
+   vbnc_clock            75.16        75.16
+   vbp_clock             54.20        54.20
+   vbpc_clock            56.20        56.20
+   vba_clock             35.16        35.16
+   vbq_clock             126.20       126.20
+   vrefs_clock           82.20        82.20
+   ====================  ===========  ===========
+
+   Every bias settle clock agrees to its printed digits, and the settle error differs by 0.024 % of final, read on the transistor deck's switching at READY (VOUT at READY on transistors). The transistor deck was also run at typ, codes +60 and -60 (``signoff sim benches/wake_transistors.toml wake_transistors --corner typ --at code=60,-60 -j 2 --out build/tr_typ``, commit b637fd5, which read the bias lines at the run's own points, 99,524 and 99,632 iterations). Against the mixed deck of commit ed7a296, which reads them the same way, every bias settle clock agreed within 0.03 of a clock at code +60. At code -60 VBNC read 58.18 against 60.19 and VBQ 64.16 against 55.19 (VBQ at the edge of its band at typ, code -60), bias_settle_clock 82.18 against 82.19, and the drift 0.033 % in both. The nine transistor runs on the final circuit were not made here; ``make wake_transistors`` makes them.
+
+Control bench
+-------------
+
+The control bench (``benches/control.sp``) runs the wake-up logic on the kit's transistors without the analog channel. It holds the power gate (PD buffer, VDDL header, MIM capacitor and PDL gate, from ``cells/power_gate.spice``), the sequencer's gate netlist (``build/sequencer/sequencer.spice``, written by ``make sequencer``), and the clock gate and the two always-on output gates as ``cells/anisig.spice`` places them. VDDL comes from the real header. The wake bench is moving to mixed signal, so this bench is where the logic is still seen on transistors at every corner.
+
+Each node carries its load from the macro:
+
+============  ===============================================================
+Net           Load
+============  ===============================================================
+GCLK          40 fF, the wire load of ``cells/anisig.spice``
+CLAMP         30 fF, the wire load of ``cells/anisig.spice``, and an NMOS of the neuron clamp's size (2 um / 0.2 um) with drain, source and bulk at AVSS
+PDI, PDB      100 fF each, the wire loads of ``cells/channel.spice``, and a gate load
+VDDL          100 fF, the wire load of ``cells/channel.spice``
+READY         50 fF, as in the wake bench
+============  ===============================================================
+
+The gate load on PDI and PDB is one NMOS and one PMOS each, 1 um long, whose gate areas are the summed gate areas of the power-down devices in bias, buffer, neuron and divider: 2.6 um2 NMOS and 13.6 um2 PMOS on PDI, 1.3 um2 NMOS and 3.4 um2 PMOS on PDB. The stand-ins keep their channels on the rail that each kind switches against. The synapse decode on VDDL is left out. It would add the charge of the steering switch gates to VDDL's ramp, so PDL would fall a little later in the macro, and it would add decoupling while the sequencer counts, so the droop in this bench is the larger one.
+
+AVDD is fed from {vdd}. CLK runs at 16 MHz through 1 kOhm with 1 ns edges from the start of the run. PD is high through the DC point, so VDDL starts discharged, and it falls through 1 kOhm at 171.875 ns, in the middle of the third CLK low phase. RST_N is held high through 1 kOhm. The run stops at 8.25 us, about two clocks after READY. The deck uses the wake deck's options (gear, reltol=1e-4, cshunt=2 fF, rshunt=1e12 ohm, KLU), because the kit's flops stop ngspice without them (Wake transient stopped by the kit's flops). Every measure that a later line uses starts from -1 and is checked, and the run ends with an error if one failed.
+
+==================  ============================================================================
+Figure              Meaning
+==================  ============================================================================
+ready_clocks        rising CLK edge, counted from PD's fall as the wake bench counts, at which READY rises
+clamp_clock         rising CLK edge, counted the same way, at which CLAMP falls for the last time
+clamp_glitch_ns     time that CLAMP spends below AVDD/2 after PD's fall and before its release
+vddl_min_v          VDDL's lowest level from PDL's fall to READY
+vddl_release_v      VDDL at PDL's fall
+vddl_count_min_v    VDDL's lowest level from the first counted edge to READY
+==================  ============================================================================
+
+The project's rows control_ready (exactly 128) and control_clamp (exactly 64, the RELEASE of ``rtl/sequencer.sv``) judge the first two at every corner.
+
+The table gives the figures from ``signoff sim signoff/anisig.toml control --corner typ,slow,fast -j 2`` on commit 046fca9. The run times are the wall times of each corner's ngspice run, with the machine shared by other simulations (load average about 6 on 8 cores). The iterations and the second run times come from copies of the same decks with ``rusage`` added, run by ngspice in the same way. The typ copy is of the first version of the deck, which differs only in its measures.
+
+==================  ==========  ==========  ==========
+Figure              typ         slow        fast
+==================  ==========  ==========  ==========
+ready_clocks        128         128         128
+clamp_clock         64          64          64
+clamp_glitch_ns     1.897       2.894       1.315
+vddl_min_v          0.7471 V    0.7305 V    0.8664 V
+vddl_release_v      0.7471 V    0.7305 V    0.8664 V
+vddl_count_min_v    0.9779 V    0.9174 V    1.0332 V
+run time, signoff   406 s       438 s       348 s
+run time, copy      376 s       298 s       316 s
+Newton iterations   91,011      94,482      87,763
+==================  ==========  ==========  ==========
+
+Planted READY fault on the gate netlist
+   The fault sequencer_ready_at_127_control applies ``tests/faults/sequencer_ready_at_127.patch`` and rebuilds the gate netlist with ``make -B sequencer``. With ``-B`` the netlist is rebuilt whatever file times signoff's copy carries. The patch was applied to an export of commit 046fca9, ``make -B sequencer`` wrote a netlist of 40 cells against 37, and ``signoff sim signoff/anisig.toml control --corner typ`` in that copy gave ready_clocks = 127, so control_ready was missed, while clamp_clock stayed at 64 (354 s). The whole faults check of signoff was not run.
+
+Run time over 5 minutes
+   The runs took 298 to 438 s against the 5 minutes that the design aims at, and the same deck moved by up to 140 s (slow, 438 s and 298 s) with the load that other simulations put on the machine. Five of the six timed runs took longer than 5 minutes. A typ run takes 91,011 Newton iterations over 23,866 time points (6,295 rejected), and 92 % of the time is device evaluation (matrix load 345 s of 374 s). The lead before PD's fall (2.75 clocks) and the tail after READY (0.12 us) are already short, and the clock gate holds GCLK high in both, so the flops do not switch there. The 128 counting clocks set the cost, about 700 iterations each. Three changes were tried on a 1.2 us slice of the typ deck (PD's fall and 16 counting clocks, 12,495 iterations):
+
+   * a largest step of 15 ns (``tran 5n 1.2u 0 15n``) gave 12,370 iterations, 1 % fewer;
+   * itl4=30 gave 12,495 iterations, the same, so the rejected steps are not Newton failures;
+   * cshunt=1 fF stopped with 'timestep too small' at 0.344 us.
+
+   None was adopted. A cheaper run needs a looser truncation error, which the wake bench's notes show stopping at fast or miscounting the clocks (Looser tolerances in the wake run), and this bench exists to count clocks.
+
+A lowest VDDL that reads PDL's trip level
+   PDL falls on VDDL's ramp, 2.3 to 3.4 ns after PD, while VDDL is still at 0.62 AVDD (typ), 0.68 AVDD (slow) and 0.66 AVDD (fast). VDDL then reaches AVDD about 6 ns after PD's fall, well before the first counted edge 15.6 ns after PD's fall. The lowest level from PDL's fall to READY is therefore the level at which PDL trips, not a droop of the counting logic. The bench prints both parts. The first deck took vddl_min_v with a min measure from PDL's fall, which starts at the first time point after it and read 0.7597 V against 0.7471 V interpolated at PDL's fall (typ), so the level at PDL's fall is now taken with a find measure and the lower of the two is printed. ``cells/power_gate.spice`` said that the PDL gate trips above about 0.7 AVDD, while at typ and fast it trips at 0.62 and 0.66 AVDD, and its comment now gives 0.6 to 0.7 AVDD.
+
+VDDL droop at count edges
+   While the sequencer counts, each rising edge draws VDDL down for about 1 ns, by as much as the number of count bits that toggle. At typ the lowest level, 0.978 V (0.82 AVDD), comes at edge 66, where the count steps from 63 to 64 and seven bits toggle, and the next lowest at edges 98, 34 and 114 (1.01 to 1.03 V). The header (6 um at 0.2 um) recharges VDDL in a few nanoseconds, and the MIM capacitor carries the edge. The count is right at every corner, so nothing was changed. The droop is 0.16 V at slow and 0.29 V at fast. The bench's cshunt adds 2 fF to every node of the logic, and the synapse decode's decoupling is missing, so the droop in the macro may differ.
+
+CLAMP low for 1.3 to 2.9 ns at the wake
+   CLAMP falls for 1.90 ns (typ), 2.89 ns (slow) and 1.31 ns (fast) right after PD's fall and then rises again until its release at edge 64. The always-on gate gives CLAMP = CLAMPL OR PDI. PDI falls with PD, but the sequencer's CLAMPL comes from logic on VDDL, which is still discharged at that moment, so CLAMPL is low until VDDL has risen and the reset inside the sequencer drives it high. clamp_clock is taken from CLAMP's last fall, so it is not affected. For those nanoseconds the neuron is unclamped while its power-down switches are still letting go. The always-on gate now takes PDL in place of PDI (CLAMP = CLAMPL OR PDL). PDL is high in power-down and stays high until VDDL has risen past the PDL gate's trip point, by which time the sequencer, held in reset, drives CLAMPL high. The control bench then gave clamp_glitch_ns = 0 at typ, with CLAMP at clock 64 and READY at 128 (``signoff sim signoff/anisig.toml control --corner typ`` on commit 4a00a82). The figures in the table above are from before the change.
 
 Core layout
 -----------
