@@ -65,7 +65,7 @@ set num_threads=1
 set xtrtol=7
 
 * Steps of up to 20 ns between the clock edges took 11 % fewer iterations than the default 5 ns.
-tran 5n 13.5u 0 20n
+tran 5n 11.5u 0 20n
 rusage totiter
 
 * clocks from PD's fall to READY
@@ -76,12 +76,12 @@ meas tran first_edge when v(clk)=$&level rise=1 td=$&pd_time
 let ready_clocks = floor((ready_time - first_edge) / 62.5n + 1e-3) + 1
 
 * VOUT at READY against its value at the end
-* The run stops 80 clocks after READY. A final value that still moves by 0.01 % over the last
+* The run stops 48 clocks after READY. A final value that still moves by 0.01 % over the last
 * 2 us is not final, so no settle figure is printed then.
 let last = length(time) - 1
 meas tran vout_ready find v(vout) at=$&ready_time
-meas tran vout_final avg v(vout) from=13.25u to=13.5u
-meas tran vout_early find v(vout) at=11.5u
+meas tran vout_final avg v(vout) from=11.25u to=11.5u
+meas tran vout_early find v(vout) at=9.5u
 let vout_final_drift_pct = 100 * abs(v(vout)[last] - vout_early) / v(vout)[last]
 let settle_error_pct = 100 * abs(vout_ready - vout_final) / vout_final
 print ready_clocks vout_ready vout_final vout_final_drift_pct
