@@ -142,3 +142,68 @@ The first cut of the whole channel was read again before the core was drawn: its
      - blocks CI
      - The fault patches ``layout/core.py`` (M4's fingers drawn at the count and W/L of M3's) and is rebuilt by ``make layout``. The probed inner nets of the core are labelled in the layout, so the transfer bench still finds them in a faulty layout that does not match.
      - faults check on transfer_error: 91.50 % under the fault in the clean-clone CI of commit 3f187e8; its second entry fails the project's row model_centre (16,130 to 31,182 nA)
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+With every row of the specification built, the plan of the work beyond it (architecture.md, Beyond the specification) was read by a reviewer who had no part in it, by reading and hand arithmetic on the project's recorded figures; nothing was simulated in that reading. Cases 27 to 31 are the reviewer's and were fixed in the plan. Cases 32 to 36 come from reading the landed design, its clean-clone CI run and its waveforms. A case whose fix comes with later work says so, and its part is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 27
+     - The fault synapse_cascode_on_vbn patches cells/synapse.spice and builds nothing. Once the synapse is drawn and its extraction simulated, the unchanged layout runs and synapse_error stays near 16 nA, so the fault is not caught.
+     - blocks CI once the synapse is drawn
+     - The fault moves into the synapse's layout script in the commit that draws it (one group's cascode gates drawn on VBN, rebuilt by ``make layout``). A redrawn core regenerates its own fault patches in the same commit.
+     - pending: the synapse is still a schematic, so today's patch is caught (synapse_error 623.5 nA in the clean-clone CI of commit 3f187e8); the drawn synapse is listed in ``signoff/pending``
+   * - 28
+     - A slope trim can't remove the error at fast: at ff, -40 C, 1.32 V the slope is within 6 % of typ and the error is still 9.74 %, because the knees move in (0.489 and 0.627 AVDD at fast against 0.414 and 0.667 at typ) and VB sits at 0.539 AVDD.
+     - misses the aim of 8 % at every corner
+     - The knee floor is measured first, and where it is above the target the knees are acted on (M1 and M2), not R. The target for the best trim code reads 5 %, or the measured floor where that is higher.
+     - pending: the transfer over the corners is listed in ``signoff/pending``
+   * - 29
+     - An eight-code trim search on the whole channel costs 28 to 37 minutes a corner. A mixed-signal wake target of 15,000 Newton iterations sits below what the CLK source's edges alone take.
+     - misses the CI aim
+     - The trim search runs on the core's DC sweep in one command bench. The wake target is 20,000 iterations at the slowest corner and code, measured on a slice first.
+     - wake bench's newton_iterations: WAKE_ITER; trim bench pending
+   * - 30
+     - With code 4 as the untrimmed part and steps of 8 % of R, the trim can't reach 1.3 R and sits off-centre.
+     - degrades margin at slow
+     - Code 3 is the untrimmed part, and codes 0 to 7 give 0.76 to 1.32 R.
+     - pending, with the slope trim
+   * - 31
+     - The sequencer routed on its 100 by 100 um die with the platform's ring holds the flow's clock and hold buffers, so a macro LVS against the Yosys netlist fails, and the block is five times its cell area.
+     - blocks the macro's lvs and area
+     - The flow runs on a die fitted to the cells with no ring, fed by the macro's VDDL and AVSS trunks, and the sequencer's SPICE is written from the routed netlist.
+     - pending, with the assembled macro
+   * - 32
+     - VBQ came within 0.1 % of final only at clock 125 of 128 at slow, code +60, with the core extracted. At code +60 the lower half of the class-AB stage is idle, and after power-down GC, DN and DNB are still far from their operating points when READY rises (GC 0.03 mV against 346 mV at 8.5 us in a probe at slow), and VBQ follows them by about 3 mV. The same idle half is why cascode_tracking failed at fast, code +60.
+     - erodes the wake margin
+     - Each half of the class-AB stage carries a minimum current of about 0.65 uA from two matched VBA copies, one feeding DN and one sinking from DP through a cascoded NMOS mirror, so the two cancel at VOUT. The lower mirror is four times larger and the output cascodes narrower, which keeps the centre sigma and the regulator's range (design notes, Class-AB stage's idle half).
+     - the project's row bias_settled (latest bias-line settle clock, at most 100) on every wake run: BIAS_FIG
+   * - 33
+     - At code -60 VOUT is about 40 mV, so 1 % of final is 0.4 mV, and a wake run at ff, -40 C, 1.08 V with bcs passives taken on to 40 us gave 1.69 %. DP, the gate line of the idle upper mirror, is held at AVDD in power-down and comes down on the idle current alone after PD falls.
+     - misses the specification inside its range
+     - As case 32. The crossings become the whole cube of ss and ff at both supplies and temperatures.
+     - the wake at code -60 at the eight corners of the cube (Crossings, in doc/): CUBE_FIG; the project's row wake_settle_margin (at most 0.5 % at typ, slow and fast): MARGIN_FIG
+   * - 34
+     - The drawn core takes 31,056 um2 with about 13 % of it under devices, so empty core would set the macro's area, and SUM and VOUT run long.
+     - wastes area, adds wire load
+     - The core is redrawn compactly, at most 15,000 um2, keeping every matching rule.
+     - pending, with the slope trim's redraw
+   * - 35
+     - The clean-clone CI of commit 3904474 ended SIGNOFF FAIL: signoff builds the two neuron faults side by side with ``make layout``, the kit's PCell library writes and deletes its modules in one temporary folder, and one build lost its file.
+     - CI fails at random
+     - Each layout build gets a temporary folder of its own from the Makefile's rule (design notes, Layout builds side by side).
+     - the faults of the channel configuration in the clean-clone CI of commit CI_COMMIT; an import test in which 7 of 48 parallel imports failed with one folder and none with their own
+   * - 36
+     - The wake bench took VOUT's final value as its mean over 10.5 to 11 us, but at code -60 VOUT still rises there, so settle_error_pct read 0.469 % at typ against 0.545 % with a final value taken at 40 us.
+     - a check that reads a miss as a pass
+     - The run goes on after READY until VOUT moves by less than 0.01 % over the last 2 us, the bench prints that drift as vout_final_drift_pct, and it prints no settle figure where the drift is larger.
+     - vout_final_drift_pct on every wake run: DRIFT_FIG
