@@ -8,7 +8,7 @@ You can repeat the run with ``make crossings``, which runs ``signoff sim benches
 Corners
 -------
 
-Passives are typical in the four transistor crossings.
+Passives are typical in the first four transistor crossings. The last two corners of the cube of ss and ff at both supplies and temperatures, ff_cold_low and ss_hot_high, take their process's passives as slow and fast do, because ff at -40 C and 1.08 V with bcs passives is where the wake's tail at code -60 was found.
 
 ===============  =======  ======  ===========  ==========
 Corner           Process  Supply  Temperature  Passives
@@ -17,9 +17,13 @@ ss_hot_low       ss       1.08 V  85 C         typical
 ff_hot_low       ff       1.08 V  85 C         typical
 ff_cold_high     ff       1.32 V  -40 C        typical
 ss_cold_high     ss       1.32 V  -40 C        typical
+ff_cold_low      ff       1.08 V  -40 C        bcs
+ss_hot_high      ss       1.32 V  85 C         wcs
 tt_passives_wcs  tt       1.2 V   27 C         res and cap wcs
 tt_passives_bcs  tt       1.2 V   27 C         res and cap bcs
 ===============  =======  ======  ===========  ==========
+
+With slow and fast, the eight corners of the cube are slow, fast, ss_hot_low, ff_hot_low, ff_cold_high, ss_cold_high, ff_cold_low and ss_hot_high. The wake bench runs at code -60 at each of them (Wake at code -60).
 
 Results
 -------
@@ -74,9 +78,31 @@ With the shorter resistors the transfer error at tt is 6.87 % with wcs passives 
 Cascode regulator
 -----------------
 
-cascode_tracking (at most 5 mV) is missed at ss_hot_low (6.6 mV) and ff_hot_low (28.9 mV), both at code +60. As at the fast corner, the output cascodes carry little current when VOUT is high, and GC would have to fall below where XMGL2 stays saturated. At ss_hot_low, code +60, the regulator's margin is 75.3 degrees. At ff_hot_low, code +60, its DC loop gain is -0.2 dB, so it has no unity-gain crossing and the bench prints no margin there. Both cases are listed in ``signoff/pending`` with the fast corner's.
+In the run above, cascode_tracking (at most 5 mV) was missed at ss_hot_low (6.6 mV) and ff_hot_low (28.9 mV), both at code +60. As at the fast corner, the output cascodes carried little current when VOUT is high, and GC would have had to fall below where XMGL2 stays saturated. At ff_hot_low, code +60, the regulator's DC loop gain was -0.2 dB, so the bench printed no margin there.
+
+Each half of the class-AB stage now carries a minimum current (design notes, Class-AB stage's idle half). The loop bench at the two hot crossings on commit 886b01e (``signoff sim benches/crossings.toml loop --corner ss_hot_low,ff_hot_low``) gave 1.32 and 2.14 mV, with smallest phase margins of 66.46 and 67.34 degrees, so the row is met there. The other crossings were not run again with the loop bench.
+
+Wake at code -60
+----------------
+
+At code -60 VOUT is about 20 to 150 mV, so 1 % of its final value is a fraction of a millivolt, and the idle upper half of the class-AB stage once left a tail there (1.69 % at ff, -40 C, 1.08 V with bcs passives, before the minimum current of each half). You can repeat the run with ``make wake_cube``, which runs the mixed-signal wake bench at code -60 at the eight corners of the cube. The figures below come from ``signoff sim benches/crossings.toml wake --corner slow,fast,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_cold_low,ss_hot_high --at code=-60 --out build/wake_cube -j 3`` on commit 950e045, with the core simulated from its extraction.
+
+============  ============  =================  ==================  ============  ===========  ==========
+Corner        ready_clocks  settle_error_pct   vout_final          drift, %      bias settle  iterations
+============  ============  =================  ==================  ============  ===========  ==========
+slow          128           0.1230             18.181 mV           0.0000055     82.2         19,178
+fast          128           0.0225             150.00 mV           0.0000150     70.2         15,730
+ss_hot_low    128           0.0681             35.520 mV           0.0000081     79.2         14,964
+ff_hot_low    128           0.0497             54.565 mV           0.0000076     69.2         14,944
+ff_cold_high  128           0.0374             86.339 mV           0.0000023     78.2         16,009
+ss_cold_high  128           0.0818             37.690 mV           0.0000246     84.2         27,213
+ff_cold_low   128           0.0786             35.385 mV           0.0000035     70.2         15,301
+ss_hot_high   128           0.0558             53.977 mV           0.0000316     87.2         16,122
+============  ============  =================  ==================  ============  ===========  ==========
+
+Every corner of the cube is within 1 % of final at READY (at most 0.123 %, at slow) and within the 0.5 % of the project's row wake_settle_margin, the final value moves by at most 0.00003 % over the last 2 us of the run, and every bias line is within 0.1 % of its final value by clock 88. ss_cold_high takes 27,213 Newton iterations, more than any corner that CI runs.
 
 Not run
 -------
 
-The wake, power, step, centre and drift benches were not run at the crossings. The wake bench takes about 10 minutes a run at each of three codes.
+The power, step, centre and drift benches were not run at the crossings, and the wake bench ran at code -60 only.
