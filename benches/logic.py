@@ -312,9 +312,10 @@ VRST SRC_RST 0 {reset}
 RRST SRC_RST RST_N 1k
 
 * sequencer and top gates in Icarus
-* Every bridge and the cosimulation get 10 ps, against XSPICE's default of 1 ns.
+* Every bridge and the cosimulation get 10 ps, against XSPICE's default of 1 ns. ngspice lowers
+* the case of sim_args, so the image is named from the run folder, where ngspice starts.
 .include {BRIDGES}
-.model sequencer_rtl d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)
+.model sequencer_rtl d_cosim(simulation="ivlng" sim_args=["./{vvp.name}"] delay=10p)
 ABRIDGE_IN [CLK PD RST_N] [clk_logic pd_logic rst_n_logic] to_logic
 ALOGIC [clk_logic pd_logic rst_n_logic] [clamp_logic ready_logic clampl_logic readyl_logic] sequencer_rtl
 ABRIDGE_OUT [clamp_logic ready_logic clampl_logic readyl_logic] [CLAMP READY CLAMPL READYL] from_logic

@@ -799,6 +799,31 @@ VOUT at READY on transistors
 VBQ at the edge of its band at typ, code -60
    On transistors, vbq_clock at typ, code -60 read 64.16 against 55.19 in the mixed deck, more than a tenth of its margin (3.6), while bias_settle_clock agreed (82.18 against 82.19). Probes of the first 5 us of both decks, saving VBQ, CLAMP, VDDL, SUM and VOUT, agree within 6 uV on VBQ at the sampled clocks from 48 to 70. In the mixed run VBQ lies 290 to 301 uV from its final value at clocks 62 to 64, against a band of 328 uV (0.1 % of 0.328 V), so a few tens of microvolts at one sample move this line's settle clock by nine clocks. The difference is a property of the measure and not of the two decks.
 
+Stop time with the minimum current of each half
+   With each half of the class-AB stage carrying a minimum current, VOUT no longer steps at slow, code +60, nor drifts at code -60. From the wake points of the nine runs and the cube's eight (VOUT every 50 ns, commit 2f48de0, stop at 13.5 us), the drift over the 2 us before a stop at 10.5, 11, 11.5 and 12 us is at most 0.0141, 0.0045, 0.0017 and 0.0006 %, each time at slow, code 0, where VOUT settles last. The decks now stop at 11.5 us, 48 clocks after READY. In a copy with only that change, the nine mixed runs gave the same ready_clocks, settle_error_pct and bias settle clocks as the runs to 13.5 us, with 15,662 to 19,336 Newton iterations against 18,139 to 21,676 (slowest at slow, code 0).
+
+VREFS settles last at slow, code 0
+   bias_settled reads 99.16 clocks at slow, code 0 (limit 100), and the line is VREFS, on both decks and with or without the minimum current. A run that wrote VREFS, SUM and VOUT (slow, code 0, mixed, the decks of commit ab10912) shows why. VREFS is within 0.2 mV of final by clock 52, but after the clamp releases at clock 64 it moves with SUM, up to 8.5 mV above final at clock 76, and then decays with VOUT's own settling (about 6 clocks a time constant here, R near 1 MOhm at slow and code 0). The input pair's gate capacitance couples the loop's error at SUM into VREFS, whose divider has a Thevenin resistance of about 0.75 MOhm. A divider of half the resistance (20 units of 75 kOhm, one run) gave 91.16 clocks, so the divider's own time constant is a small part of it. VREFS reports the loop's settling after the clamp's release rather than a bias line that starts late, and VOUT is then within 0.019 % of final at READY. The divider was left as it is.
+
+Mixed and transistor wake runs side by side
+   The nine transistor runs come from ``make wake_transistors WAKE_JOBS=5`` on commit ab10912, and the nine mixed runs from the copy described under Stop time with the minimum current of each half (the same circuit and deck as ab10912). ready_clocks was 128 in all eighteen, and bias_settle_clock (the latest line) was the same to the printed digits in every pair.
+
+   ============  ======================  ======================  =========================  ===================
+   corner, code  settle_error_pct, mixed  settle_error_pct, tr.   largest line difference    iterations, mixed / tr.
+   ============  ======================  ======================  =========================  ===================
+   typ, +60      0.0015                  0.0306                  none                       16,614 / 96,302
+   typ, 0        0.0063                  0.0134                  VBNC 58.2 / 56.2           17,141 / 96,743
+   typ, -60      0.0663                  0.1552                  VBNC 60.2 / 58.2           16,850 / 96,412
+   slow, +60     0.0009                  0.0232                  VBNC 78.2 / 77.2           19,253 / 100,957
+   slow, 0       0.0188                  0.0238                  VBNC 57.2 / 55.2           19,336 / 100,874
+   slow, -60     0.1230                  0.1834                  VBNC 74.2 / 81.2           19,178 / 101,022
+   fast, +60     0.0026                  0.0510                  VBQ 69.2 / 68.2            15,662 / 92,287
+   fast, 0       0.0062                  0.0167                  VBNC 63.2 / 59.2           15,810 / 92,278
+   fast, -60     0.0225                  0.0518                  VBNC 62.2 / 59.2           15,730 / 92,418
+   ============  ======================  ======================  =========================  ===================
+
+   VOUT at READY agrees within a tenth of 1 % of final at every corner and code (at most 0.089 %, typ, code -60). Against a tenth of each row's own margin it does not everywhere: the difference exceeds a tenth of the margin of wake_settle_margin (0.5 %) at typ, -60 (0.089 against 0.035), slow, -60 (0.060 against 0.032) and fast, +60 (0.048 against 0.045), and that of wake_settle (1 %) at typ, -60 (0.089 against 0.084). Of the bias lines, VBNC at slow, code -60 settles 7 clocks earlier in the mixed run (74.2 against 81.2, a tenth of its margin is 1.9), and every other line is within a tenth of its margin. The mixed run reads the lower figure in every case. The likely cause, not confirmed by a probe, is what the mixed deck leaves out: the sequencer's switching current on VDDL, which the synapse decode shares. VDDL droops by 0.16 to 0.29 V for about a nanosecond at the counting edges (Control bench, VDDL droop at count edges), the decode outputs that drive the steering switches follow it, and their edges reach SUM and the synapses' cascode line VBNC. The transistor deck also reads VOUT during the 128th edge's switching. The miss is listed in ``signoff/pending`` as wake:mixed_agreement.
+
 Icarus and the kit's cell models
    iverilog prints "sorry: ifnone with an edge-sensitive path is not supported" for 68 lines of the kit's specify blocks, which hold zero delays only. The Makefile writes these messages to ``build/wake/iverilog.log`` and prints them only when iverilog fails. d_cosim maps each port of the Icarus top with its most significant bit first, so ``pins[3]`` is CLK, the first node of the input vector. ``tb/anisig_wake_tb.sv`` checks on the gate netlist in Icarus alone that CLAMPL falls at the 64th and READYL rises at the 128th edge (``tests/test_wake_logic.py``).
 
@@ -979,6 +1004,9 @@ d_cosim delay and start-up
 
 A vvp that can't be loaded
    ngspice then prints only a warning about mismatched port counts and exits with 0. The bench treats any error or warning line in an ngspice log as a failed run.
+
+A run folder with capitals
+   In a clean-clone CI whose folder came from ``mktemp -d`` (/tmp/ci.r5vR, commit 96d2934), the logic bench failed with "mismatched XSPICE/co-simulator input counts: 3/0" and "/tmp/ci.r5vr/.../anisig_logic.vvp: Unable to open input file". ngspice lowers the case of the string in sim_args, so an absolute path with capitals names a file that does not exist; earlier CI runs used /tmp/ci. The deck now names the image as ./anisig_logic.vvp, since ngspice starts in the run folder, and the bench ran clean in /tmp/LogicCase/Run (0 failures, 0 unknown outputs). The wake bench is not affected, because signoff replaces $ROOT with a link in the run folder.
 
 Sequencer flow
 --------------

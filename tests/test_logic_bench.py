@@ -187,3 +187,11 @@ def test_check_run_counts_a_ready_at_127(tmp_path):
         "READY rises at CLK edge 127, expected 128",
         "READYL rises at CLK edge 127, expected 128",
     ]
+
+
+def test_deck_names_the_image_from_the_run_folder():
+    # ngspice lowers the case of sim_args, so an absolute path with capitals can't be opened
+    run = logic.runs()[0]
+    text = logic.deck(run, Path("/tmp/Run.Folder/anisig_logic.vvp"), logic.MODEL)
+    assert 'sim_args=["./anisig_logic.vvp"]' in text
+    assert "Run.Folder" not in text
