@@ -126,8 +126,8 @@ model_codes: all
 	$(PYTHON) model/runs.py codes build/model_codes/spec/model --out build/model_codes/codes
 
 # Typ-fitted model with its centre spread by the centre sigma at typ
-# The default sigma is centre_sigma at typ from the clean-clone CI of commit 3f187e8.
-SPREAD_SIGMA_NA ?= 25.38
+# The default sigma is centre_sigma at typ from the clean-clone CI of commit eeafa86.
+SPREAD_SIGMA_NA ?= 24.50
 SPREAD_INSTANCES ?= 200
 SPREAD_SEED ?= 1
 

@@ -936,7 +936,7 @@ Run time over 5 minutes
    * itl4=30 gave 12,495 iterations, the same, so the rejected steps are not Newton failures;
    * cshunt=1 fF stopped with 'timestep too small' at 0.344 us.
 
-   None was adopted. A cheaper run needs a looser truncation error, which the wake bench's notes show stopping at fast or miscounting the clocks (Looser tolerances in the wake run), and this bench exists to count clocks.
+   None was adopted. A cheaper run needs a looser truncation error, which the wake bench's notes show stopping at fast or miscounting the clocks (Looser tolerances in the wake run), and this bench exists to count clocks. In the clean-clone CI of commit eeafa86, where the control runs shared the machine only with CI's own runs, they took 268 to 272 s, under the 5 minutes, so the run time is not listed as a miss. The planted fault sequencer_ready_at_127_control reruns the bench at its three corners one after another in signoff's faults group, which took 14.5 minutes of that CI's 28.
 
 A lowest VDDL that reads PDL's trip level
    PDL falls on VDDL's ramp, 2.3 to 3.4 ns after PD, while VDDL is still at 0.62 AVDD (typ), 0.68 AVDD (slow) and 0.66 AVDD (fast). VDDL then reaches AVDD about 6 ns after PD's fall, well before the first counted edge 15.6 ns after PD's fall. The lowest level from PDL's fall to READY is therefore the level at which PDL trips, not a droop of the counting logic. The bench prints both parts. The first deck took vddl_min_v with a min measure from PDL's fall, which starts at the first time point after it and read 0.7597 V against 0.7471 V interpolated at PDL's fall (typ), so the level at PDL's fall is now taken with a find measure and the lower of the two is printed. ``cells/power_gate.spice`` said that the PDL gate trips above about 0.7 AVDD, while at typ and fast it trips at 0.62 and 0.66 AVDD, and its comment now gives 0.6 to 0.7 AVDD.
@@ -945,7 +945,7 @@ VDDL droop at count edges
    While the sequencer counts, each rising edge draws VDDL down for about 1 ns, by as much as the number of count bits that toggle. At typ the lowest level, 0.978 V (0.82 AVDD), comes at edge 66, where the count steps from 63 to 64 and seven bits toggle, and the next lowest at edges 98, 34 and 114 (1.01 to 1.03 V). The header (6 um at 0.2 um) recharges VDDL in a few nanoseconds, and the MIM capacitor carries the edge. The count is right at every corner, so nothing was changed. The droop is 0.16 V at slow and 0.29 V at fast. The bench's cshunt adds 2 fF to every node of the logic, and the synapse decode's decoupling is missing, so the droop in the macro may differ.
 
 CLAMP low for 1.3 to 2.9 ns at the wake
-   CLAMP falls for 1.90 ns (typ), 2.89 ns (slow) and 1.31 ns (fast) right after PD's fall and then rises again until its release at edge 64. The always-on gate gives CLAMP = CLAMPL OR PDI. PDI falls with PD, but the sequencer's CLAMPL comes from logic on VDDL, which is still discharged at that moment, so CLAMPL is low until VDDL has risen and the reset inside the sequencer drives it high. clamp_clock is taken from CLAMP's last fall, so it is not affected. For those nanoseconds the neuron is unclamped while its power-down switches are still letting go. The always-on gate now takes PDL in place of PDI (CLAMP = CLAMPL OR PDL). PDL is high in power-down and stays high until VDDL has risen past the PDL gate's trip point, by which time the sequencer, held in reset, drives CLAMPL high. The control bench then gave clamp_glitch_ns = 0 at typ, with CLAMP at clock 64 and READY at 128 (``signoff sim signoff/anisig.toml control --corner typ`` on commit 4a00a82). The figures in the table above are from before the change.
+   CLAMP falls for 1.90 ns (typ), 2.89 ns (slow) and 1.31 ns (fast) right after PD's fall and then rises again until its release at edge 64. The always-on gate gives CLAMP = CLAMPL OR PDI. PDI falls with PD, but the sequencer's CLAMPL comes from logic on VDDL, which is still discharged at that moment, so CLAMPL is low until VDDL has risen and the reset inside the sequencer drives it high. clamp_clock is taken from CLAMP's last fall, so it is not affected. For those nanoseconds the neuron is unclamped while its power-down switches are still letting go. The always-on gate now takes PDL in place of PDI (CLAMP = CLAMPL OR PDL). PDL is high in power-down and stays high until VDDL has risen past the PDL gate's trip point, by which time the sequencer, held in reset, drives CLAMPL high. The control bench then gave clamp_glitch_ns = 0 at typ, with CLAMP at clock 64 and READY at 128 (``signoff sim signoff/anisig.toml control --corner typ`` on commit 4a00a82). The figures in the table above are from before the change. The clean-clone CI of commit eeafa86 gave clamp_glitch_ns = 0 at typ, slow and fast. In its mixed wake runs at code +60, VOUT 3 ns after PD's fall is 17, 16 and 10 mV at typ, slow and fast. The transistor wake runs before the change (CI of commit 3f187e8, a different deck) listed 0.10 V, 0.034 V and 0.061 V there, so the dip of CLAMP was the likely cause of most of that kick.
 
 Core layout
 -----------

@@ -71,7 +71,7 @@ The plan of the channel was read before any design work, by readers who had no p
      - About 1,500 PSP devices over three 13 us wake cycles take 9 to 47 minutes a corner.
      - misses the CI aim
      - Clock stopped in power-down and after READY, PD high for 0.55 us (2 us in the first cut), one PD cycle and one code a run. One typ run is timed first. The power bench starts in the state that a wake leaves instead of waking the macro.
-     - CI time in the README: 2326 s on the clean-clone run of commit 3f187e8 (2391 s at 8f13be9), over the aim of 30 minutes, with wake runs of 13.3 to 14.9 minutes each; listed in ``signoff/pending`` as ci:time and ci:wake_run_time (1490 s and 10.1 to 11.0 minutes on the schematic at commit 62ce182)
+     - CI time in the README: 1683 s on the clean-clone run of commit eeafa86, within the aim of 30 minutes, with the mixed-signal wake runs taking 90 to 121 s each (2326 s and wake runs of 13.3 to 14.9 minutes on transistors at commit 3f187e8); over the later design aim of 20 minutes, listed in ``signoff/pending`` as ci:time
    * - 13
      - The crossings left out fast and hot at low supply.
      - degrades margin
@@ -115,18 +115,18 @@ The first cut of the whole channel was read again before the core was drawn: its
    * - 18
      - A wake run took 1,582 to 1,763 s in CI on another 8-core machine, against signoff's cap of 1,800 s a run. At typ, code +60 the deck took 100,218 Newton iterations, 88 % of its time in device evaluation, and extraction adds devices.
      - blocks every landing on a slower machine
-     - PD falls after 0.55 us and the run stops 2.45 us after READY (4 to 5 % fewer iterations), and the power bench starts in the state that a wake leaves. A profile shows that 93 % of the iterations follow the clock through the kit's cells, which already take no more time points than they need at the default step control. Every looser step control that was tried stopped at some corner, so the aim of a quarter of the iterations is not reached.
-     - iteration counts in the design notes (Where a wake run's iterations go): 99,385 at slow, code +60 on the schematic and 99,850 with the core extracted. Wake runs of 13.3 to 14.9 minutes and 2326 s in all in the clean-clone CI of commit 3f187e8, listed in ``signoff/pending`` as ci:wake_run_time (three attempts) and ci:time
+     - PD falls after 0.55 us and the run stops 2.45 us after READY (4 to 5 % fewer iterations), and the power bench starts in the state that a wake leaves. A profile shows that 93 % of the iterations follow the clock through the kit's cells, which already take no more time points than they need at the default step control. Every looser step control that was tried stopped at some corner. The wake bench then became mixed signal: the sequencer's gate netlist and the clock gate run in Icarus, and every other part stays on transistors.
+     - the wake bench's newton_iterations: 15,662 to 19,336 and runs of 90 to 121 s in the clean-clone CI of commit eeafa86, against 92,278 to 101,022 for the same runs with the logic on transistors (``make wake_transistors``, design notes, Mixed and transistor wake runs side by side)
    * - 19
      - The buffer's output cascode regulator (XMGA, XMGB, XMGL1, XMGL2 driving GC) is a feedback amplifier whose stability is not shown. At code -60 VOUT is too low for the output stack, GC rails, and an AC run finds no unity-gain crossing, which voids the loop run.
      - blocks loop_stability
      - The loop bench opens the regulator at GC as well as the main loop, and prints both margins as phase_margin_deg. The regulator is opened at codes -5, 0 and +60, where it is linear, and the bench prints OUTB - DNB there for the project's row cascode_tracking (at most 5 mV). Its pair is 5u/0.5u, for 60 degrees at code +60, slow. At fast, code +60, GC would have to fall to about 20 mV, so OUTB sits 25.7 mV above DNB.
-     - loop bench at every corner: smallest margin 65.04, 64.69 and 65.04 degrees at typ, slow and fast in the clean-clone CI of commit 3f187e8; cascode_tracking is missed at fast (25.7 mV) and at the two hot crossings at 1.08 V, and listed in ``signoff/pending`` with its attempts
+     - loop bench at every corner: smallest margin 65.03, 64.62 and 65.01 degrees and cascode_tracking 1.18, 1.38 and 2.09 mV at typ, slow and fast in the clean-clone CI of commit eeafa86 (25.7 mV at fast before each half of the class-AB stage got a minimum current, case 32); 1.32 and 2.14 mV at the two hot crossings at 1.08 V
    * - 20
      - The centre sigma was 42, 35 and 50 nA at typ, slow and fast (30 samples, schematic), against the 40 nA target, and each extracted finger draws its own width error.
      - degrades margin of centre_sigma
      - M3 to M6 are written as the drawn fingers. The offset was split by device group: the single 0.75 um finger of M4 and of M6 set two thirds of the variance. M4 and M6 became two 1.125 um / 30 um fingers each, and the buffer's lower mirror now sets most of the offset.
-     - centre bench on the extracted core at three corners: 25.38, 21.03 and 30.31 nA at typ, slow and fast in the clean-clone CI of commit 3f187e8; 200 samples at fast, 30.28 nA on the schematic (``make centre200``, design notes, Centre offset)
+     - centre bench on the extracted core at three corners: 24.50, 25.31 and 29.62 nA at typ, slow and fast in the clean-clone CI of commit eeafa86; 200 samples at fast, 30.28 nA on the schematic (``make centre200``, design notes, Centre offset)
    * - 21
      - The benches drove the synapse codes in three ways.
      - degrades upkeep
@@ -136,7 +136,7 @@ The first cut of the whole channel was read again before the core was drawn: its
      - The loop bench builds the core from its blocks, so it stays on the schematic once the core is drawn.
      - hides the extracted core from the stability check
      - The loop bench says so. The step bench steps the code from 0 to -60, 0, +60 and 0 through the channel, so it runs on the extracted core, and prints the largest overshoot for the project's row step_overshoot (at most 10 %).
-     - step bench at every corner: 0.010, 0.149 and 0.008 % at typ, slow and fast in the clean-clone CI of commit 3f187e8
+     - step bench at every corner: 0.004, 0.084 and 0.001 % at typ, slow and fast in the clean-clone CI of commit eeafa86
    * - 23
      - The planted fault neuron_m4_as_m3 patched cells/neuron.spice. Once core has its layout key, the extraction of the unchanged layout is simulated, and the fault is no longer caught.
      - blocks CI
@@ -171,7 +171,7 @@ With every row of the specification built, the plan of the work beyond it (archi
      - An eight-code trim search on the whole channel costs 28 to 37 minutes a corner. A mixed-signal wake target of 15,000 Newton iterations sits below what the CLK source's edges alone take.
      - misses the CI aim
      - The trim search runs on the core's DC sweep in one command bench. The wake target is 20,000 iterations at the slowest corner and code, measured on a slice first.
-     - wake bench's newton_iterations: WAKE_ITER; trim bench pending
+     - the wake bench's newton_iterations, at most 19,336 (slow, code 0) in the clean-clone CI of commit eeafa86; the trim bench is pending
    * - 30
      - With code 4 as the untrimmed part and steps of 8 % of R, the trim can't reach 1.3 R and sits off-centre.
      - degrades margin at slow
@@ -186,12 +186,12 @@ With every row of the specification built, the plan of the work beyond it (archi
      - VBQ came within 0.1 % of final only at clock 125 of 128 at slow, code +60, with the core extracted. At code +60 the lower half of the class-AB stage is idle, and after power-down GC, DN and DNB are still far from their operating points when READY rises (GC 0.03 mV against 346 mV at 8.5 us in a probe at slow), and VBQ follows them by about 3 mV. The same idle half is why cascode_tracking failed at fast, code +60.
      - erodes the wake margin
      - Each half of the class-AB stage carries a minimum current of about 0.65 uA from two matched VBA copies, one feeding DN and one sinking from DP through a cascoded NMOS mirror, so the two cancel at VOUT. The lower mirror is four times larger and the output cascodes narrower, which keeps the centre sigma and the regulator's range (design notes, Class-AB stage's idle half).
-     - the project's row bias_settled (latest bias-line settle clock, at most 100) on every wake run: BIAS_FIG
+     - the project's row bias_settled (latest bias-line settle clock, at most 100) on every wake run: at most 99.2 clocks (VREFS, slow, code 0) in the clean-clone CI of commit eeafa86, where VBQ settles by clock 75; at most 87.2 over the cube at code -60
    * - 33
      - At code -60 VOUT is about 40 mV, so 1 % of final is 0.4 mV, and a wake run at ff, -40 C, 1.08 V with bcs passives taken on to 40 us gave 1.69 %. DP, the gate line of the idle upper mirror, is held at AVDD in power-down and comes down on the idle current alone after PD falls.
      - misses the specification inside its range
      - As case 32. The crossings become the whole cube of ss and ff at both supplies and temperatures.
-     - the wake at code -60 at the eight corners of the cube (Crossings, in doc/): CUBE_FIG; the project's row wake_settle_margin (at most 0.5 % at typ, slow and fast): MARGIN_FIG
+     - the wake at code -60 at the eight corners of the cube (Crossings, in doc/): at most 0.123 % (slow), ``make wake_cube`` on commit 950e045; the project's row wake_settle_margin (at most 0.5 % at typ, slow and fast): 0.066, 0.123 and 0.022 % in the clean-clone CI of commit eeafa86
    * - 34
      - The drawn core takes 31,056 um2 with about 13 % of it under devices, so empty core would set the macro's area, and SUM and VOUT run long.
      - wastes area, adds wire load
@@ -201,9 +201,9 @@ With every row of the specification built, the plan of the work beyond it (archi
      - The clean-clone CI of commit 3904474 ended SIGNOFF FAIL: signoff builds the two neuron faults side by side with ``make layout``, the kit's PCell library writes and deletes its modules in one temporary folder, and one build lost its file.
      - CI fails at random
      - Each layout build gets a temporary folder of its own from the Makefile's rule (design notes, Layout builds side by side).
-     - the faults of the channel configuration in the clean-clone CI of commit CI_COMMIT; an import test in which 7 of 48 parallel imports failed with one folder and none with their own
+     - the faults of the channel configuration in the clean-clone CI of commit eeafa86; an import test in which 7 of 48 parallel imports failed with one folder and none with their own
    * - 36
      - The wake bench took VOUT's final value as its mean over 10.5 to 11 us, but at code -60 VOUT still rises there, so settle_error_pct read 0.469 % at typ against 0.545 % with a final value taken at 40 us.
      - a check that reads a miss as a pass
      - The run goes on after READY until VOUT moves by less than 0.01 % over the last 2 us, the bench prints that drift as vout_final_drift_pct, and it prints no settle figure where the drift is larger.
-     - vout_final_drift_pct on every wake run: DRIFT_FIG
+     - vout_final_drift_pct on every wake run: at most 0.0016 % (slow, code 0) in the clean-clone CI of commit eeafa86

@@ -112,19 +112,19 @@ The model is monotonic at every corner. At slow its smallest step (0.0023 mV, ne
 Centre spread
 -------------
 
-``make model_spread`` fits the model at typ (``signoff sim signoff/anisig.toml model --corner typ --out build/model_spread/fit -j 2``), then runs 200 instances of it in one ngspice deck over the 121 codes with ``model/runs.py spread``. Each instance's centre is moved by an offset drawn from a normal distribution with a seeded generator. The make variables are SPREAD_SIGMA_NA (default 25.38 nA, centre_sigma at typ in the clean-clone CI of commit 3f187e8), SPREAD_INSTANCES (200) and SPREAD_SEED (1). The run on commit 3f187e8 took 15 s and gave the following.
+``make model_spread`` fits the model at typ (``signoff sim signoff/anisig.toml model --corner typ --out build/model_spread/fit -j 2``), then runs 200 instances of it in one ngspice deck over the 121 codes with ``model/runs.py spread``. Each instance's centre is moved by an offset drawn from a normal distribution with a seeded generator. The make variables are SPREAD_SIGMA_NA (default 24.50 nA, centre_sigma at typ in the clean-clone CI of commit eeafa86), SPREAD_INSTANCES (200) and SPREAD_SEED (1). The run on commit eeafa86, with the minimum current in each half of the buffer's class-AB stage, gave the following.
 
 ==========================================  ========
 Figure                                      Value
 ==========================================  ========
-sigma of the drawn offsets                  23.52 nA
-transfer error, mean                        4.623 %
+sigma of the drawn offsets                  22.71 nA
+transfer error, mean                        4.822 %
 transfer error, sigma                       0.004 %
-transfer error, worst                       4.636 %
-transfer error, 95 % point                  4.629 %
-smallest step over all instances            0.199 mV
+transfer error, worst                       4.833 %
+transfer error, 95 % point                  4.827 %
+smallest step over all instances            0.186 mV
 ==========================================  ========
 
-The worst error sits at code +60, in the upper tail, where a centre offset of tens of nA hardly moves VOUT, so the spread is narrow. A first run on commit 17fbf58, with the 111 um resistors and a sigma of 25.12 nA, gave a mean of 4.635 % and a worst of 5.491 %.
+The worst error sits at code +60, in the upper tail, where a centre offset of tens of nA hardly moves VOUT, so the spread is narrow. A first run on commit 17fbf58, with the 111 um resistors and a sigma of 25.12 nA, gave a mean of 4.635 % and a worst of 5.491 %, and the run on commit 3f187e8, before the minimum current and with a sigma of 25.38 nA, a mean of 4.623 % and a worst of 4.636 %.
 
 The transfer errors are in % of AVDD against f(n/10). ``build/model_spread/spread.csv`` has one row an instance with the columns instance, offset_na, max_error_pct, worst_code and min_step_mv, and ``build/model_spread/summary.csv`` holds the figures above.
