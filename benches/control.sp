@@ -1,4 +1,5 @@
 * anisig control logic bench
+.include ../cells/anisig.spice
 .param vdd=1.2
 .param period=62.5n
 
@@ -22,8 +23,7 @@ RRST DRST RST_N 1k
 XPOWER PD PDI PDB VDDL PDL AVDD AVSS power_gate
 XSEQUENCER GCLK RST_N PDL CLAMPL READYL VDDL AVSS sequencer
 XCLKGATE GCLK CLK PDI READYL AVDD AVSS sg13g2_or3_1
-XCLAMPGATE CLAMP CLAMPL PDL AVDD AVSS sg13g2_or2_1
-XREADYGATE READY READYL PDB AVDD AVSS sg13g2_and2_1
+XOUTPUTS CLAMPL READYL PDL PDB CLAMP READY AVDD AVSS always_on
 
 * wire loads of the macro and the channel
 XWGCLK GCLK AVSS cparasitic c=40f

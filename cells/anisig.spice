@@ -1,6 +1,13 @@
 * anisig macro top
 .include channel.spice
 
+* always-on output gates
+* CLAMP is held by PDL, not PDI: PDL stays high until VDDL is up, while CLAMPL is still low.
+.subckt always_on CLAMPL READYL PDL PDB CLAMP READY AVDD AVSS
+XCLAMPGATE CLAMP CLAMPL PDL AVDD AVSS sg13g2_or2_1
+XREADYGATE READY READYL PDB AVDD AVSS sg13g2_and2_1
+.ends always_on
+
 .subckt anisig AVDD AVSS IREF X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
@@ -16,9 +23,7 @@ XSEQUENCER GCLK RST_N PDL CLAMPL READYL VDDL AVSS sequencer
 XCLKGATE GCLK CLK PDI READYL AVDD AVSS sg13g2_or3_1
 
 * always-on outputs
-* CLAMP is held by PDL, not PDI: PDL stays high until VDDL is up, while CLAMPL is still low.
-XCLAMPGATE CLAMP CLAMPL PDL AVDD AVSS sg13g2_or2_1
-XREADYGATE READY READYL PDB AVDD AVSS sg13g2_and2_1
+XOUTPUTS CLAMPL READYL PDL PDB CLAMP READY AVDD AVSS always_on
 
 * wire loads
 XWGCLK GCLK AVSS cparasitic c=40f $ clock to 11 flops, 200 um

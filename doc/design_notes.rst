@@ -748,7 +748,7 @@ READYL also closes the clock gate inside Icarus, and d_cosim has a 10 ps delay. 
 
 The run stops at 13.5 us, 80 clocks after READY. VOUT's final value is its mean over the last 0.25 us, and the bench prints how far VOUT moved over the last 2 us (vout_final_drift_pct, in % of VOUT at the end). Where that is more than 0.01 %, the final value is not final and the bench prints no settle_error_pct, so wake_settle and wake_settle_margin fail as missing figures. Each bias line's settle clock is still measured against its value at the end of the run, now on a 5 ns grid interpolated from the run, and bias_settle_clock is the latest of the seven. newton_iterations is ngspice's ``rusage totiter``, read from the run's log by ``benches/newton_iterations.py`` (the bench's post), since ngspice prints it as "Total iterations = N", which is not a figure line.
 
-The transistor deck is kept as ``benches/wake_transistors.sp`` with the same stop time and figures, in ``benches/wake_transistors.toml`` outside ``signoff/`` so that CI does not run it. ``make wake_transistors`` runs it at typ, slow and fast and codes +60, 0 and -60 into ``build/wake_transistors`` (``WAKE_CODES`` and ``WAKE_JOBS`` change the codes and the parallel runs). It keeps the 5 ns step limit.
+The transistor deck is kept as ``benches/wake_transistors.sp`` with the same stop time and figures, both decks read their figures with one file, ``benches/wake_measures.spice``, and the mixed deck places its own top under the product's instance name XANISIG so that both read the same nodes. It takes the always-on output gates from the subcircuit always_on of ``cells/anisig.spice``, which the control bench also instantiates, so a change of those gates reaches every bench. The transistor deck is in ``benches/wake_transistors.toml`` outside ``signoff/`` so that CI does not run it. ``make wake_transistors`` runs it at typ, slow and fast and codes +60, 0 and -60 into ``build/wake_transistors`` (``WAKE_CODES`` and ``WAKE_JOBS`` change the codes and the parallel runs). It keeps the 5 ns step limit.
 
 XSPICE lowers trtol
    The first mixed deck took 9,428 Newton iterations and 2,977 time points for the first 3 us at slow, code +60, and 31,697 iterations for the whole run to 14 us. ngspice prints "Reducing trtol to 1 for xspice 'A' devices": a deck that holds any XSPICE device runs with trtol=1 instead of the default 7 that the transistor deck uses. ``set xtrtol=7`` in the control block keeps the default. The same slice then took 5,753 iterations and 1,904 time points, and the whole run 21,270, with every figure within 0.03 of a clock or the fifth digit of the other run (settle_error_pct 0.030039 % in both, vbq_clock 126.18 against 126.20).
