@@ -68,7 +68,7 @@ Each block's shortest bench was also run once at the crossings of process, suppl
 
 The model also runs outside CI (doc/model_runs.rst). Over the 121 net codes its transfer error against the logistic is 4.62 %, 13.74 % and 16.11 % at typ, slow and fast (`make model_codes` on commit d5986d4, before the minimum current of each half), and over 200 instances whose centres spread with the typ centre sigma the error has a mean of 4.822 % and a worst of 4.833 % (`make model_spread` on commit eeafa86). `make model_codes` was not run again for this design.
 
-CI time: that run took 1683 s (28.1 minutes) on 8 cores, against the aim of 20 minutes, of which the spec group of signoff took 774 s and the planted faults 873 s. The wake runs took 90 to 121 s each and the control runs 268 to 272 s. The faults group reruns each fault's row at its corners one after another, so the control fault's three runs set it. The miss is listed in `signoff/pending` (ci:time).
+CI time: that run took 1683 s (28.1 minutes) on 8 cores, against the aim of 20 minutes, of which the spec group of signoff took 774 s and the planted faults 873 s. The wake runs took 90 to 121 s each and the control runs 268 to 272 s. The faults group reruns each fault's row at its corners one after another, so the control fault's three runs set it. The miss is listed in `signoff/pending` (ci:time). The clean-clone CI of commit c8583f8, in which the two wake decks share their measures and the macro, the wake bench and the control bench share the always-on output gates, gave the same figures in every row and took 1662 s (spec 813 s, faults 815 s).
 
 ### Drawn core
 
