@@ -3,6 +3,7 @@
 .include ../cells/power_gate.spice
 .include core_drive.spice
 .param vdd=1.2
+.param trim=3
 
 * supplies
 VAVDD AVDD 0 dc {vdd}

@@ -6,6 +6,8 @@
 .include buffer_open.spice
 .include code_steps.spice
 .param vdd=1.2
+.param trim=3
+.include trim_drive.spice
 
 * net code, set per run
 .param code=0
@@ -42,7 +44,7 @@ II 0 AOUTA dc 0 ac 0
 XSTAGE AOUTS SUM VOUT VBA VBQ PDI PDB AVDD AVSS GCA GC buffer_stage_open
 VR GCA GC dc 0 ac 0
 IR 0 GCA dc 0 ac 0
-XNEURON VOUT VB CLAMP PDI PDB AVDD AVSS neuron
+XNEURON VOUT VB CLAMP TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS neuron
 XDIVIDER VB PDI PDB AVDD AVSS divider
 XWSUM SUM AVSS cparasitic c=60f
 XWVOUT VOUT AVSS cparasitic c=20f

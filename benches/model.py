@@ -20,6 +20,9 @@ CLAMP_FALL_S = 100e-9
 STOP_S = 3e-6
 
 BENCH = """\
+* untrimmed part
+.param trim=3
+
 * supplies
 VAVDD AVDD 0 dc {{vdd}}
 VAVSS AVSS 0 dc 0

@@ -2,6 +2,8 @@
 .include ../cells/anisig.spice
 .include code_steps.spice
 .param vdd=1.2
+.param trim=3
+.include trim_drive.spice
 .param code=-60
 .param hold=1
 .func codea(k) {max(-30, min(30, code))}
@@ -29,7 +31,7 @@ RRST DRST RST_N 1k
 XANISIG AVDD AVSS IREF X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
-+ PD CLK RST_N VOUT READY anisig
++ PD CLK RST_N TRIM2 TRIM1 TRIM0 VOUT READY anisig
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
 CREADY READY AVSS 50f
 

@@ -2,6 +2,8 @@
 .include ../cells/channel.spice
 .include code_steps.spice
 .param vdd=1.2
+.param trim=3
+.include trim_drive.spice
 
 * codes 0, -60, 0, +60 and 0 in windows 0 to 4
 .param hold=3u
@@ -24,7 +26,7 @@ RCLAMP DCLAMP CLAMP 1k
 
 * The channel instantiates the core as core, so signoff simulates the core's extraction here
 * once the core has its layout key.
-XCHANNEL IREF PD CLAMP X0 X1 X2 X3
+XCHANNEL IREF PD CLAMP TRIM2 TRIM1 TRIM0 X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
 + VOUT PDI PDB VDDL PDL AVDD AVSS channel

@@ -2,6 +2,8 @@
 .include ../cells/channel.spice
 .include code_steps.spice
 .param vdd=1.2
+.param trim=3
+.include trim_drive.spice
 
 * net codes -60 to +60 in windows 0 to 120, then net code 0 split with pair A at -30, -25, ... +30
 * and pair B opposite in windows 121 to 133, 3 us each
@@ -28,7 +30,7 @@ XFRONT IREF PD X0 X1 X2 X3
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
 + SUM VREFS VBA VBQ PDI PDB VDDL PDL AVDD AVSS frontend
 VSUM SUMCORE SUM dc 0
-XCORE SUMCORE VOUT CLAMP VREFS VBA VBQ PDI PDB AVDD AVSS core
+XCORE SUMCORE VOUT CLAMP VREFS VBA VBQ TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS core
 XWSUM SUM AVSS cparasitic c=60f
 XWVOUT VOUT AVSS cparasitic c=20f
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u

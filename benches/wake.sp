@@ -3,6 +3,8 @@
 .include code_steps.spice
 .include bridges.spice
 .param vdd=1.2
+.param trim=3
+.include trim_drive.spice
 .param code=0
 .param hold=1
 .func codea(k) {max(-30, min(30, code))}
@@ -35,8 +37,8 @@ RRST SRC_RST RST_N 1k
 .subckt anisig_mixed AVDD AVSS IREF X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
-+ PD CLK RST_N VOUT READY
-XCHANNEL IREF PD CLAMP X0 X1 X2 X3
++ PD CLK RST_N TRIM2 TRIM1 TRIM0 VOUT READY
+XCHANNEL IREF PD CLAMP TRIM2 TRIM1 TRIM0 X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
 + VOUT PDI PDB VDDL PDL AVDD AVSS channel
@@ -55,7 +57,7 @@ ABRIDGE_OUT [clampl_logic readyl_logic] [CLAMPL READYL] from_logic
 XANISIG AVDD AVSS IREF X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
-+ PD CLK RST_N VOUT READY anisig_mixed
++ PD CLK RST_N TRIM2 TRIM1 TRIM0 VOUT READY anisig_mixed
 
 * loads
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u

@@ -28,7 +28,7 @@ XWVDDL VDDL AVSS cparasitic c=100f $ decode and sequencer supply, 500 um
 .ends frontend
 
 * whole channel
-.subckt channel IREF PD CLAMP X0 X1 X2 X3
+.subckt channel IREF PD CLAMP TRIM2 TRIM1 TRIM0 X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
 + VOUT PDI PDB VDDL PDL AVDD AVSS
@@ -36,7 +36,7 @@ XFRONT IREF PD X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
 + SUM VREFS VBA VBQ PDI PDB VDDL PDL AVDD AVSS frontend
-XCORE SUM VOUT CLAMP VREFS VBA VBQ PDI PDB AVDD AVSS core
+XCORE SUM VOUT CLAMP VREFS VBA VBQ TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS core
 
 * wire loads
 XWSUM SUM AVSS cparasitic c=60f $ four synapse outputs to the core, 300 um

@@ -3,8 +3,8 @@
 .include neuron.spice
 .include divider.spice
 
-.subckt core SUM VOUT CLAMP VREFS VBA VBQ PDI PDB AVDD AVSS
+.subckt core SUM VOUT CLAMP VREFS VBA VBQ TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS
 XBUFFER SUM VREFS VOUT VBA VBQ PDI PDB AVDD AVSS buffer
-XNEURON VOUT VB CLAMP PDI PDB AVDD AVSS neuron
+XNEURON VOUT VB CLAMP TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS neuron
 XDIVIDER VB PDI PDB AVDD AVSS divider
 .ends core

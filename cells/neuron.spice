@@ -1,6 +1,6 @@
 * Resistive-type sigmoidal neuron
 
-.subckt neuron VOUT VB CLAMP PDI PDB AVDD AVSS
+.subckt neuron VOUT VB CLAMP TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS
 
 * centre pair
 * The layout interdigitates each M3 finger with one of M5 and each M4 finger
@@ -24,9 +24,34 @@ XM2D M2N4 GN M2N3 AVSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0
 XM2E AVDD GN M2N4 AVSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u $ segment of S2 = 2*S4
 
 * slope resistors
-XRU RTOP VOUT AVSS rhigh w=0.5u l=100u b=1 $ 2R, about 630 kOhm at typ, sized for equal transfer error with wcs and bcs passives
-XRD VOUT AVSS AVSS rhigh w=0.5u l=100u b=1 $ 2R, matched to XRU
+* Each side is 2R of rppd in legs of 50.5 um, 0.04 of 2R a leg: 19 fixed legs and 2, 4 and 8
+* legs switched by TRIM0 to TRIM2. A switch that is on shorts its segment, so TRIM = 011 gives 25
+* legs (2R, about 650 kOhm at typ) and codes 0 to 7 give 0.76 to 1.32 of 2R.
+XRU0 RTOP RU1 AVSS rppd w=0.5u l=50.5u b=1 $ 2 legs, next to the rail so that its switch sees the rail's drive
+XRU1 RU1 RU2 AVSS rppd w=0.5u l=50.5u b=3 $ 4 legs
+XRU2 RU2 RU3 AVSS rppd w=0.5u l=50.5u b=7 $ 8 legs
+XRUF RU3 VOUT AVSS rppd w=0.5u l=50.5u b=18 $ 19 legs, matched to XRDF
+XRDF VOUT RD3 AVSS rppd w=0.5u l=50.5u b=18 $ 19 legs, matched to XRUF
+XRD2 RD3 RD2 AVSS rppd w=0.5u l=50.5u b=7 $ 8 legs, matched to XRU2
+XRD1 RD2 RD1 AVSS rppd w=0.5u l=50.5u b=3 $ 4 legs, matched to XRU1
+XRD0 RD1 AVSS AVSS rppd w=0.5u l=50.5u b=1 $ 2 legs, matched to XRU0
 XMRS RTOP PDI AVDD AVDD sg13_lv_pmos w=4u l=0.2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ about 0.2% of 2R, so the Thevenin centre stays at AVDD/2
+
+* trim switches
+XMSU0 RTOP TRIM0 RU1 AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on at TRIM0 low
+XMSU1 RU1 TRIM1 RU2 AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on at TRIM1 low
+XMSU2 RU2 TRIM2 RU3 AVDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on at TRIM2 low
+XMSD2 RD3 TRIMB2 RD2 AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on at TRIM2 low
+XMSD1 RD2 TRIMB1 RD1 AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on at TRIM1 low
+XMSD0 RD1 TRIMB0 AVSS AVSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ on at TRIM0 low
+
+* trim inverters
+XMIP0 TRIMB0 TRIM0 AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static input, no DC current
+XMIN0 TRIMB0 TRIM0 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ static input, no DC current
+XMIP1 TRIMB1 TRIM1 AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMIP0
+XMIN1 TRIMB1 TRIM1 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMIN0
+XMIP2 TRIMB2 TRIM2 AVDD AVDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMIP0
+XMIN2 TRIMB2 TRIM2 AVSS AVSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u $ as XMIN0
 
 * gate switches
 XMGNN GN PDB VB AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ carries no DC current
