@@ -44,8 +44,8 @@ II 0 AOUTA dc 0 ac 0
 XSTAGE AOUTS SUM VOUT VBA VBQ PDI PDB AVDD AVSS GCA GC buffer_stage_open
 VR GCA GC dc 0 ac 0
 IR 0 GCA dc 0 ac 0
-XNEURON VOUT VB CLAMP TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS neuron
-XDIVIDER VB PDI PDB AVDD AVSS divider
+XNEURON VOUT VBP VBN CLAMP TRIM2 TRIM1 TRIM0 PDI PDB AVDD AVSS neuron
+XDIVIDER VBP VB VBN PDI PDB AVDD AVSS divider
 XWSUM SUM AVSS cparasitic c=60f
 XWVOUT VOUT AVSS cparasitic c=20f
 XSAMPLE VOUT AVSS cap_cmim w=11.5u l=11.5u
