@@ -14,8 +14,8 @@ XM6_2 VBN G6 AVSS AVSS sg13_lv_nmos w=1.125u l=30u ng=1 ad=0.3825p as=0.3825p pd
 * The diode pair's overdrive grows with AVDD minus both thresholds, so at ff and hot M3 and M4
 * left saturation early and the knees came in. The gap takes that voltage and spreads the
 * follower gates apart in proportion to the divider current.
-XRGP VBP VB AVSS rppd w=0.5u l=40.4u b=5 $ 6 legs as the slope resistors, 125 kOhm at typ
-XRGN VB VBN AVSS rppd w=0.5u l=40.4u b=5 $ matched to XRGP, so VB sits midway
+XRGP VBP VB AVSS rppd w=0.5u l=40.4u b=4 $ 5 legs as the slope resistors, 105 kOhm at typ
+XRGN VB VBN AVSS rppd w=0.5u l=40.4u b=6 $ 7 legs, so that VB sits at AVDD/2 at typ
 
 * diode switches
 XMG5N G5 PDB VBP AVSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u $ carries no DC current
