@@ -18,6 +18,7 @@ OSDI = ROOT / "build" / "model" / "anisig.osdi"
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CLAMP_FALL_S = 100e-9
 STOP_S = 3e-6
+SWEEP = "dc ISUM -6u 6u 0.1u"
 
 BENCH = """\
 * untrimmed part
@@ -61,12 +62,18 @@ def kit_osdi_lines(header):
     raise BenchError(f"{header}: no cornerMOSlv.lib line")
 
 
-def run_ngspice(folder, deck_name, text):
+def write_spiceinit(folder, header):
+    """Load the kit's compact models in every run of this folder."""
+    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + kit_osdi_lines(header)
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+
+
+def run_ngspice(folder, deck_name, text, bench="model"):
     """Write a deck, run it in batch mode and raise on any sign of a failed run."""
     deck = folder / deck_name
     deck.write_text(text)
     log = folder / (deck.stem + ".log")
-    print(f"model: running {deck_name}", file=sys.stderr, flush=True)
+    print(f"{bench}: running {deck_name}", file=sys.stderr, flush=True)
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT).returncode
@@ -82,7 +89,10 @@ def read_columns(path, count, points):
     """Read a wrdata file: count (x, y) pairs a row, and points rows if given."""
     if not path.is_file():
         raise BenchError(f"{path.name} was not written")
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: unreadable value ({error})") from None
     rows = data.shape[0] if points is None else points
     if data.shape != (rows, 2 * count) or rows < 2 or not np.all(np.isfinite(data)):
         raise BenchError(f"{path.name}: {data.shape} values, {(rows, 2 * count)} expected")
@@ -94,41 +104,36 @@ CELL_INCLUDES = [f".include {ROOT / 'cells' / name}.spice" for name in ("bias", 
     f".include {ROOT / 'benches' / 'core_drive.spice'}"]
 
 
-def sweep_deck(header, netlist):
+def core_deck(title, header, netlist, clamp, saved, control):
+    """A deck of the core in its drive, with the clamp source and the control lines given."""
     return "\n".join([
-        "* anisig core sweep for the model fit",
+        f"* {title}",
         f".include {header}",
         f".include {netlist}",
         *CELL_INCLUDES,
-        BENCH.format(clamp="dc 0"),
-        ".save v(vout) v(avdd) v(sum)",
+        BENCH.format(clamp=clamp),
+        f".save {saved}",
         ".control",
         "set num_threads=1",
-        "dc ISUM -6u 6u 0.1u",
-        "wrdata core_sweep.txt v(vout) v(avdd) v(sum)",
+        *control,
         ".endc",
         ".end",
         "",
     ])
+
+
+def sweep_deck(header, netlist):
+    return core_deck("anisig core sweep for the model fit", header, netlist, "dc 0",
+                     "v(vout) v(avdd) v(sum)",
+                     [SWEEP, "wrdata core_sweep.txt v(vout) v(avdd) v(sum)"])
 
 
 def clamp_deck(header, netlist):
     fall = f"{CLAMP_FALL_S:.4g}"
-    return "\n".join([
-        "* anisig core settling after CLAMP falls, code 0",
-        f".include {header}",
-        f".include {netlist}",
-        *CELL_INCLUDES,
-        BENCH.format(clamp=f"pwl(0 {{vdd}} {fall} {{vdd}} {CLAMP_FALL_S + 1e-9:.4g} 0)"),
-        ".save v(vout) v(clamp)",
-        ".control",
-        "set num_threads=1",
-        f"tran 1n {STOP_S:.4g}",
-        "wrdata core_clamp.txt v(vout) v(clamp)",
-        ".endc",
-        ".end",
-        "",
-    ])
+    clamp = f"pwl(0 {{vdd}} {fall} {{vdd}} {CLAMP_FALL_S + 1e-9:.4g} 0)"
+    return core_deck("anisig core settling after CLAMP falls, code 0", header, netlist, clamp,
+                     "v(vout) v(clamp)",
+                     [f"tran 1n {STOP_S:.4g}", "wrdata core_clamp.txt v(vout) v(clamp)"])
 
 
 def model_deck(params, vdd):
@@ -148,7 +153,7 @@ def model_deck(params, vdd):
         ".control",
         f"pre_osdi {OSDI}",
         "set num_threads=1",
-        "dc ISUM -6u 6u 0.1u",
+        SWEEP,
         "wrdata model_sweep.txt v(vout) v(avdd)",
         ".endc",
         ".end",
@@ -191,9 +196,8 @@ def main():
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing; run make model")
 
-    # load the kit's compact models in every run of this folder
-    init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"] + kit_osdi_lines(header)
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    # load the kit's models
+    write_spiceinit(folder, header)
 
     # sweep the core
     run_ngspice(folder, "core_sweep.sp", sweep_deck(header, netlist))
@@ -238,13 +242,22 @@ def main():
         "transistor_error_pct": transistor_error * 100,
         "model_error_pct": model_error * 100,
     }
+    print_figures(figures)
+
+
+def print_figures(figures):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def run(main, bench):
+    """Run a bench's main and exit non-zero on any failure."""
     try:
         main()
     except (BenchError, fit.SweepError, OSError, ValueError) as error:
-        print(f"model: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main, "model")
