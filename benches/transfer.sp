@@ -77,13 +77,14 @@ let vout_low_frac = vecmax(first * ratio)
 let vout_high_frac = vecmin(final * ratio + (1 - final) * 10)
 let centre = settled * (window gt 59.5) * (window lt 60.5)
 let vb_frac = vecmax(centre * v(xchannel.xcore.vb) / v(avdd))
+let vb_error_pct = 100 * abs(vb_frac - 0.5) / 0.5
 
 * buffer follower gates inside the rails at full code (design review, finding 5): the NMOS
 * follower gate under AVDD at +60, the PMOS follower gate over AVSS at -60
 let nfollower_margin_mv = 1000 * vecmin(final * (v(avdd) - v(xchannel.xcore.xbuffer_aout)) + (1 - final) * 10)
 let pfollower_margin_mv = 1000 * vecmin(first * v(xchannel.xcore.xbuffer_xstage_gp) + (1 - first) * 10)
 
-print max_error_pct min_step_mv vout_low_frac vout_high_frac vb_frac settle_mv
+print max_error_pct min_step_mv vout_low_frac vout_high_frac vb_frac vb_error_pct settle_mv
 print nfollower_margin_mv pfollower_margin_mv
 
 * list VOUT/AVDD of every code near the end of its window
