@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings wake_cube model_codes model_spread aperture wake_transistors datasheet clean
+.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings wake_cube model_codes model_spread trim trim_channel trim_codes aperture wake_transistors datasheet clean
 
 all: sequencer wake_logic model layout
 
@@ -136,6 +136,31 @@ model_spread: all
 	signoff sim signoff/anisig.toml model --corner typ --out build/model_spread/fit -j 2
 	$(PYTHON) model/runs.py spread build/model_spread/fit/spec/model/typ --sigma-na $(SPREAD_SIGMA_NA) \
 	  --instances $(SPREAD_INSTANCES) --seed $(SPREAD_SEED) --out build/model_spread
+
+# Slope trim search on the core at typ, slow and fast
+trim: all
+	rm -rf build/trim
+	signoff sim signoff/anisig.toml trim --corner typ,slow,fast --out build/trim -j 3
+
+# Channel's transfer bench at each corner's best trim code from make trim
+# A missed trim row still leaves every best code in values.csv, so the channel runs go ahead and
+# the target then ends with the trim run's status.
+TRIM_JOBS ?= 3
+
+trim_channel: all
+	rm -rf build/trim_channel
+	@status=0; $(MAKE) --no-print-directory trim || status=$$?; \
+	  $(PYTHON) benches/trim_channel.py build/trim/spec/values.csv --out build/trim_channel \
+	    --jobs $(TRIM_JOBS) || exit 1; \
+	  exit $$status
+
+# Channel's transfer bench at all eight trim codes at one corner
+TRIM_CORNER ?= typ
+
+trim_codes: all
+	rm -rf build/trim_codes
+	signoff sim signoff/anisig.toml transfer --corner $(TRIM_CORNER) --at trim=0,1,2,3,4,5,6,7 \
+	  --out build/trim_codes -j $(TRIM_JOBS)
 
 # PD aperture before a rising CLK edge, on transistors at typ, slow and fast
 APERTURE_LEADS ?= 3n,3.5n,4n,4.5n,5n,5.5n,6n,6.5n
