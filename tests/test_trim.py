@@ -172,3 +172,13 @@ def test_channel_fails_on_a_code_out_of_range(tmp_path, value):
 def test_channel_fails_without_a_values_file(tmp_path):
     with pytest.raises(trim_channel.ChannelError):
         trim_channel.best_codes(tmp_path / "values.csv", ["typ"])
+
+
+def test_channel_reads_an_error_at_a_trim_point(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "transfer_error_corners,slow trim=0.0,3.41,% of AVDD,extracted\n"
+                    "monotonic,slow trim=0.0,0.27,mV,extracted\n")
+    assert trim_channel.only_value(path, trim_channel.ERROR_ROWS, "slow") == pytest.approx(3.41)
+    with pytest.raises(trim_channel.ChannelError):
+        trim_channel.only_value(path, trim_channel.ERROR_ROWS, "fast")
