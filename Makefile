@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings wake_cube model_codes model_spread trim trim_channel trim_codes aperture wake_transistors datasheet clean
+.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings wake_cube model_codes model_spread trim trim_channel trim_codes trim_table aperture wake_transistors datasheet clean
 
 all: sequencer wake_logic model layout
 
@@ -161,6 +161,17 @@ trim_codes: all
 	rm -rf build/trim_codes
 	signoff sim signoff/anisig.toml transfer --corner $(TRIM_CORNER) --at trim=0,1,2,3,4,5,6,7 \
 	  --out build/trim_codes -j $(TRIM_JOBS)
+
+# Trim code for each process corner at 27 C and 1.2 V, and the error that it leaves over the
+# specified supply and temperature ranges
+TRIM_TABLE_CORNERS := typ,ss_wcs,ff_bcs
+
+trim_table: all
+	rm -rf build/trim_table
+	@status=0; signoff sim benches/trim_corners.toml trim --corner $(TRIM_TABLE_CORNERS) --at temp=-40,27,85 \
+	    --at vdd=1.08,1.2,1.32 --out build/trim_table -j $(TRIM_JOBS) || status=$$?; \
+	  $(PYTHON) benches/trim_table.py build/trim_table/spec/trim --corners $(TRIM_TABLE_CORNERS) || exit 1; \
+	  exit $$status
 
 # PD aperture before a rising CLK edge, on transistors at typ, slow and fast
 APERTURE_LEADS ?= 3n,3.5n,4n,4.5n,5n,5.5n,6n,6.5n
