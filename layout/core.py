@@ -20,22 +20,49 @@ MATCHED = {
     "M6": (2, 1.125, 30.0),
 }
 
+# neuron and divider devices: width and length in um
+# M1 is 0.292 um wide in the schematic; the PCell contacts only widths on the 10 nm grid under 0.3 um.
+NEURON = {
+    "M1": (0.29, 0.3),
+    "M2": (0.15, 0.2),
+    "gate_switch": (0.5, 0.13),
+    "pull": (0.3, 0.3),
+    "clamp": (2.0, 0.2),
+    "rail_switch": (4.0, 0.2),
+    "trim_switch": (1.0, 0.13),
+    "trim_inverter": (0.3, 0.13),
+}
+
+# slope resistor segments of rppd from the rails inwards: bends, upper pins, lower pins
+# A segment with odd bends has both pins at its foot; the last one has its second pin at the head.
+SLOPE_LEG = (0.5, 50.5)
+SLOPE = [
+    (1, ("RTOP", "RU1"), ("RD1", "AVSS")),
+    (3, ("RU1", "RU2"), ("RD2", "RD1")),
+    (7, ("RU2", "RU3"), ("RD3", "RD2")),
+    (18, ("RU3", "VOUT"), ("RD3", "VOUT")),
+]
+
 # pitches and gaps in um
 # Devices sit 0.7 um apart: each pmos PCell draws pSD 0.18 um past its Activ, and a
 # 0.6 um gap left a notch under the 0.31 um of pSD.b.
-TRACK_PITCH = 0.5
+TRACK_PITCH = 0.42
 TRUNK_PITCH = 0.6
 DEVICE_GAP = 0.7
 WELL_GAP = 2.5
+SIDE_GAP = 2.0
+ROW_SPACE = 1.4
 TAP_RUN = 30.0
-FINGERS_PER_ROW = 4
 
 LAYERS = {"GatPoly": 5, "Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "TopMetal1": 126, "NWell": 31}
-PORTS = ["SUM", "VOUT", "CLAMP", "VREFS", "VBA", "VBQ", "PDI", "PDB", "AVDD", "AVSS"]
+PORTS = ["SUM", "VOUT", "CLAMP", "VREFS", "VBA", "VBQ", "TRIM2", "TRIM1", "TRIM0", "PDI", "PDB", "AVDD", "AVSS"]
 
 # inner nets that the benches probe, by their names in the extracted netlist
 # A text without a pin shape names the net, so a probe still finds it when a faulty layout fails to match.
 PROBES = {"AOUT": "xbuffer_aout", "FGP": "xbuffer_xstage_gp", "VB": "vb"}
+
+# the compensation MIM's top and bottom plates
+CAPACITOR = ("AOUT", "AVSS")
 
 
 class Pin:
@@ -44,9 +71,16 @@ class Pin:
 
 
 class Device:
-    def __init__(self, kind, cell, pins, body=None, name=""):
-        self.kind, self.cell, self.pins, self.body, self.name = kind, cell, pins, body, name
+    def __init__(self, kind, cell, pins, well=None, name=""):
+        self.kind, self.cell, self.pins, self.well, self.name = kind, cell, pins, well, name
         self.x = 0.0
+
+
+class Row:
+    def __init__(self, left, right):
+        self.left, self.right = left, right
+        self.items = []
+        self.groups = []
 
 
 class Core:
@@ -55,9 +89,9 @@ class Core:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("core")
         self.rows = []
-        self.placed = []
+        self.column = []
+        self.foot = None
         self.channels = []
-        self.resistors = []
         self.vias = {}
         self.extra_trunk = {}
 
@@ -107,77 +141,99 @@ class Core:
                 for index, (left, right, strip_top) in enumerate(strips)]
         gates = sorted({(box[0], box[2]) for box in self.shapes_of(cell, 5, 0)})
         pins.append(Pin("gate", gate, 0.0, 0.0, gates=gates))
-        return Device(kind, cell, pins, body, name)
+        return Device(kind, cell, pins, (kind, body if kind == "pmos" else "AVSS"), name)
 
-    def tap(self, kind, height, net):
+    def tap(self, well, height):
+        kind, net = well
         length = max(height, 1.0)
-        cell = self.pcell(kind, {"w": "1u", "l": f"{length:.3f}u"})
-        return Device(kind, cell, [Pin("tap", net, 0.5, length - 0.3)], net if kind == "ntap1" else None)
+        cell = self.pcell("ntap1" if kind == "pmos" else "ptap1", {"w": "1u", "l": f"{length:.3f}u"})
+        return Device("tap", cell, [Pin("tap", net, 0.5, length - 0.3)], well)
 
-    def rhigh(self, w, l, bends, first, second):
-        cell = self.pcell("rhigh", {"w": f"{w}u", "l": f"{l}u", "b": str(bends)})
-        pads = self.shapes_of(cell, 8, 2)
+    def rppd(self, bends, first, second):
+        """A slope segment: its pins in order from the foot's left, and its legs' span."""
+        width, length = SLOPE_LEG
+        cell = self.pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": str(bends)})
+        pads = sorted(self.shapes_of(cell, 8, 2), key=lambda box: (box[1], box[0]))
         pins = [Pin("resistor", net, round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3))
                 for box, net in zip(pads, (first, second))]
-        self.resistors.append(Device("rhigh", cell, pins))
+        legs = self.shapes_of(cell, 128, 0)
+        device = Device("rppd", cell, pins)
+        device.span = (min(box[0] for box in legs), max(box[2] for box in legs))
+        return device
 
     # floorplan
 
-    def row(self, kind, devices):
-        self.rows.append((kind, devices))
+    def row(self, left, right=()):
+        """A row: its left half from the left edge, its right half against the right edge."""
+        self.rows.append(Row(list(left), list(right)))
+        return len(self.rows) - 1
+
+    def slope_column(self, foot):
+        """Stand the slope segments on the foot row's channel, each upper segment beside its lower twin.
+
+        The switched segments come last, over their switches at the right of the foot row, and a dummy
+        closes each end. Every row after the foot stands left of the column."""
+        self.foot = foot
+        dummy = lambda: self.rppd(1, "AVSS", "AVSS")  # noqa: E731
+        self.column = [dummy()]
+        for bends, upper, lower in reversed(SLOPE):
+            self.column += [self.rppd(bends, *upper), self.rppd(bends, *lower)]
+        self.column.append(dummy())
 
     def place(self):
-        """Place rows bottom up, each between its gate channel and its pad channel."""
-        y = 0.0
-        self.row_right = 0.0
-        for kind, devices in self.rows:
-            height = max(self._top(device) for device in devices)
-            items = self._with_taps(kind, devices, height)
+        """Line up the rows, then give every net its trunk and its tracks, and stack the rows."""
+        for row in self.rows:
+            row.left_items = self._with_taps(row.left)
+            row.right_items = self._with_taps(row.right)
+            row.left_width = self._line_up(row.left_items, 0.0)
+            row.right_width = self._line_up(row.right_items, 0.0)
+            row.height = max(self._top(device) for device in row.left + row.right)
 
-            # line up the devices left to right
-            x = 0.0
-            previous = None
-            for device in items:
-                if previous is not None:
-                    x += WELL_GAP if (kind == "pmos" and device.body != previous.body) else DEVICE_GAP
-                device.x = x - self._left(device)
-                x = device.x + self._right(device)
-                previous = device
-            self.row_right = max(self.row_right, x)
+        # line up the column, its segments' SalBlocks 0.42 um apart
+        x = 0.0
+        for device in self.column:
+            device.x = x - device.span[0]
+            x = device.x + device.span[1] + 0.82
+        column_width = x - 0.82 + 0.4
 
-            # open one track a net in the channels below and above
-            gate_nets = sorted({pin.net for device in items for pin in device.pins if pin.role == "gate"})
-            pad_nets = sorted({pin.net for device in items for pin in device.pins if pin.role in ("pad", "tap")})
-            gate_channel = self._channel(y, gate_nets)
-            base = gate_channel["top"] + 1.0
-            pad_channel = self._channel(base + height + 1.0, pad_nets)
-            self.channels += [gate_channel, pad_channel]
-            self.placed.append((kind, items, base, height, gate_channel, pad_channel))
-            y = pad_channel["top"] + 0.5
-        self.height = y
+        # the core's width: the widest row, or the rows beside the column and the column
+        width = 0.0
+        for index, row in enumerate(self.rows):
+            if row.right_items:
+                width = max(width, row.left_width + SIDE_GAP + row.right_width)
+            else:
+                width = max(width, row.left_width)
+            if self.column and index > self.foot:
+                if row.right:
+                    raise RuntimeError("a row beside the slope column has a right half")
+                width = max(width, row.left_width + SIDE_GAP + column_width)
+        self.width = width
+        self.column_left = width - column_width
+        for device in self.column:
+            device.x += self.column_left + 0.2
+        for row in self.rows:
+            for device in row.right_items:
+                device.x += width - row.right_width
+            row.items = row.left_items + row.right_items
 
-    def resistor_column(self):
-        """Stand the resistors right of the trunks, their pins on extra tracks under the first channel."""
-        nets = set()
-        for channel in self.channels:
-            nets |= set(channel["tracks"])
-        self.trunk_left = self.row_right + 2.0
-        x = self.trunk_left + TRUNK_PITCH * (len(nets) + 2) + 2.0
-        bottom = self.channels[0]
-        self.column_base = bottom["top"] + 1.61
-        added = sorted({pin.net for device in self.resistors for pin in device.pins} - set(bottom["tracks"]))
-        for index, net in enumerate(added):
-            bottom["tracks"][net] = bottom["bottom"] - 0.4 - TRACK_PITCH * (index + 1)
-        for device in self.resistors:
-            device.x = x + 0.2
-            x += 2.58
+        # gather the stubs, then the trunks, then the tracks
+        for index, row in enumerate(self.rows):
+            self._gather(index, row)
+        self.trunks()
+        self._stack()
 
-    def _channel(self, y, nets):
-        tracks = {net: y + 0.4 + TRACK_PITCH * index for index, net in enumerate(nets)}
-        return {"tracks": tracks, "top": y + 0.4 + TRACK_PITCH * max(len(nets) - 1, 0) + 0.4, "bottom": y, "stubs": {}}
+    def _line_up(self, items, x):
+        previous = None
+        for device in items:
+            if previous is not None:
+                x += WELL_GAP if device.well != previous.well else DEVICE_GAP
+            device.x = x - self._left(device)
+            x = device.x + self._right(device)
+            previous = device
+        return x
 
     def _top(self, device):
-        return max(self.shapes_of(device.cell, 1, 0), key=lambda box: box[3])[3] if device.kind in ("nmos", "pmos") else 0.3
+        return max(box[3] for box in self.shapes_of(device.cell, 1, 0)) if device.kind in ("nmos", "pmos") else 0.3
 
     def _left(self, device):
         return min(box[0] for box in self.shapes_of(device.cell, 1, 0))
@@ -185,49 +241,178 @@ class Core:
     def _right(self, device):
         return max(box[2] for box in self.shapes_of(device.cell, 1, 0))
 
-    def _with_taps(self, kind, devices, height):
-        """Put a tap at the start of every well and wherever a run of devices passes TAP_RUN."""
-        tap = "ntap1" if kind == "pmos" else "ptap1"
-        items, run, body = [], 0.0, object()
+    def _with_taps(self, devices):
+        """Open every well and substrate run with a tap, add one each TAP_RUN, and close a long run with one."""
+        if not devices:
+            return []
+        height = max(self._top(device) for device in devices)
+        items, run, well = [], 0.0, None
         for device in devices:
             width = self._right(device) - self._left(device) + DEVICE_GAP
-            if device.body != body or run + width > TAP_RUN:
-                if items and device.body != body and kind == "pmos":
-                    items.append(self.tap(tap, height, body))
-                items.append(self.tap(tap, height, device.body if kind == "pmos" else "AVSS"))
-                run, body = 0.0, device.body
+            if device.well != well or run + width > TAP_RUN:
+                if well is not None and device.well != well and run > TAP_RUN / 2:
+                    items.append(self.tap(well, height))
+                well = device.well
+                items.append(self.tap(well, height))
+                run = 0.0
             items.append(device)
             run += width
-        items.append(self.tap(tap, height, body if kind == "pmos" else "AVSS"))
+        items.append(self.tap(well, height))
         return items
 
+    def _gather(self, index, row):
+        """Note each gate and each run of joined pads against its channel."""
+        gate_channel = {"stubs": {}, "tracks": {}}
+        pad_channel = {"stubs": {}, "tracks": {}}
+        self.channels += [gate_channel, pad_channel]
+        row.gate_channel, row.pad_channel = gate_channel, pad_channel
+
+        pads = []
+        for device in row.items:
+            for pin in device.pins:
+                if pin.role == "gate":
+                    centres = [device.x + round((left + right) / 2, 3) for left, right in pin.gates]
+                    gate_channel["stubs"].setdefault(pin.net, []).append(centres[len(centres) // 2])
+                else:
+                    pads.append((device.x + pin.x, pin, device))
+
+        # join neighbouring pads of one net on Metal1 above the devices
+        pads.sort(key=lambda pad: pad[0])
+        for x, pin, device in pads:
+            group = row.groups[-1] if row.groups else None
+            if group and pin.role == "pad" and group["role"] == "pad" and group["net"] == pin.net:
+                group["pads"].append((x, pin, device))
+            else:
+                row.groups.append({"net": pin.net, "role": pin.role, "pads": [(x, pin, device)]})
+        for group in row.groups:
+            pad_channel["stubs"].setdefault(group["net"], []).append(group["pads"][0][0])
+
+        # the column's pins drop on Metal4 onto the foot row's channel
+        if index == self.foot:
+            for device in self.column:
+                for pin in device.pins:
+                    pad_channel["stubs"].setdefault(pin.net, []).append(device.x + pin.x)
+
+    def trunks(self):
+        """Give a Metal4 trunk to every port, every probed net and every net in more than one channel."""
+        seen, stubs = {}, {}
+        for index, channel in enumerate(self.channels):
+            for net, found in channel["stubs"].items():
+                seen.setdefault(net, set()).add(index)
+                stubs.setdefault(net, []).extend(found)
+        trunked = [net for net in sorted(seen) if len(seen[net]) > 1 or net in PORTS or net in PROBES]
+
+        # put each trunk on the free slot nearest its stubs' mean
+        # Ports and trunks that reach the column's channel stay left of the column's Metal4, and the
+        # MIM's bottom plate trunk goes beside its top plate's.
+        high = len(self.channels) if not self.column else 2 * self.foot + 1
+        reaching = {net for net in trunked if net in PORTS or max(seen[net]) >= high}
+        limit = self.column_left - 1.0 if self.column else self.width
+        order = sorted((net for net in trunked if net != CAPACITOR[1]), key=lambda net: (net not in reaching, net))
+        order.insert(order.index(CAPACITOR[0]) + 1, CAPACITOR[1])
+        self.trunk_x, taken = {}, set()
+        for net in order:
+            wanted = sum(stubs[net]) / len(stubs[net])
+            if net == CAPACITOR[1]:
+                wanted = self.trunk_x[CAPACITOR[0]]
+            right = limit if net in reaching else self.width
+            slot = min((slot for slot in range(int((right - 0.5) / TRUNK_PITCH) + 1) if slot not in taken),
+                       key=lambda slot: abs(0.5 + slot * TRUNK_PITCH - wanted))
+            taken.add(slot)
+            self.trunk_x[net] = 0.5 + slot * TRUNK_PITCH
+
+        # a net on one run of joined pads in one channel needs no track
+        for channel in self.channels:
+            for net in list(channel["stubs"]):
+                if net not in self.trunk_x and len(channel["stubs"][net]) < 2:
+                    del channel["stubs"][net]
+
+    def _tracks(self, channel):
+        """Share tracks between nets whose spans do not meet, from the left."""
+        ends = []
+        for net, stubs in sorted(channel["stubs"].items(), key=lambda item: self._span(item)[0]):
+            left, right = self._span((net, stubs))
+            for number, end in enumerate(ends):
+                if end + 0.5 <= left:
+                    ends[number] = right
+                    channel["tracks"][net] = number
+                    break
+            else:
+                channel["tracks"][net] = len(ends)
+                ends.append(right)
+        return len(ends)
+
+    def _span(self, item):
+        """A track's ends over its vias, at least 0.72 um apart for M3.d."""
+        net, stubs = item
+        xs = stubs + ([self.trunk_x[net]] if net in self.trunk_x else [])
+        return min(xs) - 0.145, max(max(xs) + 0.145, min(xs) - 0.145 + 0.72)
+
+    def _stack(self):
+        """Stack the rows bottom up, each between its gate channel and its pad channel."""
+        y, previous_top = 0.0, None
+        for index, row in enumerate(self.rows):
+            count = self._tracks(row.gate_channel)
+            row.base = y + TRACK_PITCH * max(count - 1, 0) + 0.46
+            if previous_top is not None:
+                row.base = max(row.base, previous_top + ROW_SPACE)
+            for net, number in row.gate_channel["tracks"].items():
+                row.gate_channel["tracks"][net] = row.base - 0.46 - TRACK_PITCH * (count - 1 - number)
+
+            count = self._tracks(row.pad_channel)
+            first = row.base + row.height + 0.4
+            for net, number in row.pad_channel["tracks"].items():
+                row.pad_channel["tracks"][net] = first + TRACK_PITCH * number
+            y = first + TRACK_PITCH * count
+            previous_top = row.base + row.height
+            if index == self.foot:
+                self.column_base = y + 0.4
+                self.column_top = self.column_base + max(device.cell.dbbox().top for device in self.column)
+        self.height = max(y, self.column_top) if self.column else y
+
+    # drawing
+
     def draw(self):
-        for kind, items, base, height, gate_channel, pad_channel in self.placed:
-            for device in items:
-                self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(device.x, base)))
+        for row in self.rows:
+            for device in row.items:
+                self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(device.x, row.base)))
                 for pin in device.pins:
                     if pin.role == "gate":
-                        self.gate_contact(device, pin, base, gate_channel)
-                    else:
-                        self.pad(device, pin, base, pad_channel)
-            self._wells(kind, items, base, height)
-        for device in self.resistors:
+                        self.gate_contact(device, pin, row.base, row.gate_channel)
+            for group in row.groups:
+                self.pads(group, row.base, row.pad_channel)
+            self._wells(row)
+        for device in self.column:
             self.top.insert(pya.DCellInstArray(device.cell.cell_index(), pya.DTrans(device.x, self.column_base)))
+            channel = self.rows[self.foot].pad_channel
             for pin in device.pins:
                 x, y = device.x + pin.x, self.column_base + pin.y
-                self.via("Metal1", "Metal2", x, y)
-                self._stub(self.channels[0], pin.net, x, y)
+                track = channel["tracks"][pin.net]
+                self.via("Metal1", "Metal4", x, y)
+                self.via("Metal3", "Metal4", x, track)
 
-    def pad(self, device, pin, base, channel):
-        """Take a source, drain or tap up to its track; a strip gets a Metal1 pad above the device."""
-        x = device.x + pin.x
-        if pin.role == "pad":
-            self.box("Metal1", x - 0.145, base + pin.y - 0.1, x + 0.145, base + pin.top + 0.55)
-            y = base + pin.top + 0.4
-        else:
-            y = base + pin.y
-        self.via("Metal1", "Metal2", x, y)
-        self._stub(channel, pin.net, x, y)
+                # pad the stack's Metal2 and Metal3 up the leg to their minimum areas
+                self.box("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.45)
+                self.box("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.45)
+                self.box("Metal4", x - 0.1, min(track - 0.1, y - 0.62), x + 0.1, y + 0.1)
+
+    def pads(self, group, base, channel):
+        """Take a run of pads up on Metal1, join it above the devices and drop one via onto its track."""
+        x, pin, device = group["pads"][0]
+        if group["role"] == "tap":
+            self.via("Metal1", "Metal2", x, base + pin.y)
+            self._stub(channel, pin.net, x, base + pin.y)
+            return
+        top = max(pin.top for _, pin, _ in group["pads"])
+        for x, pin, _ in group["pads"]:
+            self.box("Metal1", x - 0.145, base + pin.y - 0.1, x + 0.145, base + top + 0.55)
+        if len(group["pads"]) > 1:
+            first, last = group["pads"][0][0], group["pads"][-1][0]
+            self.box("Metal1", first - 0.145, base + top + 0.25, last + 0.145, base + top + 0.55)
+        if group["net"] in channel["tracks"]:
+            x = group["pads"][0][0]
+            self.via("Metal1", "Metal2", x, base + top + 0.4)
+            self._stub(channel, group["net"], x, base + top + 0.4)
 
     def gate_contact(self, device, pin, base, channel):
         """Join the fingers by a poly strap below the device, contact it and take it down to its track."""
@@ -246,38 +431,37 @@ class Core:
         self._stub(channel, pin.net, middle, base - 0.46)
 
     def _stub(self, channel, net, x, y):
-        track = channel["tracks"][net]
-        self.box("Metal2", x - 0.1, min(y, track) - 0.1, x + 0.1, max(y, track) + 0.1)
-        self.via("Metal2", "Metal3", x, track)
-        channel["stubs"].setdefault(net, []).append(x)
-
-    def _wells(self, kind, items, base, height):
-        """Join each run of PMOS devices and taps that share a body into one n-well."""
-        if kind != "pmos":
+        """Run Metal2 from a pin's via to its track, on past the via where it is too short for M2.d."""
+        if net not in channel["tracks"]:
             return
+        track = channel["tracks"][net]
+        low, high = min(y, track) - 0.1, max(y, track) + 0.1
+        if y >= track:
+            high = max(high, low + 0.72)
+        else:
+            low = min(low, high - 0.72)
+        self.box("Metal2", x - 0.1, low, x + 0.1, high)
+        self.via("Metal2", "Metal3", x, track)
+
+    def _wells(self, row):
+        """Join each run of PMOS devices and taps that share a body into one n-well."""
         runs = []
-        for device in items:
+        for device in row.items:
             left, right = device.x + self._left(device), device.x + self._right(device)
-            if runs and runs[-1][0] == device.body:
+            if runs and runs[-1][0] == device.well and left - runs[-1][2] < WELL_GAP:
                 runs[-1][2] = right
             else:
-                runs.append([device.body, left, right])
-        for _, left, right in runs:
-            self.box("NWell", left - 0.31, base - 0.31, right + 0.31, base + max(height, 1.0) + 0.31)
+                runs.append([device.well, left, right])
+        for (kind, _), left, right in runs:
+            if kind == "pmos":
+                self.box("NWell", left - 0.31, row.base - 0.31, right + 0.31, row.base + max(row.height, 1.0) + 0.31)
 
-    def trunks(self):
-        """Give a Metal4 trunk right of the rows to every port and every net in more than one channel."""
-        seen = {}
-        for index, channel in enumerate(self.channels):
-            for net in channel["stubs"]:
-                seen.setdefault(net, set()).add(index)
-        trunked = [net for net in sorted(seen) if len(seen[net]) > 1 or net in PORTS]
-        self.trunk_x = {net: self.trunk_left + TRUNK_PITCH * index for index, net in enumerate(trunked)}
-
-    def capacitor(self, top_plate, bottom_plate):
-        """Put the MIM over the trunks: the bottom plate drops onto its trunk, the top plate leaves past the edge."""
+    def capacitor(self):
+        """Put the MIM over its trunks: the bottom plate drops onto its trunk, the top plate leaves past the edge."""
+        top_plate, bottom_plate = CAPACITOR
         cell = self.pcell("cmim", {"w": "26u", "l": "26u"})
-        x, y = self.trunk_x[top_plate] - 2.0, self.height - 30.0
+        x = min(max(min(self.trunk_x[top_plate], self.trunk_x[bottom_plate]) - 2.0, 0.0), self.width - 26.6)
+        y = self.height - 30.0
         self.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
         self.via("Metal4", "Metal5", self.trunk_x[bottom_plate], y + 13.0)
         island = y + 26.6 + 1.0 + 0.31
@@ -290,10 +474,9 @@ class Core:
         """Run each track from its stubs to its trunk, and each trunk over its tracks."""
         spans = {}
         for channel in self.channels:
-            for net, xs in channel["stubs"].items():
-                y = channel["tracks"][net]
-                ends = xs + ([self.trunk_x[net]] if net in self.trunk_x else [])
-                self.box("Metal3", min(ends) - 0.145, y - 0.1, max(ends) + 0.145, y + 0.1)
+            for net, y in channel["tracks"].items():
+                left, right = self._span((net, channel["stubs"][net]))
+                self.box("Metal3", left, y - 0.1, right, y + 0.1)
                 if net in self.trunk_x:
                     self.via("Metal3", "Metal4", self.trunk_x[net], y)
                     spans.setdefault(net, []).append(y)
@@ -303,7 +486,7 @@ class Core:
         for net, x in self.trunk_x.items():
             low, high = min(spans[net]), max(spans[net])
             if net in PORTS:
-                high = max(high, self.height + 1.0)
+                high = max(high, self.height)
             self.box("Metal4", x - 0.1, low - 0.1, x + 0.1, high + 0.1)
             self.trunk_top[net] = high
 
@@ -320,13 +503,14 @@ class Core:
             self.top.shapes(self.layer("Metal4", 25)).insert(pya.DText(name, x, y - 0.4))
 
 
-def matched_rows(core, kind, first, second, nets, rail, per_row=FINGERS_PER_ROW):
+def matched_rows(core, kind, first, second, nets, rail, per_row):
     """Interleave two matched devices finger by finger, a dummy at each end of every row."""
     order = []
     for index in range(max(MATCHED[first][0], MATCHED[second][0])):
         order += [name for name in (first, second) if index < MATCHED[name][0]]
     rows = [order[start:start + per_row] for start in range(0, len(order), per_row)]
     _, width, length = MATCHED[first]
+    lines = []
     for number, names in enumerate(rows):
 
         # mirror every other row
@@ -339,105 +523,109 @@ def matched_rows(core, kind, first, second, nets, rail, per_row=FINGERS_PER_ROW)
             _, finger_width, finger_length = MATCHED[name]
             devices.append(core.mos(kind, finger_width, finger_length, 1, drain, gate, rail, rail, name))
         devices.append(core.mos(kind, width, length, 1, rail, rail, rail, rail, "dummy"))
-        core.row(kind, devices)
+        lines.append(devices)
+    return lines
 
 
 def floorplan(core):
     nmos = lambda w, l, ng, d, g, s, name="": core.mos("nmos", w, l, ng, d, g, s, "AVSS", name)  # noqa: E731
     pmos = lambda w, l, ng, d, g, s, b="AVDD", name="": core.mos("pmos", w, l, ng, d, g, s, b, name)  # noqa: E731
+    neuron_nmos = lambda part, d, g, s: nmos(*NEURON[part], 1, d, g, s)  # noqa: E731
+    neuron_pmos = lambda part, d, g, s: pmos(*NEURON[part], 1, d, g, s)  # noqa: E731
 
     # neuron and divider matched pairs
-    # The 30 um fingers of M4 and M6 go two a row, so the two mirrored rows keep the core's width.
-    matched_rows(core, "nmos", "M4", "M6", {"M4": ("VOUT", "GN"), "M6": ("VB", "G6")}, "AVSS", per_row=2)
-
-    # neuron and divider switches
-    core.row("nmos", [
-        nmos(0.15, 0.2, 1, "M2N1", "GN", "VOUT"), nmos(0.15, 0.2, 1, "M2N2", "GN", "M2N1"),
-        nmos(0.15, 0.2, 1, "M2N3", "GN", "M2N2"), nmos(0.15, 0.2, 1, "M2N4", "GN", "M2N3"),
-        nmos(0.15, 0.2, 1, "AVDD", "GN", "M2N4"),
-        nmos(0.5, 0.13, 1, "GN", "PDB", "VB"), nmos(0.5, 0.13, 1, "GP", "PDB", "VB"),
-        nmos(0.3, 0.3, 1, "GN", "PDI", "AVSS"), nmos(2, 0.2, 1, "VOUT", "CLAMP", "AVSS"),
-        nmos(0.5, 0.13, 1, "G5", "PDB", "VB"), nmos(0.5, 0.13, 1, "G6", "PDB", "VB"),
-        nmos(0.3, 0.3, 1, "G6", "PDI", "AVSS"),
-    ])
-    core.row("pmos", [
-        pmos(0.29, 0.3, 1, "AVSS", "GP", "VOUT"), pmos(4, 0.2, 1, "RTOP", "PDI", "AVDD"),
-        pmos(0.5, 0.13, 1, "GN", "PDI", "VB"), pmos(0.5, 0.13, 1, "GP", "PDI", "VB"),
-        pmos(0.3, 0.3, 1, "GP", "PDB", "AVDD"),
-        pmos(0.5, 0.13, 1, "G5", "PDI", "VB"), pmos(0.5, 0.13, 1, "G6", "PDI", "VB"),
-        pmos(0.3, 0.3, 1, "G5", "PDB", "AVDD"),
-    ])
-    matched_rows(core, "pmos", "M3", "M5", {"M3": ("VOUT", "GP"), "M5": ("VB", "G5")}, "AVDD")
-
-    # buffer: small NMOS
-    core.row("nmos", [
-        nmos(1, 2, 1, "tail", "VBQ", "tailsw"), nmos(2, 0.13, 1, "tailsw", "PDB", "AVSS"),
-        nmos(1, 2, 1, "FGP", "VBQ", "battsnk"), nmos(1, 2, 1, "battsnk", "VBQ", "battsw2"),
-        nmos(2, 0.13, 1, "battsw2", "PDB", "AVSS"),
-        nmos(2, 4, 1, "gdiode", "gdiode", "AVSS"), nmos(2, 4, 1, "GC", "gdiode", "AVSS"),
-        nmos(1, 0.13, 1, "AOUT", "PDI", "AVSS"), nmos(1, 0.13, 1, "DN", "PDI", "AVSS"),
-        nmos(1, 0.13, 1, "GC", "PDI", "AVSS"),
-    ])
-
-    # buffer: input pair, class-AB replica and NMOS follower
-    core.row("nmos", [
-        nmos(10, 4, 1, "load", "VREFS", "tail"), nmos(10, 4, 1, "AOUT", "SUM", "tail"),
-        nmos(10, 4, 1, "AOUT", "SUM", "tail"), nmos(10, 4, 1, "load", "VREFS", "tail"),
-        nmos(20, 0.5, 2, "DP", "AOUT", "SUM"), nmos(120, 0.5, 12, "AOUT", "AOUT", "midn"),
-    ])
-
-    # buffer: lower mirror, diode and output lines interleaved
-    lower = [nmos(16, 2, 2, "DN", "VBQ", "DNB")]
-    for _ in range(4):
-        lower += [nmos(8, 4, 2, "DNB", "DN", "AVSS"), nmos(8, 4, 2, "OUTB", "DN", "AVSS")]
-    core.row("nmos", lower)
-    core.row("nmos", [nmos(8, 3, 2, "VOUT", "GC", "OUTB") for _ in range(4)])
-
-    # buffer: small PMOS
-    core.row("pmos", [
-        pmos(2, 0.5, 1, "loadsup", "PDI", "AVDD"), pmos(2, 4, 1, "load", "load", "loadsup"),
-        pmos(2, 4, 1, "AOUT", "load", "loadsup"),
-        pmos(2, 0.13, 1, "battsw", "PDI", "AVDD"), pmos(2, 2, 1, "battsrc", "VBA", "battsw"),
-        pmos(2, 2, 1, "AOUT", "VBA", "battsrc"),
-        pmos(2, 0.13, 1, "gtailsw", "PDI", "AVDD"), pmos(2, 2, 1, "gtail", "VBA", "gtailsw"),
-        pmos(5, 0.5, 1, "gdiode", "DNB", "gtail"), pmos(5, 0.5, 1, "GC", "OUTB", "gtail"),
-        pmos(1, 0.13, 1, "FGP", "PDB", "AVDD"), pmos(1, 0.13, 1, "DP", "PDB", "AVDD"),
-    ])
-
-    # buffer: PMOS followers in the SUM well, replica in the mid well
-    core.row("pmos", [pmos(160, 0.3, 16, "DN", "FGP", "SUM", "SUM") for _ in range(4)] + [
-        pmos(20, 0.5, 2, "mid", "PDI", "midn", "mid"), pmos(80, 0.3, 8, "FGP", "FGP", "mid", "mid"),
-    ])
-
-    # buffer: upper mirror, diode and output lines interleaved
-    diode = lambda: pmos(40, 4, 4, "DP", "DP", "AVDD")  # noqa: E731
-    output = lambda: pmos(40, 4, 4, "VOUT", "DP", "AVDD")  # noqa: E731
-    core.row("pmos", [diode(), output(), diode(), output()])
-    core.row("pmos", [output(), diode(), output(), diode()])
+    # The 30 um fingers of M4 and M6 go two a row between dummies, which sets the core's width.
+    for line in matched_rows(core, "nmos", "M4", "M6", {"M4": ("VOUT", "GN"), "M6": ("VB", "G6")}, "AVSS", per_row=2):
+        core.row(line)
 
     # buffer: minimum-current sink, its mirror pair in common centroid between dummies
     sink = lambda: nmos(4, 16, 1, "floorsink", "floormid", "floorsw4")  # noqa: E731
     sink_diode = lambda: nmos(4, 16, 1, "floormid", "floormid", "floorsw3")  # noqa: E731
-    core.row("nmos", [
+    core.row([
         nmos(4, 16, 1, "AVSS", "AVSS", "AVSS"), sink_diode(), sink(), sink(), sink_diode(),
         nmos(4, 16, 1, "AVSS", "AVSS", "AVSS"),
-        nmos(4, 2, 1, "floorcas", "floorcas", "floormid"), nmos(4, 2, 1, "DP", "floorcas", "floorsink"),
-        nmos(2, 0.13, 1, "floorsw3", "PDB", "AVSS"), nmos(2, 0.13, 1, "floorsw4", "PDB", "AVSS"),
+        nmos(4, 2, 1, "floormid", "floorcas", "floorcas"), nmos(4, 2, 1, "DP", "floorcas", "floorsink"),
+        nmos(2, 0.13, 1, "floorsw3", "PDB", "AVSS"), nmos(2, 0.13, 1, "AVSS", "PDB", "floorsw4"),
         nmos(1, 0.13, 1, "floorcas", "PDI", "AVSS"),
     ])
 
-    # buffer: minimum-current sources, a matched pair between dummies
-    core.row("pmos", [
-        pmos(4, 6, 1, "AVDD", "AVDD", "AVDD"), pmos(4, 6, 1, "floorcas", "VBA", "floorsw1"),
-        pmos(4, 6, 1, "DN", "VBA", "floorsw2"), pmos(4, 6, 1, "AVDD", "AVDD", "AVDD"),
-        pmos(2, 0.13, 1, "floorsw1", "PDI", "AVDD"), pmos(2, 0.13, 1, "floorsw2", "PDI", "AVDD"),
+    # buffer: lower mirror, diode and output lines interleaved, and its output cascodes
+    lower = []
+    for _ in range(4):
+        lower += [nmos(8, 4, 2, "DNB", "DN", "AVSS"), nmos(8, 4, 2, "OUTB", "DN", "AVSS")]
+    core.row(lower + [nmos(8, 3, 2, "VOUT", "GC", "OUTB") for _ in range(4)])
+
+    # buffer: PMOS followers in the SUM well, NMOS follower, class-AB replica and lower cascode,
+    # and the minimum-current sources
+    core.row([pmos(160, 0.3, 16, "DN", "FGP", "SUM", "SUM") for _ in range(4)] + [
+        nmos(20, 0.5, 2, "DP", "AOUT", "SUM"), nmos(120, 0.5, 12, "AOUT", "AOUT", "midn"),
+        nmos(16, 2, 2, "DN", "VBQ", "DNB"),
+    ], [
+        pmos(2, 0.13, 1, "floorsw1", "PDI", "AVDD"), pmos(4, 6, 1, "AVDD", "AVDD", "AVDD"),
+        pmos(4, 6, 1, "floorcas", "VBA", "floorsw1"), pmos(4, 6, 1, "DN", "VBA", "floorsw2"),
+        pmos(4, 6, 1, "AVDD", "AVDD", "AVDD"), pmos(2, 0.13, 1, "floorsw2", "PDI", "AVDD"),
     ])
 
-    # slope resistors between dummies
-    core.rhigh(0.5, 100, 1, "AVSS", "AVSS")
-    core.rhigh(0.5, 100, 1, "RTOP", "VOUT")
-    core.rhigh(0.5, 100, 1, "VOUT", "AVSS")
-    core.rhigh(0.5, 100, 1, "AVSS", "AVSS")
+    # neuron's NMOS knee, gate switches and pulls, the buffer's small devices, and the trim
+    # switches under their slope segments
+    # Each device's source is its left pad, so neighbours on one net share a Metal1 join.
+    foot = core.row([
+        neuron_nmos("clamp", "VOUT", "CLAMP", "AVSS"),
+        neuron_nmos("M2", "M2N1", "GN", "VOUT"), neuron_nmos("M2", "M2N2", "GN", "M2N1"),
+        neuron_nmos("M2", "M2N3", "GN", "M2N2"), neuron_nmos("M2", "M2N4", "GN", "M2N3"),
+        neuron_nmos("M2", "AVDD", "GN", "M2N4"),
+        neuron_nmos("gate_switch", "VB", "PDB", "GP"), neuron_nmos("gate_switch", "GN", "PDB", "VB"),
+        neuron_nmos("pull", "AVSS", "PDI", "GN"), neuron_nmos("pull", "G6", "PDI", "AVSS"),
+        neuron_nmos("gate_switch", "VB", "PDB", "G6"), neuron_nmos("gate_switch", "G5", "PDB", "VB"),
+        nmos(1, 2, 1, "tailsw", "VBQ", "tail"), nmos(2, 0.13, 1, "AVSS", "PDB", "tailsw"),
+        nmos(2, 0.13, 1, "battsw2", "PDB", "AVSS"), nmos(1, 2, 1, "battsnk", "VBQ", "battsw2"),
+        nmos(1, 2, 1, "FGP", "VBQ", "battsnk"),
+        nmos(1, 0.13, 1, "AVSS", "PDI", "DN"), nmos(1, 0.13, 1, "AOUT", "PDI", "AVSS"),
+        nmos(1, 0.13, 1, "GC", "PDI", "AVSS"), nmos(2, 4, 1, "AVSS", "gdiode", "GC"),
+        nmos(2, 4, 1, "gdiode", "gdiode", "AVSS"),
+        pmos(1, 0.13, 1, "FGP", "PDB", "AVDD"), pmos(1, 0.13, 1, "AVDD", "PDB", "DP"),
+        pmos(2, 0.5, 1, "loadsup", "PDI", "AVDD"), pmos(2, 4, 1, "load", "load", "loadsup"),
+        pmos(2, 0.13, 1, "battsw", "PDI", "AVDD"), pmos(2, 2, 1, "battsrc", "VBA", "battsw"),
+        pmos(2, 2, 1, "AOUT", "VBA", "battsrc"), pmos(2, 4, 1, "loadsup", "load", "AOUT"),
+        pmos(2, 0.13, 1, "gtailsw", "PDI", "AVDD"), pmos(2, 2, 1, "gtail", "VBA", "gtailsw"),
+        pmos(5, 0.5, 1, "gdiode", "DNB", "gtail"), pmos(5, 0.5, 1, "GC", "OUTB", "gtail"),
+    ], [
+        neuron_pmos("trim_switch", "RU3", "TRIM2", "RU2"), neuron_nmos("trim_switch", "RD3", "TRIMB2", "RD2"),
+        neuron_pmos("trim_switch", "RU2", "TRIM1", "RU1"), neuron_nmos("trim_switch", "RD2", "TRIMB1", "RD1"),
+        neuron_pmos("trim_switch", "RU1", "TRIM0", "RTOP"), neuron_pmos("rail_switch", "AVDD", "PDI", "RTOP"),
+        neuron_nmos("trim_switch", "RD1", "TRIMB0", "AVSS"),
+    ])
+
+    core.slope_column(foot)
+
+    # buffer: upper mirror, diode and output lines interleaved over three rows, and the replica
+    diode = lambda: pmos(40, 4, 4, "DP", "DP", "AVDD")  # noqa: E731
+    output = lambda: pmos(40, 4, 4, "VOUT", "DP", "AVDD")  # noqa: E731
+    core.row([diode(), output(), diode(), pmos(20, 0.5, 2, "mid", "PDI", "midn", "mid"),
+              pmos(80, 0.3, 8, "FGP", "FGP", "mid", "mid")])
+
+    # buffer: upper mirror, and the neuron's PMOS knee, gate switches and pulls
+    core.row([output(), diode(), output(),
+              neuron_pmos("pull", "GP", "PDB", "AVDD"), neuron_pmos("gate_switch", "VB", "PDI", "GP"),
+              neuron_pmos("gate_switch", "GN", "PDI", "VB"),
+              neuron_pmos("gate_switch", "VB", "PDI", "G6"), neuron_pmos("gate_switch", "G5", "PDI", "VB"),
+              neuron_pmos("pull", "AVDD", "PDB", "G5"),
+              neuron_pmos("M1", "VOUT", "GP", "AVSS")])
+
+    # buffer: upper mirror, the trim inverters and the input pair
+    core.row([diode(), output(),
+              neuron_pmos("trim_inverter", "AVDD", "TRIM0", "TRIMB0"),
+              neuron_pmos("trim_inverter", "TRIMB1", "TRIM1", "AVDD"),
+              neuron_pmos("trim_inverter", "AVDD", "TRIM2", "TRIMB2"),
+              neuron_nmos("trim_inverter", "AVSS", "TRIM0", "TRIMB0"),
+              neuron_nmos("trim_inverter", "TRIMB1", "TRIM1", "AVSS"),
+              neuron_nmos("trim_inverter", "AVSS", "TRIM2", "TRIMB2"),
+              nmos(10, 4, 1, "load", "VREFS", "tail"), nmos(10, 4, 1, "tail", "SUM", "AOUT"),
+              nmos(10, 4, 1, "AOUT", "SUM", "tail"), nmos(10, 4, 1, "tail", "VREFS", "load")])
+
+    # neuron and divider M3/M5 pair
+    for line in matched_rows(core, "pmos", "M3", "M5", {"M3": ("VOUT", "GP"), "M5": ("VB", "G5")}, "AVDD", per_row=4):
+        core.row(line)
 
 
 def build(path):
@@ -445,18 +633,16 @@ def build(path):
     print("core: placing devices")
     floorplan(core)
     core.place()
-    core.resistor_column()
 
     print("core: drawing and routing")
     core.draw()
-    core.trunks()
-    core.capacitor("AOUT", "AVSS")
+    core.capacitor()
     core.route()
     core.label()
 
     core.layout.write(path)
     box = core.top.dbbox()
-    print(f"core: wrote {path}, {box.width():.2f} x {box.height():.2f} um")
+    print(f"core: wrote {path}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
 
 
 if __name__ == "__main__":
