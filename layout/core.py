@@ -29,19 +29,23 @@ NEURON = {
     "pull": (0.3, 0.3),
     "clamp": (2.0, 0.2),
     "rail_switch": (4.0, 0.2),
-    "trim_switch": (1.0, 0.13),
+    "trim_switch_p": (3.0, 0.13),
+    "trim_switch_n": (1.0, 0.13),
     "trim_inverter": (0.3, 0.13),
 }
 
 # slope resistor segments of rppd from the rails inwards: bends, upper pins, lower pins
 # A segment with odd bends has both pins at its foot; the last one has its second pin at the head.
-SLOPE_LEG = (0.5, 50.5)
+SLOPE_LEG = (0.5, 40.4)
 SLOPE = [
     (1, ("RTOP", "RU1"), ("RD1", "AVSS")),
     (3, ("RU1", "RU2"), ("RD2", "RD1")),
     (7, ("RU2", "RU3"), ("RD3", "RD2")),
     (18, ("RU3", "VOUT"), ("RD3", "VOUT")),
 ]
+
+# divider gap of rppd in the same legs, VBP to VB and VB to VBN: bends and pins
+GAP = [(4, ("VBP", "VB")), (6, ("VB", "VBN"))]
 
 # pitches and gaps in um
 # Devices sit 0.7 um apart: each pmos PCell draws pSD 0.18 um past its Activ, and a
@@ -50,7 +54,7 @@ TRACK_PITCH = 0.42
 TRUNK_PITCH = 0.6
 DEVICE_GAP = 0.7
 WELL_GAP = 2.5
-SIDE_GAP = 2.0
+SIDE_GAP = 1.5
 ROW_SPACE = 1.4
 TAP_RUN = 30.0
 
@@ -172,10 +176,12 @@ class Core:
         """Stand the slope segments on the foot row's channel, each upper segment beside its lower twin.
 
         The switched segments come last, over their switches at the right of the foot row, and a dummy
-        closes each end. Every row after the foot stands left of the column."""
+        closes the right end. The divider gap stands first, in the same legs, and closes the left end
+        in place of a dummy, because only its total and not its tap has to match. Every row after the
+        foot stands left of the column."""
         self.foot = foot
         dummy = lambda: self.rppd(1, "AVSS", "AVSS")  # noqa: E731
-        self.column = [dummy()]
+        self.column = [self.rppd(bends, *pins) for bends, pins in GAP]
         for bends, upper, lower in reversed(SLOPE):
             self.column += [self.rppd(bends, *upper), self.rppd(bends, *lower)]
         self.column.append(dummy())
@@ -394,7 +400,7 @@ class Core:
                 # pad the stack's Metal2 and Metal3 up the leg to their minimum areas
                 self.box("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.45)
                 self.box("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.45)
-                self.box("Metal4", x - 0.1, min(track - 0.1, y - 0.62), x + 0.1, y + 0.1)
+                self.box("Metal4", x - 0.1, min(track - 0.1, y - 0.65), x + 0.1, y + 0.1)
 
     def pads(self, group, base, channel):
         """Take a run of pads up on Metal1, join it above the devices and drop one via onto its track."""
@@ -485,6 +491,9 @@ class Core:
         self.trunk_top = {}
         for net, x in self.trunk_x.items():
             low, high = min(spans[net]), max(spans[net])
+
+            # a trunk on one track still needs Metal4's minimum area
+            high = max(high, low + 0.62)
             if net in PORTS:
                 high = max(high, self.height)
             self.box("Metal4", x - 0.1, low - 0.1, x + 0.1, high + 0.1)
@@ -535,7 +544,7 @@ def floorplan(core):
 
     # neuron and divider matched pairs
     # The 30 um fingers of M4 and M6 go two a row between dummies, which sets the core's width.
-    for line in matched_rows(core, "nmos", "M4", "M6", {"M4": ("VOUT", "GN"), "M6": ("VB", "G6")}, "AVSS", per_row=2):
+    for line in matched_rows(core, "nmos", "M4", "M6", {"M4": ("VOUT", "GN"), "M6": ("VBN", "G6")}, "AVSS", per_row=2):
         core.row(line)
 
     # buffer: minimum-current sink, its mirror pair in common centroid between dummies
@@ -574,9 +583,9 @@ def floorplan(core):
         neuron_nmos("M2", "M2N1", "GN", "VOUT"), neuron_nmos("M2", "M2N2", "GN", "M2N1"),
         neuron_nmos("M2", "M2N3", "GN", "M2N2"), neuron_nmos("M2", "M2N4", "GN", "M2N3"),
         neuron_nmos("M2", "AVDD", "GN", "M2N4"),
-        neuron_nmos("gate_switch", "VB", "PDB", "GP"), neuron_nmos("gate_switch", "GN", "PDB", "VB"),
+        neuron_nmos("gate_switch", "VBP", "PDB", "GP"), neuron_nmos("gate_switch", "GN", "PDB", "VBN"),
         neuron_nmos("pull", "AVSS", "PDI", "GN"), neuron_nmos("pull", "G6", "PDI", "AVSS"),
-        neuron_nmos("gate_switch", "VB", "PDB", "G6"), neuron_nmos("gate_switch", "G5", "PDB", "VB"),
+        neuron_nmos("gate_switch", "VBN", "PDB", "G6"), neuron_nmos("gate_switch", "G5", "PDB", "VBP"),
         nmos(1, 2, 1, "tailsw", "VBQ", "tail"), nmos(2, 0.13, 1, "AVSS", "PDB", "tailsw"),
         nmos(2, 0.13, 1, "battsw2", "PDB", "AVSS"), nmos(1, 2, 1, "battsnk", "VBQ", "battsw2"),
         nmos(1, 2, 1, "FGP", "VBQ", "battsnk"),
@@ -590,10 +599,10 @@ def floorplan(core):
         pmos(2, 0.13, 1, "gtailsw", "PDI", "AVDD"), pmos(2, 2, 1, "gtail", "VBA", "gtailsw"),
         pmos(5, 0.5, 1, "gdiode", "DNB", "gtail"), pmos(5, 0.5, 1, "GC", "OUTB", "gtail"),
     ], [
-        neuron_pmos("trim_switch", "RU3", "TRIM2", "RU2"), neuron_nmos("trim_switch", "RD3", "TRIMB2", "RD2"),
-        neuron_pmos("trim_switch", "RU2", "TRIM1", "RU1"), neuron_nmos("trim_switch", "RD2", "TRIMB1", "RD1"),
-        neuron_pmos("trim_switch", "RU1", "TRIM0", "RTOP"), neuron_pmos("rail_switch", "AVDD", "PDI", "RTOP"),
-        neuron_nmos("trim_switch", "RD1", "TRIMB0", "AVSS"),
+        neuron_pmos("trim_switch_p", "RU3", "TRIM2", "RU2"), neuron_nmos("trim_switch_n", "RD3", "TRIMB2", "RD2"),
+        neuron_pmos("trim_switch_p", "RU2", "TRIM1", "RU1"), neuron_nmos("trim_switch_n", "RD2", "TRIMB1", "RD1"),
+        neuron_pmos("trim_switch_p", "RU1", "TRIM0", "RTOP"), neuron_pmos("rail_switch", "AVDD", "PDI", "RTOP"),
+        neuron_nmos("trim_switch_n", "RD1", "TRIMB0", "AVSS"),
     ])
 
     core.slope_column(foot)
@@ -606,9 +615,9 @@ def floorplan(core):
 
     # buffer: upper mirror, and the neuron's PMOS knee, gate switches and pulls
     core.row([output(), diode(), output(),
-              neuron_pmos("pull", "GP", "PDB", "AVDD"), neuron_pmos("gate_switch", "VB", "PDI", "GP"),
-              neuron_pmos("gate_switch", "GN", "PDI", "VB"),
-              neuron_pmos("gate_switch", "VB", "PDI", "G6"), neuron_pmos("gate_switch", "G5", "PDI", "VB"),
+              neuron_pmos("pull", "GP", "PDB", "AVDD"), neuron_pmos("gate_switch", "VBP", "PDI", "GP"),
+              neuron_pmos("gate_switch", "GN", "PDI", "VBN"),
+              neuron_pmos("gate_switch", "VBN", "PDI", "G6"), neuron_pmos("gate_switch", "G5", "PDI", "VBP"),
               neuron_pmos("pull", "AVDD", "PDB", "G5"),
               neuron_pmos("M1", "VOUT", "GP", "AVSS")])
 
@@ -624,7 +633,7 @@ def floorplan(core):
               nmos(10, 4, 1, "AOUT", "SUM", "tail"), nmos(10, 4, 1, "tail", "VREFS", "load")])
 
     # neuron and divider M3/M5 pair
-    for line in matched_rows(core, "pmos", "M3", "M5", {"M3": ("VOUT", "GP"), "M5": ("VB", "G5")}, "AVDD", per_row=4):
+    for line in matched_rows(core, "pmos", "M3", "M5", {"M3": ("VOUT", "GP"), "M5": ("VBP", "G5")}, "AVDD", per_row=4):
         core.row(line)
 
 
