@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings wake_cube model_codes model_spread trim trim_channel trim_codes trim_table aperture wake_transistors datasheet clean
+.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings crossings_trimmed wake_cube model_codes model_spread trim trim_channel trim_codes trim_table aperture wake_transistors datasheet clean
 
 all: sequencer wake_logic model layout
 
@@ -107,11 +107,31 @@ centre_shares: all
 	    --samples $(SHARES_SAMPLES) --out build/centre_shares/$$group-$(SHARES_CORNER) -j 2 || exit 1; \
 	done
 
-# Shortest benches at the crossings of the specified ranges
-CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,tt_passives_wcs,tt_passives_bcs
+# Shortest benches at the crossings of the specified ranges, untrimmed
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_cold_low,ss_hot_high,tt_passives_wcs,tt_passives_bcs
+CROSSING_JOBS ?= 2
 
 crossings: all
-	signoff sim benches/crossings.toml transfer loop powerdown synapse --corner $(CROSSINGS) --out build/crossings -j 2
+	signoff sim benches/crossings.toml transfer loop powerdown synapse wake --corner $(CROSSINGS) --out build/crossings \
+	  -j $(CROSSING_JOBS)
+
+# The same benches at each crossing at the trim code that the datasheet sets for its process
+SS_CROSSINGS := ss_hot_low,ss_cold_high,ss_hot_high
+FF_CROSSINGS := ff_hot_low,ff_cold_high,ff_cold_low
+TT_CROSSINGS := tt_passives_wcs,tt_passives_bcs
+TRIM_SS ?= 2
+TRIM_FF ?= 6
+TRIM_TT ?= 4
+
+crossings_trimmed: all
+	rm -rf build/crossings_trimmed
+	@status=0; \
+	  for group in ss:$(SS_CROSSINGS):$(TRIM_SS) ff:$(FF_CROSSINGS):$(TRIM_FF) tt:$(TT_CROSSINGS):$(TRIM_TT); do \
+	    name=$${group%%:*}; rest=$${group#*:}; corners=$${rest%:*}; code=$${rest##*:}; \
+	    echo "crossings_trimmed: $$corners at trim=$$code"; \
+	    signoff sim benches/crossings.toml transfer loop powerdown wake --corner $$corners --at trim=$$code \
+	      --out build/crossings_trimmed/$$name -j $(CROSSING_JOBS) || status=1; \
+	  done; exit $$status
 
 # Wake at code -60 at every corner of the cube of ss and ff, supplies and temperatures
 CUBE := slow,fast,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_cold_low,ss_hot_high

@@ -31,7 +31,8 @@ def read_rows(path):
 
 
 def only_value(path, names, corner):
-    values = [value for row, where, value in read_rows(path) if row in names and where == corner]
+    # signoff sim lists every row at the corner that it runs, so rows of one figure repeat it
+    values = sorted({value for row, where, value in read_rows(path) if row in names and where == corner})
     if len(values) != 1:
         raise ChannelError(f"{path}: {len(values)} values of {' or '.join(names)} at {corner}")
     try:

@@ -182,3 +182,20 @@ def test_channel_reads_an_error_at_a_trim_point(tmp_path):
     assert trim_channel.only_value(path, trim_channel.ERROR_ROWS, "slow") == pytest.approx(3.41)
     with pytest.raises(trim_channel.ChannelError):
         trim_channel.only_value(path, trim_channel.ERROR_ROWS, "fast")
+
+
+def test_channel_reads_one_figure_under_both_rows(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "transfer_error,typ trim=4.0,2.507,% of AVDD,extracted\n"
+                    "transfer_error_corners,typ trim=4.0,2.507,% of AVDD,extracted\n")
+    assert trim_channel.only_value(path, trim_channel.ERROR_ROWS, "typ") == pytest.approx(2.507)
+
+
+def test_channel_fails_on_two_different_errors(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "transfer_error,typ trim=4.0,2.507,% of AVDD,extracted\n"
+                    "transfer_error_corners,typ trim=4.0,3.1,% of AVDD,extracted\n")
+    with pytest.raises(trim_channel.ChannelError):
+        trim_channel.only_value(path, trim_channel.ERROR_ROWS, "typ")
