@@ -25,11 +25,12 @@ Wi_3 to Wi_0  input      magnitude of weight i, 0 to 15 units of 100 nA
 PD            input      power-down, asserted high
 CLK           input      16 MHz clock of the sequencer
 RST_N         input      asynchronous reset of the sequencer, asserted low
+TRIM2 to 0    input      slope trim code, static; 011 is the untrimmed part
 VOUT          output     neuron output, for a sampling capacitor
 READY         output     high once VOUT has settled after power-down
 ============  =========  ======================================================================
 
-Every digital input is a CMOS level of the AVDD domain.
+Every digital input is a CMOS level of the AVDD domain. Hold TRIM2 to TRIM0 static while the macro runs.
 
 Operating conditions
 --------------------
@@ -221,10 +222,28 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - 0
      - CI eeafa86
 
-The transfer binds at typical only. Away from typ the slope follows the process and the passives: it is steeper at slow and flatter at fast, as the transfer plot shows, while every corner keeps the swing and the monotonic step.
+The transfer binds at typical only in the specification. At the untrimmed code the slope is steeper at slow and flatter at fast, as the transfer plot shows, and the slope trim takes up the rest (Slope trim).
 
 .. image:: spread.png
    :alt: Histogram of the model's transfer error over 200 instances with spread centres
+
+Slope trim
+----------
+
+The neuron's slope follows its slope resistors over AVDD, which move with the process, the passives and the supply. TRIM2 to TRIM0 switch equal segments of both slope resistors together, so the centre stays at AVDD/2 at every code. Code 3 (TRIM = 011) is the untrimmed part, and codes 0 to 7 set 0.76 to 1.32 times its resistance in steps of 8 %. A higher code gives a steeper slope. Every characteristic in this datasheet is given at code 3 unless a row says otherwise. Power-down opens the upper resistor at every code.
+
+Set the code once for each part, at 27 C and 1.2 V, for example from a test of VOUT at a few net codes. The table gives the code that the core's DC sweep picks at each process corner, with that corner's passives, and the transfer error that this one code then leaves from -40 to 85 C and from 1.08 to 1.32 V (nine points of supply and temperature). Code 3 is given beside it.
+
+=================  ====  ===================  ======================  ================
+Process            Code  At 27 C and 1.2 V    Worst, -40 to 85 C,     Code 3, worst
+                                              1.08 to 1.32 V
+=================  ====  ===================  ======================  ================
+tt, typical        4     2.51 %               5.67 % (-40 C, 1.08 V)  4.41 %
+ss, wcs passives   2     2.35 %               5.18 % (-40 C, 1.08 V)  6.83 %
+ff, bcs passives   6     2.90 %               5.14 % (-40 C, 1.08 V)  6.61 %
+=================  ====  ===================  ======================  ================
+
+The figures come from ``make trim_table`` on commit 2d588f3 (the trim bench, extracted core, at the three process corners over nine points of supply and temperature). They are the core's DC sweep, which agrees with the channel's transfer bench to about 0.03 % of AVDD. At the signoff corners the best codes are 4, 1 and 7 at typ, slow and fast, and the channel's transfer bench gives 2.507, 3.410 and 3.711 % there (``make trim_channel`` on commit 2d588f3). The code picked at 27 C and 1.2 V is not the best one at -40 C and 1.08 V, because the slope follows AVDD, so a part that runs mostly cold and at low supply is better served by a code set there.
 
 Area
 ----

@@ -187,6 +187,94 @@ Transfer error with wcs passives
 
    At 100 um the two passive extremes give about the same error, and the error at typ falls too. The layout and the schematic now draw 100 um, and the channel's transfer bench on the extracted core gave 6.87 % at tt with wcs passives and 4.39 % at typ (commit d5986d4). VOUT/AVDD at fast is 0.916 at +6 uA and 0.110 at -6 uA on the core's schematic, against 0.85 and 0.15.
 
+Transfer over the corners
+-------------------------
+
+The notes below come from core DC sweeps on the core's schematic (a scratch copy of the model bench's deck, one ngspice run a point) and from the channel's transfer bench where named. The core's sweep and the channel's transfer bench agree to about 0.03 % at typ.
+
+Knee floor
+   Before any change to the slope resistors, the channel's transfer bench was run where the slope alone can't explain the error. At ff, -40 C, 1.32 V with typical passives (slope within 6 % of typ) it gave 9.83 % on the extracted core (``signoff sim benches/crossings.toml transfer --corner ff_cold_high`` on commit 982ee1e). At fast, on a copy whose rhigh pair was lengthened from 100 to 168 um to give the typ R/AVDD, it gave 13.54 % on the core's schematic (``signoff sim signoff/anisig.toml transfer --corner fast --schematic`` on a copy of 982ee1e with the probes renamed to the schematic's nets). The core's DC sweep, with the pair replaced by ideal resistors at the typ R/AVDD, agrees (10.10 % and 13.54 %), and scaling those resistors from 0.8 to 1.2 times only brings fast to 12.72 % and ff_cold_high to 9.36 %. The worst code is -31 at fast, where VOUT/AVDD is 0.183 against 0.043, and -33 at ff_cold_high. A resistor change can't remove this error, so the knees were acted on.
+
+First attempt, follower gate points
+   M2's gate was moved below VB and M1's above it by ideal sources in a copy of the neuron (core DC sweep, ideal slope resistors at the typ R/AVDD). Moving M2's gate down by 30, 60, 90, 120, 160 and 200 mV gave 12.65, 11.83, 11.08, 10.42, 9.69 and 9.15 % at fast, and moving M1's gate up changed nothing there. The followers alone can't bring fast under 8 %.
+
+Second attempt, M3 and M4 taken out
+   With M3 and M4 removed from the copy (two equal ideal sources cancel, so this is the limit of a perfect current pair), fast gave 7.69 % with the followers at VB and 3.64 % with M2's gate 100 mV down and M1's 50 mV up. Most of the floor is therefore M3 and M4 leaving saturation. Their gates come from the diode pair M5 and M6, whose overdrives add up to AVDD minus both thresholds, so at fast (1.32 V, 85 C, low thresholds) each takes about a third of AVDD and the curve bends near 0.3 and 0.7 of AVDD instead of near the rails.
+
+Third attempt, the divider split by a gap (adopted)
+   The divider's two diodes now stand on either side of a matched rppd gap, XRGP and XRGN. The PMOS gates (M3 and M1) take VBP above it and the NMOS gates (M4 and M2) take VBN below it. The gap takes the voltage that would otherwise go into overdrive, and it spreads the follower gates in proportion to the divider current, which is largest where the thresholds are lowest. VB, the tap at 7 of the 12 legs, sits at AVDD/2 at typ. M3 and M4 still copy M5 and M6 exactly at VOUT = VBP and VBN and stay in saturation between them. The divider current falls from 2.2 uA to 0.95 uA at typ (0.55 uA at slow, 1.33 uA at fast). Core DC sweeps on the schematic at TRIM = 011 (gap in ohms, legs of 50.5 um):
+
+   =======  ======  =======  =======
+   Gap      typ     slow     fast
+   =======  ======  =======  =======
+   0        4.57 %  8.84 %   14.54 %
+   30 k     3.78 %  9.28 %   11.76 %
+   60 k     3.63 %  9.60 %   9.75 %
+   100 k    4.14 %  10.14 %  7.77 %
+   150 k    4.60 %  10.64 %  5.95 %
+   200 k    5.00 %  11.02 %  4.57 %
+   300 k    5.56 %  11.55 %  3.45 %
+   =======  ======  =======  =======
+
+   Slow then sets the untrimmed code, because the slope follows R/AVDD, about 1.21 times typ there (rppd 9 % high at wcs and -40 C, AVDD 10 % low). Shorter legs trade slow against fast (gap and leg length, TRIM = 011):
+
+   ========  ==========  ======  ======  ======
+   Gap       Leg         typ     slow    fast
+   ========  ==========  ======  ======  ======
+   200 k     40.4 um     2.85 %  6.62 %  7.08 %
+   250 k     40.4 um     2.68 %  6.85 %  6.21 %
+   250 k     42.4 um     2.58 %  7.86 %  5.51 %
+   250 k     44.4 um     2.72 %  8.80 %  4.90 %
+   150 k     40.4 um     3.08 %  6.30 %  8.23 %
+   ========  ==========  ======  ======  ======
+
+   A gap of 250 kOhm with legs of 40.4 um was taken. On the core's schematic it gives 2.68, 6.83 and 6.62 % at typ, slow and fast at TRIM = 011, and at most 4.45 % at the eight crossings. The best codes give 2.52 % (typ, code 4), 3.47 % (slow, code 1) and 3.70 % (fast, code 7). On the extracted core the trim bench gave 2.67, 6.83 and 6.61 % at TRIM = 011, and 2.51 % (code 4), 3.38 % (code 1) and 3.70 % (code 7) at the best codes, and the channel's transfer bench at those codes gave 2.507, 3.410 and 3.711 % (``make trim_channel`` on commit 2d588f3). The gap was first tapped at its middle, which left VB at 0.4805 AVDD at typ; the tap now sits at 7 of the 12 legs from VBN, and VB is 0.4971 AVDD at typ. VB still follows the diode pair's thresholds, 0.4648 AVDD at slow and 0.5315 at fast, so the architecture's target of VB within 1 % of AVDD/2 is met at typ only. The centre does not follow VB, because M3 and M4 copy the diode pair at any VOUT between VBN and VBP and the slope resistors centre VOUT at AVDD/2 by ratio.
+
+Trim switches and the centre
+   With PMOS switches of the same 1 um width as the NMOS ones, the centre moved by 11.2 nA (typ), 10.6 nA (slow) and 10.0 nA (fast) between codes 0 and 3. Three PMOS switches in series at code 0 have about 2.7 times the on-resistance of three NMOS ones, so the Thevenin voltage left AVDD/2 by a few millivolts, and that offset is divided by R, which the trim changes. The PMOS switches are now 3 um wide, and the centre moves by at most 1.1 nA from code to code on the schematic.
+
+Slope trim search
+-----------------
+
+The trim bench (``benches/trim.py``) sweeps the core's DC transfer from -6 to +6 uA at each of the eight slope trim codes and picks the code of the smallest transfer error. The figures in the table below come from ``signoff sim signoff/anisig.toml trim --corner C --schematic`` on commit 1fc6630, with the first trim cut: slope legs of 50.5 um and the divider not yet split, so fast was still on the knee floor. On the extracted core of commit 2d588f3 one corner takes about 18 s (``make trim``).
+
+=======  =========  ==========  ============  ==============  =========
+Corner   Best code  Best error  Code 3 error  centre_trim_na  Wall time
+=======  =========  ==========  ============  ==============  =========
+typ      4          4.358 %     4.573 %       7.35            9.6 s
+slow     0          3.314 %     8.844 %       6.89            11.5 s
+fast     7          13.125 %    14.540 %      6.57            9.6 s
+=======  =========  ==========  ============  ==============  =========
+
+The centre slope rose from 0.1985 to 0.3304 /uA over codes 0 to 7 at typ (0.2417 to 0.4034 at slow, 0.1625 to 0.2687 at fast). Every wall time is the whole ``signoff sim`` command, kit loading included.
+
+One run for the eight codes
+   The codes are swept in one ngspice run, each after ``alterparam trim=K`` and ``reset``. A copy of the model bench's typ run folder (schematic core) took 8.55 s for the eight sweeps in one run, against 1.47 to 1.76 s for one code in a run of its own (about 13 s for eight). The sweeps of codes 0, 3 and 7 from the single run and from their own runs were identical in every value, so ``reset`` does apply the new code.
+
+A failed sweep in the middle of the run
+   When a ``dc`` fails inside the control block, the next ``wrdata`` writes the plot that is still current, which is the previous code's sweep. The bench deletes the old sweep files before the run, fails on any ngspice error line, and also fails unless the centre slope rises strictly with the code, which two equal sweeps cannot give.
+
+Fast and slow on the first cut
+   At fast the error fell with every step of the code and was smallest at code 7, with 13.12 %, and at slow code 0 was best (3.31 %) while code 3 gave 8.84 %. The divider's gap (Third attempt above) moved both, and on the extracted core the best codes give 3.70 % at fast and 3.38 % at slow.
+
+Centre over the codes
+   On the first cut the centre did not move monotonically with the code. At typ it went from -0.04 nA at code 0 to -7.39 nA at code 3, back to -6.75 nA at code 4 and on to -9.89 nA at code 7. Code 3 (011) shorts the 8-leg segment with its switch, while code 4 (100) shorts the 2- and 4-leg segments with two switches, so the switch resistance differs between them. With the PMOS switches widened (Trim switches and the centre, above) the centre moves by at most 1.14 nA from code 3 (``make trim`` on commit 2d588f3).
+
+``--at trim=K`` in a plain deck
+   signoff writes ``.param trim=K`` both before the cells and again after the deck's own ``.param trim=3``, and ngspice keeps the last definition (a short deck that sets trim to 0, then 3, then 0 again, in the same order as signoff's deck, gave a source value of code 0). ``signoff sim signoff/anisig.toml transfer --corner typ --schematic --at trim=0,3 --out /tmp/t13/at -j 2`` on commit 13889e5 with this work's uncommitted trim bench printed max_error_pct 6.464 % at code 0 and 4.556 % at code 3, and VOUT/AVDD at net code 0 of 0.49990 and 0.50176. vb_frac was 0.499353 at both codes, as expected, because VB does not depend on the trim. The two runs took 159 s together.
+
+Transfer bench on the schematic core
+   Every schematic run of the transfer bench is voided by signoff, and its rows read "not measured". The bench probes ``xchannel.xcore.xbuffer_aout`` and ``xchannel.xcore.xbuffer_xstage_gp``, which are the extraction's names for nets that the layout labels. In the schematic the same nets are ``xchannel.xcore.xbuffer.aout`` and ``xchannel.xcore.xbuffer.xstage.gp``, so ngspice reports "no such vector". The figures printed before those lines are still in each run's log. The figures above were read from there. ``vb_error_pct`` read 0.129 % at typ, trim=3 (``signoff sim signoff/anisig.toml transfer --corner typ --schematic --at trim=3 --out /tmp/t13/vb -j 1`` with the transfer deck as committed in d09878c, before that commit, 148 s).
+
+Best code in values.csv
+   ``spec/values.csv`` of a ``signoff sim`` run holds rows only, not every printed figure. The row trim_code (trim.best_code, 0 to 7) was added so that ``make trim_channel`` can read each corner's code from that file. Under ``--at`` the where column reads ``typ trim=3.0``, and the script takes the corner from its first word.
+
+A missed trim row stops a make prerequisite
+   ``signoff sim`` exits 1 when a row is missed, so on the first cut ``make trim`` failed at fast on trim_best. A ``trim_channel`` target that depended on ``trim`` would then never start the channel runs. ``trim_channel`` runs ``make trim`` itself, goes on to the channel runs when every best code is in values.csv, and ends with the trim run's status.
+
+One figure under two rows
+   The first ``make trim_channel`` on the extracted core (commit 2d588f3) ran the three transfer benches and then reported each corner as not measured, because ``signoff sim`` lists every row at the corner that it runs, so transfer_error and transfer_error_corners both held the same figure at each corner and the script wanted exactly one. It now takes the figure when the rows agree and fails when they differ, and the three corners read 2.507, 3.410 and 3.711 %.
+
 Centre offset
 -------------
 
@@ -972,6 +1060,53 @@ Probes lost in the extracted core
 
 Layout builds side by side
    The clean-clone CI of commit 3904474 ended SIGNOFF FAIL because one build of a planted neuron fault stopped with FileNotFoundError. signoff builds the faults neuron_m4_as_m3 and neuron_m4_as_m3_model side by side, both with ``make layout``, and the kit's PCell library writes each preprocessed module to the temporary folder as NAME_pre.py, imports it and deletes it, so two builds with one TMPDIR can delete each other's file. Seventeen pairs of ``make layout`` in two copies of commit 3904474 with the neuron fault applied, started together or 0.05 to 0.8 s apart, did not fail, so the window is narrow. Eight imports of the PCell library at once, six times over, lost a file in 7 of 48 imports with TMPDIR=/tmp (rfcmim, bondpad and via_stack modules) and in none of 48 with a folder of their own (a scratch script that imports the library, not kept). The layout rule of the Makefile now makes a fresh folder under build/layout for each build, points TMPDIR at it and removes it afterwards.
+
+Compact core layout
+-------------------
+
+The core was redrawn with its rppd slope segments, trim switches and inverters and the three TRIM ports, in 133.94 by 105.94 um (14,190 um2 against 35,376 um2 before, commit 2fa60a0). From the bottom, ``layout/core.py`` places the two M4/M6 rows, the minimum-current sink, the lower mirror with its output cascodes, and the PMOS followers with the NMOS follower, the class-AB replica, the lower cascode and the minimum-current sources. The foot row above them holds the neuron's NMOS knee, gate switches and pulls and the buffer's small devices, and at its right end the six trim switches and the rail switch. The slope column stands on the foot row's pad channel at the right edge: a dummy, RUF and RDF, RU2 and RD2, RU1 and RD1, RU0 and RD0, and a dummy, so that the switched segments stand over the switches. Each switch lies within 6.5 um of its own segment. Left of the column are the upper mirror over three rows (with the replica, the neuron's PMOS switches and M1, the trim inverters and the input pair at the rows' ends) and the two M3/M5 rows. Each row lies between its gate channel and its pad channel. Nets whose tracks do not meet share a Metal3 track. Each trunk stands near the mean of its stubs, and the ports and every trunk that reaches the column's channel stay left of the column. The column's pins drop on Metal4 into the foot row's channel, so they never meet the pads' Metal2 stubs that come up from below. The notes below come from drawing it with ``python3 layout/core.py`` and ``signoff run signoff/core.toml --only drc,lvs`` in the working tree before commit 2fa60a0. The final figures come from the runs named in the table at the end.
+
+Slope segments at their own leg pitch
+   The first column put neighbouring rppd segments 0.18 um apart, the PCell's own leg spacing, so that every leg had the same neighbour. The SalBlocks, drawn 0.2 um past each leg, then overlapped, and DRC reported Sal.e (8), Rppd.c (8), Rppd.a (4) and Rppd.e (4) at the segments' feet, where the merged SalBlock no longer stood 0.2 um from each contact. The segments now stand 0.82 um apart, which is the two 0.2 um margins and the 0.42 um of Sal.b. The twin segments of the two chains see the same gaps, and a two-leg dummy closes each end of the column.
+
+Minimum metal areas at stacked vias
+   To save height, the top gate track lies at the height of the gate contacts' vias and the first pad track at the tallest device's pad vias, so some stubs were a lone via. DRC reported 141 M2.d (0.144 um2), 20 M3.d at the column's pin stacks, whose Metal2 and Metal3 pads are 0.29 by 0.2 um, and one M3.d on a short track. Every stub now runs at least 0.72 um, on past its via towards its device, the pin stacks carry 0.55 um pads up the leg, and every track is at least 0.72 um long.
+
+Column wider than the rows beside it
+   With the segments 0.82 um apart the column is 53.6 um wide, so the rows beside it may be 77.7 um at most while the M4/M6 rows (two 30 um fingers and two dummies, each with a tap, 133.3 um) set the width. An upper mirror row of four 40u/4u lines needs a tap before every line under TAP_RUN and is 81.9 um, which made the core 138.08 um wide (15,406 um2). The upper mirror now goes over three rows (diode, output, diode; output, diode, output; diode, output), which keeps the lines interleaved, four of each, and leaves room at the rows' ends for the replica, the neuron's PMOS devices, the trim inverters and the input pair.
+
+Tracks that could not be shared
+   The first cut put every trunk in one block 40 to 60 um from the left edge, so each track ran to that block and two nets could rarely share one. That core was 133.94 by 117.60 um (15,751 um2, script only). Each trunk now takes the free slot nearest the mean of its stubs, and nets whose spans do not meet share a track, from the left. Neighbouring pads of one net are joined on Metal1 above the devices. The floor plan turns each device so that its source is its left pad, so the series chains (M2's five segments, the battery copies, the tail and floor switches) and the sources of the mirror lines join without a track. With the upper mirror over three rows, the core came to 133.94 by 111.06 um (14,875 um2), DRC and LVS clean.
+
+Rows above the column's top
+   The last row beside the column, the neuron's small devices with 3 gate and 8 pad tracks, ended 2.6 um above the column's top. The NMOS knee devices, gate switches and pulls moved into the foot row, their PMOS twins and M1 to the end of an upper mirror row, and the trim inverters to the end of another. The foot row then had no room for the trim switches at the column's left end, so the column was turned round and the switches sit at the right end, under the switched segments. The ports' trunks also ended 1 um above the top row, as in the earlier script, and now end at the top edge. The core is 133.94 by 105.94 um, with the rows beside the column 0.2 um above its top.
+
+Figures of the first compact cut
+
+   ==============================================  ===============================  ==========================================
+   Figure                                          Value                            Run
+   ==============================================  ===============================  ==========================================
+   Bounding box, core.area_um2                     133.94 by 105.94 um, 14,190 um2  ``signoff run -j 2 signoff/core.toml``, SIGNOFF PASS
+   drc                                             no violation                     same run
+   lvs                                             119 devices and 13 ports match   same run
+   Wiring capacitance (pex)                        1,823 fF                         same run
+   swing_high (core), typ, slow, fast              0.9580, 0.9782, 0.9272           same run
+   swing_low (core), typ, slow, fast               0.0368, 0.0192, 0.0951           same run
+   core_m5_finger_as_m3                            caught by lvs                    same run, faults group
+   transfer, typ: max_error_pct                    4.5429 %                         ``signoff sim signoff/anisig.toml transfer --corner typ -j 1``
+   transfer, typ: vb_frac                          0.49935                          same run
+   transfer, typ: smallest step                    0.801 mV                         same run
+   transfer, typ: swing high, low                  0.9581, 0.0368                   same run
+   transfer, typ: follower margins n, p            379.8 mV, 286.8 mV               same run
+   model, typ: model_centre, model_agreement       -7.39 nA, 0.843 %                ``signoff sim signoff/anisig.toml model --corner typ -j 1``
+   neuron_m4_as_m3, transfer at typ                91.471 %                         transfer bench on a copy of 2fa60a0 with the patch applied
+   neuron_m4_as_m3, model_centre at typ            27,058 nA                        model bench on the same copy
+   ==============================================  ===============================  ==========================================
+
+   Every run is on commit 2fa60a0. The extraction holds 241 transistors (150 PMOS and 91 NMOS, each drawn finger and dummy its own device), the eight slope segments and their two dummies, and the MIM capacitor. The extracted capacitors on VOUT add up to 180 fF and those on SUM to 126 fF. The old layout had 2,578 fF of wiring (clean-clone CI of commit eeafa86). Both layout fault patches were regenerated against the new script and pass ``git apply --check`` on a clean copy of the commit. The transfer and model benches simulate the extracted core with the bias, synapses and power gate on their schematics. The faults of the channel configuration, the centre, wake, step, loop and power benches, and the crossings were not run on the new layout.
+
+Divider gap in the slope column
+   The divider's gap, XRGP and XRGN, stands at the left end of the slope column in the same 40.4 um legs, and the slope legs were shortened from 50.5 to 40.4 um. With a dummy at each end the core came to 142.86 by 106.78 um (15,255 um2). The gap now closes the column's left end in place of a dummy, because only its total has to match, and the rows stand 1.5 um from the column in place of 2 um, which DRC accepts. One trunk (VB, now a probe on one track only) was a lone via with 0.058 um2 of Metal4 against M4.d, and every trunk now runs at least 0.72 um. The core is 140.36 by 106.78 um, 14,988 um2, with DRC and LVS clean and the two layout faults regenerated (``signoff run signoff/core.toml`` on commit 2d588f3, SIGNOFF PASS).
 
 Core model
 ----------

@@ -165,18 +165,18 @@ With every row of the specification built, the plan of the work beyond it (archi
    * - 28
      - A slope trim can't remove the error at fast: at ff, -40 C, 1.32 V the slope is within 6 % of typ and the error is still 9.74 %, because the knees move in (0.489 and 0.627 AVDD at fast against 0.414 and 0.667 at typ) and VB sits at 0.539 AVDD.
      - misses the aim of 8 % at every corner
-     - The knee floor is measured first, and where it is above the target the knees are acted on (M1 and M2), not R. The target for the best trim code reads 5 %, or the measured floor where that is higher.
-     - pending: the transfer over the corners is listed in ``signoff/pending``
+     - The knee floor was measured first (9.83 % at ff, -40 C, 1.32 V and 13.54 % at fast with the slope scaled to typ) and acted on. Moving the follower gates alone left 9.15 % at fast, and most of the floor came from M3 and M4 (case 37).
+     - transfer at ff_cold_high and at fast with R scaled (design notes, Knee floor); trim_best and transfer_error_corners
    * - 29
      - An eight-code trim search on the whole channel costs 28 to 37 minutes a corner. A mixed-signal wake target of 15,000 Newton iterations sits below what the CLK source's edges alone take.
      - misses the CI aim
      - The trim search runs on the core's DC sweep in one command bench. The wake target is 20,000 iterations at the slowest corner and code, measured on a slice first.
-     - the wake bench's newton_iterations, at most 19,336 (slow, code 0) in the clean-clone CI of commit eeafa86; the trim bench is pending
+     - the wake bench's newton_iterations, at most 19,336 (slow, code 0) in the clean-clone CI of commit eeafa86; the trim bench takes about 18 s a corner on the extracted core (``make trim`` on commit 2d588f3)
    * - 30
      - With code 4 as the untrimmed part and steps of 8 % of R, the trim can't reach 1.3 R and sits off-centre.
      - degrades margin at slow
      - Code 3 is the untrimmed part, and codes 0 to 7 give 0.76 to 1.32 R.
-     - pending, with the slope trim
+     - trim bench at typ, slow and fast (best codes 4, 1 and 7)
    * - 31
      - The sequencer routed on its 100 by 100 um die with the platform's ring holds the flow's clock and hold buffers, so a macro LVS against the Yosys netlist fails, and the block is five times its cell area.
      - blocks the macro's lvs and area
@@ -196,7 +196,7 @@ With every row of the specification built, the plan of the work beyond it (archi
      - The drawn core takes 31,056 um2 with about 13 % of it under devices, so empty core would set the macro's area, and SUM and VOUT run long.
      - wastes area, adds wire load
      - The core is redrawn compactly, at most 15,000 um2, keeping every matching rule.
-     - pending, with the slope trim's redraw
+     - core.area_um2 from signoff's lvs of the core: 14,988 (commit 2d588f3)
    * - 35
      - The clean-clone CI of commit 3904474 ended SIGNOFF FAIL: signoff builds the two neuron faults side by side with ``make layout``, the kit's PCell library writes and deletes its modules in one temporary folder, and one build lost its file.
      - CI fails at random
@@ -207,3 +207,13 @@ With every row of the specification built, the plan of the work beyond it (archi
      - a check that reads a miss as a pass
      - The run goes on after READY until VOUT moves by less than 0.01 % over the last 2 us, the bench prints that drift as vout_final_drift_pct, and it prints no settle figure where the drift is larger.
      - vout_final_drift_pct on every wake run: at most 0.0016 % (slow, code 0) in the clean-clone CI of commit eeafa86
+   * - 37
+     - At fast the transfer error stays at 13.54 % with the slope resistors scaled to the typ R/AVDD (9.83 % at ff, -40 C, 1.32 V), so no slope trim can meet 8 %. M3 and M4 leave saturation near 0.3 and 0.7 of AVDD, because the diode pair's overdrives add up to AVDD minus both thresholds, which is largest at ff, hot and 1.32 V.
+     - blocks the transfer over the corners
+     - The divider's two diodes stand on either side of a matched rppd gap of 250 kOhm. M3 and M1 take VBP above it, M4 and M2 take VBN below it, so the gap takes the excess voltage and spreads the follower gates with the divider current. The slope legs are 40.4 um for equal error at slow and fast at code 3.
+     - trim bench and transfer_error_corners at slow and fast; ``make crossings`` at code 3 (doc/crossings.rst)
+   * - 38
+     - With PMOS and NMOS trim switches of the same width, the centre moved by 10.0 to 11.2 nA between codes 0 and 3, against the 10 nA target: three PMOS switches in series have about 2.7 times the on-resistance of three NMOS ones, which moves the Thevenin voltage of the slope resistors by a few millivolts, and R divides that offset differently at each code.
+     - misses the centre target
+     - The PMOS trim switches are 3 um wide against 1 um for the NMOS ones.
+     - centre_trim at typ, slow and fast

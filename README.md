@@ -5,7 +5,7 @@ anisig is a hard analog neuron for the always-on inference accelerator of a micr
 ```
 IREF ─► bias ──── VBN VBNC VBP VBPC ──► synapse x4 ──► SUM ─► buffer ─► VOUT ─► (200 fF cap_cmim)
            └───── buffer biases ─────────────────────────────┘           │
-X[3:0], W[3:0][4:0] ─► synapse x4             divider ─► VB ─► neuron ───┘
+X[3:0], W[3:0][4:0] ─► synapse x4   TRIM[2:0], divider ─► neuron ────────┘
 PD ─► power_gate ─► PDI/PDB, gated VDDL       CLK RST_N ─► sequencer (on VDDL) ─► CLAMP, READY
 ```
 
@@ -124,7 +124,12 @@ Longer runs stay outside CI, and their results are recorded in `doc/`:
 |---|---|
 | `make centre200` | the centre bench over 200 samples at fast, into `build/centre200` (design notes, Centre offset) |
 | `make centre_shares` | the centre bench with mismatch in one device group at a time, 60 samples at fast (`SHARES_CORNER` and `SHARES_SAMPLES` change them) |
-| `make crossings` | the transfer, loop, powerdown and synapse benches at the crossings of the specified ranges, from `benches/crossings.toml`, into `build/crossings` (Crossings, in doc/) |
+| `make crossings` | the transfer, loop, powerdown, synapse and wake benches at the eight crossings of the specified ranges at the untrimmed code, from `benches/crossings.toml`, into `build/crossings` (Crossings, in doc/) |
+| `make crossings_trimmed` | the transfer, loop, powerdown and wake benches at the same crossings at the trim code that the datasheet sets for each process (`TRIM_TT`, `TRIM_SS`, `TRIM_FF`), into `build/crossings_trimmed` |
+| `make trim` | the trim bench (`benches/trim.py`) at typ, slow and fast: the core's DC sweep at each of the eight trim codes, into `build/trim` |
+| `make trim_channel` | `make trim`, then the channel's transfer bench once at each corner's best code (`benches/trim_channel.py`), into `build/trim_channel` (design notes, Slope trim search) |
+| `make trim_codes` | the channel's transfer bench at all eight codes at one corner (`TRIM_CORNER`), into `build/trim_codes` |
+| `make trim_table` | the trim bench at tt, ss with wcs and ff with bcs passives over nine points of supply and temperature (`benches/trim_corners.toml`), and the datasheet's code table (`benches/trim_table.py`) |
 | `make model_codes` | the model bench at typ, slow and fast, then each corner's fitted model over the 121 net codes (Core model, in doc/) |
 | `make model_spread` | 200 instances of the typ-fitted model with centres spread by the centre sigma (`SPREAD_SIGMA_NA`, `SPREAD_SEED`) |
 | `make aperture` | the aperture bench of `benches/datasheet.toml` at typ, slow and fast over the PD leads in `APERTURE_LEADS` (design notes, PD aperture) |
@@ -140,7 +145,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the gate-level sequencer and the top's gates on transistors |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the gate-level sequencer and the top's gates on transistors; `trim_drive.spice` drives TRIM2 to TRIM0 from each deck's trim parameter; `trim.py` is the trim command bench, `trim_channel.py` runs the channel's transfer bench at each corner's best code, and `trim_corners.toml` with `trim_table.py` make the datasheet's code table |
 | rtl/, tb/ | the sequencer in SystemVerilog, its Icarus testbenches, the reset test, the top's clock and output gates for the logic bench, and the gate-level sequencer and clock gate for the wake bench (`anisig_wake.sv`, with its test `anisig_wake_tb.sv`) |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer; `run_flow.py`, `sta_corner.tcl` and `orfs/`, the stock ORFS flow with its settings and constraints |
 | signoff/ | the configurations (whole channel, drawn core), the locked limits and the pending list |
