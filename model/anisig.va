@@ -6,16 +6,16 @@ module anisig_core(SUM, VOUT, CLAMP, AVDD, AVSS);
   electrical SUM, VOUT, CLAMP, AVDD, AVSS, settle;
 
   // static transfer and tau, defaults as fitted by the model bench at typ on the extracted core
-  // (make model_codes at typ on commit d5986d4)
-  parameter real centre = -3.27e-9;                           // A, Isum at VOUT = AVDD/2
-  parameter real slope = 0.2698e6 from (0:inf);               // 1/A, d(VOUT/AVDD)/dIsum at the centre
-  parameter real knee_high = 0.667 from [0.5:1);              // VOUT/AVDD where the upper bend starts
-  parameter real knee_low = 0.414 from (0:0.5];               // VOUT/AVDD where the lower bend starts
-  parameter real level_high = 0.953 from (0.5:inf);           // VOUT/AVDD that the upper bend approaches
-  parameter real level_low = 0.0176 from (-inf:0.5);          // VOUT/AVDD that the lower bend approaches
+  // (make model_codes at typ on commit 2d588f3, TRIM = 011)
+  parameter real centre = 1.85e-9;                            // A, Isum at VOUT = AVDD/2
+  parameter real slope = 0.2118e6 from (0:inf);               // 1/A, d(VOUT/AVDD)/dIsum at the centre
+  parameter real knee_high = 0.795 from [0.5:1);              // VOUT/AVDD where the upper bend starts
+  parameter real knee_low = 0.206 from (0:0.5];               // VOUT/AVDD where the lower bend starts
+  parameter real level_high = 0.968 from (0.5:inf);           // VOUT/AVDD that the upper bend approaches
+  parameter real level_low = 0.0285 from (-inf:0.5);          // VOUT/AVDD that the lower bend approaches
 
   // settling and terminals
-  parameter real tau = 491e-9 from (0:inf);                   // s, the VOUT pole after CLAMP falls
+  parameter real tau = 379e-9 from (0:inf);                   // s, the VOUT pole after CLAMP falls
   parameter real sum_frac = 0.449 from (0:1);                 // SUM held at this fraction of AVDD
   parameter real r_sum = 1e3 from (0:inf);                    // Ohm, input resistance at SUM
   parameter real r_out = 1e3 from (0:inf);                    // Ohm, output resistance at VOUT
