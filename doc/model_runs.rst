@@ -19,25 +19,25 @@ AVSS   ground
 Static transfer
 ---------------
 
-A straight line ``line = 0.5 + slope * (Isum - centre)`` runs through the centre. Above knee_high the curve approaches level_high exponentially, and below knee_low it approaches level_low, each bend with the slope of the line at its knee. VOUT is AVDD times the result. The levels are free because the transistors flatten out well inside the rails (0.930 AVDD is the fitted upper level at fast).
+A straight line ``line = 0.5 + slope * (Isum - centre)`` runs through the centre. Above knee_high the curve approaches level_high exponentially, and below knee_low it approaches level_low, each bend with the slope of the line at its knee. VOUT is AVDD times the result. The levels are free because the transistors flatten out inside the rails (0.959 AVDD is the fitted upper level at fast).
 
 ===========  ====  ================================================  ==========
 Parameter    Unit  Meaning                                           Default
 ===========  ====  ================================================  ==========
-centre       A     Isum at VOUT = AVDD/2                             -3.27 nA
-slope        1/A   d(VOUT/AVDD)/dIsum between the knees              0.2698 /uA
-knee_high          VOUT/AVDD where the upper bend starts (0.5 to 1)  0.667
-knee_low           VOUT/AVDD where the lower bend starts (0 to 0.5)  0.414
-level_high         VOUT/AVDD that the upper bend approaches          0.953
-level_low          VOUT/AVDD that the lower bend approaches          0.0176
-tau          s     VOUT pole                                         491 ns
+centre       A     Isum at VOUT = AVDD/2                             1.85 nA
+slope        1/A   d(VOUT/AVDD)/dIsum between the knees              0.2118 /uA
+knee_high          VOUT/AVDD where the upper bend starts (0.5 to 1)  0.795
+knee_low           VOUT/AVDD where the lower bend starts (0 to 0.5)  0.206
+level_high         VOUT/AVDD that the upper bend approaches          0.968
+level_low          VOUT/AVDD that the lower bend approaches          0.0285
+tau          s     VOUT pole                                         379 ns
 sum_frac           SUM as a fraction of AVDD                         0.449
 r_sum        Ohm   input resistance at SUM                           1 k
 r_out        Ohm   output resistance at VOUT                         1 k
 clamp_width  V     smoothing of the CLAMP threshold at AVDD/2        20 mV
 ===========  ====  ================================================  ==========
 
-The defaults are the fit of the model bench at typ (see below). r_sum, r_out and clamp_width are not fitted. knee_high must stay below level_high, and knee_low above level_low, which the fit keeps but the Verilog-A ranges can't express.
+The defaults are the fit of the model bench at typ at TRIM = 011 (``make model_codes`` on commit 2d588f3). The model has no trim input and stands for the untrimmed part. r_sum, r_out and clamp_width are not fitted. knee_high must stay below level_high, and knee_low above level_low, which the fit keeps but the Verilog-A ranges can't express.
 
 Fit and model bench
 -------------------
@@ -50,7 +50,25 @@ You run one corner with::
 
     signoff sim signoff/anisig.toml model --corner typ --out build/model_typ -j 2
 
-The figures below come from the model bench in the clean-clone CI run of commit 3f187e8, with the slope resistors at 100 um (the first fit, on commit be2739e with 111 um resistors, gave 1.009, 0.928 and 1.227 % at typ, slow and fast).
+The figures below come from ``make model_codes`` on commit 2d588f3, with the rppd slope resistors at TRIM = 011 and the divider split by its gap (design notes, Transfer over the corners).
+
+=======================  =========  =========  =========
+Figure                   typ        slow       fast
+=======================  =========  =========  =========
+max_deviation_pct        0.395      0.592      0.287
+centre_na                1.85       9.14       -3.03
+slope_per_ua             0.2118     0.2551     0.1755
+knee_high                0.7951     0.8432     0.7597
+knee_low                 0.2065     0.1630     0.2956
+level_high               0.9685     0.9758     0.9587
+level_low                0.0285     0.0237     0.0269
+sum_frac                 0.4493     0.4473     0.4527
+tau_ns                   378.7      423.6      314.6
+transistor_error_pct     2.674      6.827      6.614
+model_error_pct          2.968      6.235      6.404
+=======================  =========  =========  =========
+
+The knees now sit further out at every corner, and the slopes at slow and fast are 1.20 and 0.83 times typ, against 1.57 and 0.60 before. The earlier run in the clean-clone CI of commit 3f187e8, with rhigh slope resistors of 100 um (the first fit, on commit be2739e with 111 um resistors, gave 1.009, 0.928 and 1.227 % at typ, slow and fast).
 
 =======================  =========  =========  =========
 Figure                   typ        slow       fast
@@ -95,7 +113,19 @@ With the fault, VOUT stays below AVDD/2 over the whole sweep (0.087 AVDD at +6 u
 Net codes
 ---------
 
-``make model_codes`` runs the model bench at typ, slow and fast (``signoff sim signoff/anisig.toml model --corner typ,slow,fast --out build/model_codes -j 2``), then runs each corner's fitted model over the 121 net codes (Isum = n x 100 nA) with ``model/runs.py codes``. It writes ``build/model_codes/codes/codes.csv`` (one row a corner and code) and ``build/model_codes/codes/summary.csv``. The run on commit d5986d4 took 30 s and gave the following.
+``make model_codes`` runs the model bench at typ, slow and fast (``signoff sim signoff/anisig.toml model --corner typ,slow,fast --out build/model_codes -j 2``), then runs each corner's fitted model over the 121 net codes (Isum = n x 100 nA) with ``model/runs.py codes``. It writes ``build/model_codes/codes/codes.csv`` (one row a corner and code) and ``build/model_codes/codes/summary.csv``. The run on commit 2d588f3, at TRIM = 011, gave the following.
+
+=============================  =======  =======  =======
+Figure                         typ      slow     fast
+=============================  =======  =======  =======
+model transfer error, % AVDD   2.968    6.235    6.404
+code of the largest error      +60      -17      -22
+smallest step, mV              0.0977   0.0040   0.448
+transistor transfer error, %   2.674    6.827    6.614
+max_deviation_pct              0.395    0.592    0.287
+=============================  =======  =======  =======
+
+Against the run on commit d5986d4 (rhigh slope resistors, the divider not split), the model's transfer error over the 121 codes fell from 4.62, 13.74 and 16.11 % to 2.97, 6.24 and 6.40 %. The model is monotonic at every corner, and at slow its smallest step (0.0040 mV, near +6 uA) is again far below that of the transistors, because its upper bend flattens towards level_high sooner than the transistors do. That earlier run took 30 s and gave the following.
 
 =============================  =======  =======  =======
 Figure                         typ      slow     fast
