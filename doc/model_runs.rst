@@ -96,7 +96,7 @@ The model sweep runs with reltol=1e-7 and vntol=1e-9. With the default reltol, t
 Model centre row
 ----------------
 
-The project's row model_centre holds model.centre_na between -100 and +100 nA at every corner. A centre of 100 nA, one unit current, alone moves VOUT by 2.7 % of AVDD at the typ slope of 0.27 /uA, within the 3.6 % left between the transfer error at typ (4.4 %) and the specification's 8 %. The model bench gave -3.3, 3.5 and -11.9 nA (table above).
+The project's row model_centre holds model.centre_na between -100 and +100 nA at every corner. A centre of 100 nA, one unit current, alone moves VOUT by 2.1 % of AVDD at the typ slope of 0.21 /uA, within the 5.3 % left between the transfer error at typ (2.7 %) and the specification's 8 %. The model bench gave 1.8, 9.1 and -3.0 nA (first table above).
 
 The planted fault neuron_m4_as_m3_model draws M4's fingers at M3's count and W/L (the neuron fault's patch) and must fail model_centre. In the faults group of the clean-clone CI run of commit 3f187e8 the model bench gave the following (a first check on a copy of commit 17fbf58, with the 111 um resistors, gave 28,832, 16,238 and 31,954 nA).
 
