@@ -49,7 +49,7 @@ VOUT load                200 fF cap_cmim to AVSS, and no DC load
 Operation
 ---------
 
-The net code n sets the net current into the neuron. A positive weight steers NMOS unit sinks onto the summing node and a negative one steers PMOS unit sources, so a positive code raises VOUT. VOUT is a DC level. Sample it with the 200 fF capacitor once READY is high, and change the inputs only while you are not sampling. VOUT follows a code change within a few microseconds (the model's pole, tau, is 0.23 to 0.70 us over the corners in the model bench of CI eeafa86).
+The net code n sets the net current into the neuron. A positive weight steers NMOS unit sinks onto the summing node and a negative one steers PMOS unit sources, so a positive code raises VOUT. VOUT is a DC level. Sample it with the 200 fF capacitor once READY is high, and change the inputs only while you are not sampling. VOUT follows a code change within a few microseconds (the model's pole, tau, is 0.31 to 0.42 us over the corners in the model bench of CI 3ba7cbb).
 
 While PD is high, the bias, buffer, neuron and logic supply are off, IREF is pulled to AVSS, VOUT is clamped to AVSS and READY is low. After PD falls, the sequencer counts rising CLK edges, releases the clamp at the 64th and raises READY at the 128th, by which time VOUT is within 1 % of its final value.
 
@@ -59,7 +59,7 @@ While PD is high, the bias, buffer, neuron and logic supply are off, IREF is pul
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit eeafa86 (``.ci/run``, which runs ``signoff run signoff/anisig.toml``), with AVDD, IREF, the inputs and the 200 fF load as in Operating conditions. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. "Extracted" means the drawn core (buffer, neuron, divider) simulated from its extraction with every other block on its schematic. In the wake rows the gate-level sequencer and the clock gate run in Icarus inside ngspice, and every other part on transistors. Where a bench runs several codes, the worst one is given.
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit 3ba7cbb (``.ci/run``, which runs ``signoff run signoff/anisig.toml``), with AVDD, IREF, the inputs and the 200 fF load as in Operating conditions. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Every figure is at the untrimmed slope code (TRIM = 011) unless a row names a code. "Extracted" means the drawn core (buffer, neuron, divider and slope trim) simulated from its extraction with every other block on its schematic. In the wake rows the gate-level sequencer and the clock gate run in Icarus inside ngspice, and every other part on transistors. Where a bench runs several codes, the worst one is given.
 
 .. list-table::
    :header-rows: 1
@@ -74,119 +74,143 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
    * - Transfer error, max \|VOUT/AVDD - f(n/10)\|
      - channel, all 121 codes
      - extracted
-     - 4.546 % / - / -
-     - at most 8 % at typ (5 % stretch)
-     - CI eeafa86
+     - 2.666 / 6.981 / 6.614 %
+     - at most 8 % at typ (5 % stretch); at most 8 % at slow and fast (the project's row transfer_error_corners)
+     - CI 3ba7cbb
    * - Transfer error of the core alone
      - core, Isum -6 to +6 uA in 0.1 uA steps
      - extracted
-     - 4.56 / 14.15 / 16.85 %
-     - none away from typ
-     - CI eeafa86, model bench
+     - 2.67 / 6.83 / 6.61 %
+     - none
+     - CI 3ba7cbb, trim bench
+   * - Transfer error at the best trim code
+     - core, Isum -6 to +6 uA, the best of the eight codes (4 / 1 / 7)
+     - extracted
+     - 2.514 / 3.379 / 3.696 %
+     - at most 5 % (the project's row trim_best)
+     - CI 3ba7cbb, trim bench
+   * - Transfer error of the channel at the best trim code
+     - channel, all 121 codes, codes 4 / 1 / 7
+     - extracted
+     - 2.507 / 3.410 / 3.711 %
+     - 
+     - ``make trim_channel`` on commit 2d588f3
+   * - Centre movement over the trim codes
+     - centre at codes 0 and 7 against code 3, core
+     - extracted
+     - 1.046 / 1.138 / 0.354 nA
+     - at most 10 nA (the project's row centre_trim)
+     - CI 3ba7cbb, trim bench
+   * - VB against AVDD/2
+     - transfer bench at code 0, vb_error_pct
+     - extracted
+     - 0.58 / 7.05 / 6.30 %
+     - 1 % (an architecture target, missed at slow and fast)
+     - CI 3ba7cbb
    * - Smallest step between adjacent codes
      - channel, all 121 codes
      - extracted
-     - 0.803 / 0.266 / 2.107 mV
+     - 0.515 / 0.276 / 0.950 mV
      - above 0 (monotonic)
-     - CI eeafa86
+     - CI 3ba7cbb
    * - VOUT/AVDD at code +60
      - channel
      - extracted
-     - 0.9581 / 0.9806 / 0.9156
+     - 0.9719 / 0.9817 / 0.9578
      - at least 0.85
-     - CI eeafa86
+     - CI 3ba7cbb
    * - VOUT/AVDD at code -60
      - channel
      - extracted
-     - 0.0368 / 0.0168 / 0.1136
+     - 0.0259 / 0.0181 / 0.0403
      - at most 0.15
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Centre offset, sigma
      - Isum at VOUT = AVDD/2, 30 mismatch samples
      - extracted
-     - 24.50 / 25.31 / 29.62 nA
+     - 21.84 / 22.68 / 25.46 nA
      - at most 60 nA
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Centre drift
      - -40, 27 and 85 C
      - extracted
-     - 10.17 nA / - / -
+     - 8.91 nA / - / -
      - at most 30 nA (stretch)
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Summed synapse current error
      - current into the buffer at SUM, 121 codes and mixed-sign codes
      - extracted
      - 15.89 / 8.13 / 17.52 nA
      - at most 50 nA
-     - CI eeafa86
+     - CI 3ba7cbb
    * - READY after PD falls
      - codes +60, 0, -60, PD falling 15.6 ns before a rising CLK edge
      - extracted, gate-level sequencer in Icarus
      - 128 / 128 / 128 clocks
      - exactly 128
-     - CI eeafa86
+     - CI 3ba7cbb
    * - VOUT error at READY
      - against its final value, which moves by less than 0.01 % over the last 2 us of the run, codes +60, 0, -60
      - extracted, gate-level sequencer in Icarus
-     - 0.066 / 0.123 / 0.022 %
+     - 0.019 / 0.019 / 0.015 %
      - at most 1 %
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Latest bias-line settle clock
      - last clock with VBN, VBNC, VBP, VBPC, VBA, VBQ or VREFS more than 0.1 % off final, codes +60, 0, -60
      - extracted, gate-level sequencer in Icarus
-     - 86.2 / 99.2 / 78.2 clocks
+     - 79.2 / 78.2 / 68.2 clocks
      - at most 100 (the project's row bias_settled)
-     - CI eeafa86
+     - CI 3ba7cbb
    * - CLAMP and READY on transistors
      - power gate, gate-level sequencer and the top's gates without the channel
      - gate-level sequencer
      - CLAMP at 64, READY at 128 clocks at every corner
      - exactly 64 and 128 (the project's rows control_clamp and control_ready)
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Supply current in power-down
      - PD high, CLK running, IREF excluded, 1.32 V, 85 C
      - extracted, gate-level sequencer
-     - - / - / 107.2 nA
+     - - / - / 111.3 nA
      - at most 200 nA
-     - CI eeafa86
+     - CI 3ba7cbb
    * - VOUT in power-down
      - PD high, CLK running
      - extracted, gate-level sequencer
-     - 0.0005 / 0.0004 / 0.0060 mV
+     - 0.0008 / 0.0007 / 0.0066 mV
      - at most 10 mV
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Active power
      - after READY, codes +60 and -60, 1.2 V
      - extracted, gate-level sequencer
-     - 36.34 uW / - / -
+     - 32.92 uW / - / -
      - at most 80 uW
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Overshoot of a code step
      - code 0, -60, 0, +60, 0
      - extracted
-     - 0.004 / 0.084 / 0.001 %
+     - 0.0004 / 0.0094 / 0.0003 %
      - at most 10 % of the step
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Phase margin, both buffer loops
      - main loop at -6, 0, +6 uA; cascode regulator at codes -5, 0, +60
      - schematic
-     - 65.03 / 64.62 / 65.01 deg
+     - 65.03 / 64.63 / 65.01 deg
      - at least 45 deg
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Model agreement, max \|VOUT(model) - VOUT(transistors)\|
      - core, Isum -6 to +6 uA, model fitted at the same corner
      - model against extracted
-     - 0.866 / 0.838 / 0.781 % of AVDD
+     - 0.395 / 0.592 / 0.287 % of AVDD
      - at most 3 %
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Fitted centre of the model
      - core, no mismatch
      - model of extracted
-     - -9.41 / 5.56 / -28.87 nA
+     - 1.85 / 9.14 / -3.03 nA
      - -100 to +100 nA (the project's row model_centre)
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Transfer error over 200 offset instances
-     - model fitted at typ, centre spread with a sigma of 24.50 nA, seed 1
+     - model fitted at typ before the slope trim, centre spread with a sigma of 24.50 nA, seed 1
      - model
      - mean 4.822 %, worst 4.833 %
      - 
@@ -202,25 +226,25 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - RTL and model
      - 0
      - 0
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Unknown outputs after reset
      - reset test in Icarus alone
      - RTL
      - 0
      - 0
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Sequencer setup and hold slack
      - routed, slow (1.08 V) and fast (1.32 V) Liberty, 5 % derate
      - routed gates
      - setup 8.780 ns, hold 0.129 ns
      - at least 0
-     - CI eeafa86
+     - CI 3ba7cbb
    * - Routing violations of the sequencer
      - the PDK's stock OpenROAD flow
      - routed gates
      - 0
      - 0
-     - CI eeafa86
+     - CI 3ba7cbb
 
 The transfer binds at typical only in the specification. At the untrimmed code the slope is steeper at slow and flatter at fast, as the transfer plot shows, and the slope trim takes up the rest (Slope trim).
 
@@ -248,7 +272,7 @@ The figures come from ``make trim_table`` on commit 2d588f3 (the trim bench, ext
 Area
 ----
 
-The drawn core (buffer, neuron and divider) is 176.35 by 200.60 um, so core.area_um2 is 35,376 um2 (its bounding box, as signoff reports it in the CI run of commit eeafa86). The macro is estimated at about 0.10 mm2 (95,500 um2) by ``doc/area_estimate.py --core-area 35376``: each schematic block's device footprints (every device grown by 1 um on both axes) are scaled by the drawn core's ratio of area to footprint (5.82), the sequencer's cells (800 um2 after synthesis) are placed at 50 % utilisation, and the sum is multiplied by 1.2 for the wiring between blocks. The bias block, the four synapses and the power gate are not drawn yet, so the figure is an estimate.
+The drawn core (buffer, neuron, divider and slope trim) is 140.36 by 106.78 um, so core.area_um2 is 14,988 um2 (its bounding box, as signoff reports it in the CI run of commit 3ba7cbb). The macro is estimated at about 0.04 mm2 (40,400 um2) by ``doc/area_estimate.py --core-area 14988``: each schematic block's device footprints (every device grown by 1 um on both axes) are scaled by the drawn core's ratio of area to footprint (2.33), the sequencer's cells (800 um2 after synthesis) are placed at 50 % utilisation, and the sum is multiplied by 1.2 for the wiring between blocks. The bias block, the four synapses and the power gate are not drawn yet, so the figure is an estimate. The ratio of the compact core is less than half that of the first drawing (5.82), so the estimate fell from 0.10 mm2.
 
 .. image:: core_layout.png
    :alt: Layout of the core
@@ -284,9 +308,9 @@ PD aperture
    Drop PD at least 6 ns before a rising CLK edge, for example in the middle of CLK's low phase (15.6 ns ahead), to get exactly 128 clocks. The aperture is set by the PD buffer, the VDDL header, PDL (2.9 to 4.7 ns from PD's fall) and the flops' recovery time.
 
 VOUT
-   VOUT is a high-impedance node (about 320 kOhm at the centre at typ, from the slope of the transfer) and must drive capacitance only. The transfer and the wake-up are specified with a 200 fF cap_cmim, and the total capacitance on VOUT must stay at or below 0.35 pF for VOUT to settle within 1 % by READY. A resistive load of R_L shifts VOUT by about 320 kOhm / R_L of its distance from AVDD/2, so 30 MOhm already costs 1 % of the swing. Sample VOUT after READY and keep switching edges away from it. Note that VOUT kicks up briefly when PD falls, while it is still clamped: the wake runs at code +60 (extracted core), which list VOUT every 50 ns, show 17 mV at typ (16 mV at slow, 10 mV at fast) 3 ns after PD's fall and at most 5 mV 50 ns later (CI eeafa86).
+   VOUT is a high-impedance node (about 255 kOhm at the centre at typ and the untrimmed code, from the slope of the transfer) and must drive capacitance only. The transfer and the wake-up are specified with a 200 fF cap_cmim, and the total capacitance on VOUT must stay at or below 0.35 pF for VOUT to settle within 1 % by READY. A resistive load of R_L shifts VOUT by about 255 kOhm / R_L of its distance from AVDD/2, so 30 MOhm already costs about 1 % of the swing. Sample VOUT after READY and keep switching edges away from it. While the clamp holds VOUT after PD's fall, VOUT stays within a few millivolts of AVSS: the wake runs at code +60 (extracted core), which list VOUT every 50 ns, show 0.13, 1.64 and 1.46 mV at typ, slow and fast 3 ns after PD's fall and at most 5.5 mV before the clamp releases (CI 3ba7cbb).
 
 Plots
 -----
 
-The plots are written by ``doc/datasheet_plots.py`` (``make datasheet``) from signoff's run folder of the channel (spec/values.csv and the transfer and wake run logs), the CSV of ``make model_spread`` and the two layouts. The ones in this folder come from the run folder of the clean-clone CI run of commit eeafa86 and from ``make model_spread`` and ``make flow`` on that commit.
+The plots are written by ``doc/datasheet_plots.py`` (``make datasheet``) from signoff's run folder of the channel (spec/values.csv and the transfer and wake run logs), the CSV of ``make model_spread`` and the two layouts. The ones in this folder come from the run folder of the clean-clone CI run of commit 3ba7cbb, from ``make model_spread`` and ``make flow`` on commit eeafa86, and from the core's GDS of commit 3ba7cbb.

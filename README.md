@@ -13,43 +13,48 @@ PD ─► power_gate ─► PDI/PDB, gated VDDL       CLK RST_N ─► sequencer
 
 The whole channel is on transistors, the core (buffer, neuron and divider) is drawn and simulated from its extraction, the core has a Verilog-A model fitted at each corner, and the sequencer has its own bench and goes through the PDK's stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives the macro's pins, conditions, characteristics and integration notes.
 
-Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit eeafa86, 2026-12-25), in which `signoff run signoff/anisig.toml` ended SIGNOFF PASS and `signoff run signoff/core.toml` ended SIGNOFF PASS. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. In the column "core", extracted means that the row's bench simulated the extraction of the drawn core, with every other block (bias, synapses, power gate, sequencer) on its schematic. The wake bench runs the sequencer's gate netlist and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the gate-level sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners.
+Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit 3ba7cbb, 2026-12-26), in which `signoff run signoff/anisig.toml` ended SIGNOFF PASS and `signoff run signoff/core.toml` ended SIGNOFF PASS. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. Every row runs at the untrimmed slope code (TRIM = 011) except trim_best, whose bench sweeps all eight codes. In the column "core", extracted means that the row's bench simulated the extraction of the drawn core, with every other block (bias, synapses, power gate, sequencer) on its schematic. The wake bench runs the sequencer's gate netlist and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the gate-level sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners.
 
 | Row (bench) | core | Limit | typ | slow | fast |
 |---|---|---|---|---|---|
-| transfer_error (transfer) | extracted | at most 8 % of AVDD (stretch 5 %) | 4.546 % | - | - |
-| monotonic (transfer), smallest step | extracted | above 0 | 0.803 mV | 0.266 mV | 2.107 mV |
-| swing_high (transfer) | extracted | at least 0.85 AVDD | 0.9581 | 0.9806 | 0.9156 |
-| swing_low (transfer) | extracted | at most 0.15 AVDD | 0.0368 | 0.0168 | 0.1136 |
+| transfer_error (transfer) | extracted | at most 8 % of AVDD (stretch 5 %) | 2.666 % | - | - |
+| transfer_error_corners, the project's row (transfer) | extracted | at most 8 % of AVDD | - | 6.981 % | 6.614 % |
+| trim_best, the project's row (trim), error at the best trim code | extracted | at most 5 % of AVDD | 2.514 % (code 4) | 3.379 % (code 1) | 3.696 % (code 7) |
+| centre_trim, the project's row (trim), centre at codes 0 and 7 against code 3 | extracted | at most 10 nA | 1.046 nA | 1.138 nA | 0.354 nA |
+| monotonic (transfer), smallest step | extracted | above 0 | 0.515 mV | 0.276 mV | 0.950 mV |
+| swing_high (transfer) | extracted | at least 0.85 AVDD | 0.9719 | 0.9817 | 0.9578 |
+| swing_low (transfer) | extracted | at most 0.15 AVDD | 0.0259 | 0.0181 | 0.0403 |
 | follower_margin_n, the project's row (transfer) | extracted | at least 100 mV | 379.8 mV | 215.2 mV | 537.6 mV |
 | follower_margin_p, the project's row (transfer) | extracted | at least 100 mV | 286.8 mV | 114.3 mV | 465.7 mV |
-| centre_sigma (centre, 30 samples) | extracted | at most 60 nA | 24.50 nA | 25.31 nA | 29.62 nA |
-| centre_drift, stretch (drift) | extracted | at most 30 nA | 10.17 nA | - | - |
+| centre_sigma (centre, 30 samples) | extracted | at most 60 nA | 21.84 nA | 22.68 nA | 25.46 nA |
+| centre_drift, stretch (drift) | extracted | at most 30 nA | 8.91 nA | - | - |
 | synapse_error (synapse) | extracted | at most 50 nA | 15.89 nA | 8.13 nA | 17.52 nA |
 | wake_ready (wake, codes 60, 0, -60) | extracted, logic in Icarus | exactly 128 clocks | 128 | 128 | 128 |
-| wake_settle (wake, codes 60, 0, -60) | extracted, logic in Icarus | at most 1 % of final | 0.066 % | 0.123 % | 0.022 % |
-| wake_settle_margin, the project's row (wake) | extracted, logic in Icarus | at most 0.5 % of final | 0.066 % | 0.123 % | 0.022 % |
-| bias_settled, the project's row (wake), latest bias-line settle clock | extracted, logic in Icarus | at most 100 clocks | 86.2 | 99.2 | 78.2 |
+| wake_settle (wake, codes 60, 0, -60) | extracted, logic in Icarus | at most 1 % of final | 0.019 % | 0.019 % | 0.015 % |
+| wake_settle_margin, the project's row (wake) | extracted, logic in Icarus | at most 0.5 % of final | 0.019 % | 0.019 % | 0.015 % |
+| bias_settled, the project's row (wake), latest bias-line settle clock | extracted, logic in Icarus | at most 100 clocks | 79.2 | 78.2 | 68.2 |
 | control_ready, the project's row (control) | logic on transistors | exactly 128 clocks | 128 | 128 | 128 |
 | control_clamp, the project's row (control) | logic on transistors | exactly 64 clocks | 64 | 64 | 64 |
-| powerdown_current (powerdown) | extracted | at most 200 nA | - | - | 107.2 nA |
-| powerdown_clamp (powerdown) | extracted | at most 10 mV | 0.0005 mV | 0.0004 mV | 0.0060 mV |
-| powerdown_ready (powerdown) | extracted | at most 100 mV | 0.00007 mV | 0.00003 mV | 0.0046 mV |
-| active_power (power) | extracted | at most 80 uW | 36.34 uW | - | - |
+| powerdown_current (powerdown) | extracted | at most 200 nA | - | - | 111.3 nA |
+| powerdown_clamp (powerdown) | extracted | at most 10 mV | 0.0008 mV | 0.0007 mV | 0.0066 mV |
+| powerdown_ready (powerdown) | extracted | at most 100 mV | 0.00007 mV | 0.00002 mV | 0.0046 mV |
+| active_power (power) | extracted | at most 80 uW | 32.92 uW | - | - |
 | power_ready_held, the project's row (power) | extracted | READY at least 0.9 AVDD | 1.000 | - | - |
-| power_clamp_released, the project's row (power) | extracted | CLAMP at most 0.1 AVDD | 0.0001 | - | - |
-| step_overshoot, the project's row (step) | extracted | at most 10 % of the step | 0.0043 % | 0.084 % | 0.0007 % |
-| loop_stability (loop; main loop at -6, 0, +6 uA, regulator at codes -5, 0, +60) | schematic | at least 45 degrees | 65.03 | 64.62 | 65.01 |
-| cascode_tracking, the project's row (loop, codes -5, 0, +60) | schematic | at most 5 mV | 1.18 mV | 1.38 mV | 2.09 mV |
-| model_agreement (model) | model against extracted | at most 3 % of AVDD | 0.866 % | 0.838 % | 0.781 % |
-| model_centre, the project's row (model) | model of extracted | -100 to +100 nA | -9.41 nA | 5.56 nA | -28.87 nA |
+| power_clamp_released, the project's row (power) | extracted | CLAMP at most 0.1 AVDD | 0.0000 | - | - |
+| step_overshoot, the project's row (step) | extracted | at most 10 % of the step | 0.0004 % | 0.0094 % | 0.0003 % |
+| loop_stability (loop; main loop at -6, 0, +6 uA, regulator at codes -5, 0, +60) | schematic | at least 45 degrees | 65.03 | 64.63 | 65.01 |
+| cascode_tracking, the project's row (loop, codes -5, 0, +60) | schematic | at most 5 mV | 1.17 mV | 1.32 mV | 2.13 mV |
+| model_agreement (model) | model against extracted | at most 3 % of AVDD | 0.395 % | 0.592 % | 0.287 % |
+| model_centre, the project's row (model) | model of extracted | -100 to +100 nA | 1.85 nA | 9.14 nA | -3.03 nA |
 | logic_bench (logic), failures | RTL and model | 0 | 0 | - | - |
 | logic_reset (logic), unknown outputs | RTL | 0 | 0 | - | - |
 | flow_setup (flow), worst of slow and fast, 5 % derate | routed gates | at least 0 ns | 8.780 ns | - | - |
 | flow_hold (flow), worst of slow and fast, 5 % derate | routed gates | at least 0 ns | 0.129 ns | - | - |
 | flow_routing (flow), violations | routed gates | 0 | 0 | - | - |
 
-Each half of the buffer's class-AB output stage now carries a minimum current, which mended cascode_tracking at fast (25.7 mV before) and at the two hot crossings, and the settling of the idle half after power-down (design notes, Class-AB stage's idle half). The wake bench runs on to 48 clocks after READY and prints how far VOUT moves over the last 2 us (at most 0.0016 % of VOUT in that run), and it prints no settle figure where VOUT moves by more than 0.01 %. Its slowest run took 19,336 (slow, code 0) Newton iterations (newton_iterations, printed and not judged) against about 100,000 for the same run with the logic on transistors. The transistor wake deck is kept as `make wake_transistors`; its nine runs and the mixed ones are compared in the design notes (Mixed and transistor wake runs side by side), where the mixed run reads VOUT at READY up to 0.089 % of final closer and one bias line (VBNC, slow, code -60) 7 clocks earlier, which is listed in `signoff/pending` as wake:mixed_agreement. The control bench also gave no dip of CLAMP after PD's fall at any corner (clamp_glitch_ns = 0), and VDDL's lowest level while the sequencer counts was 0.978, 0.917 and 1.033 V at typ, slow and fast.
+The neuron's slope resistors are rppd in legs with a 3-bit slope trim (TRIM2 to TRIM0), and the replica divider is split by a matched rppd gap, so that M3 and M4 stay in saturation at fast and the knees no longer move in (design notes, Transfer over the corners). At the untrimmed code the transfer error is 2.67 % at typ and 6.98 and 6.61 % at slow and fast, against 4.55 % at typ and about 14 and 17 % at slow and fast before. The trim bench (`benches/trim.py`) sweeps the extracted core's DC transfer at all eight codes in one ngspice run, about 18 s a corner, and the channel's transfer bench at each corner's best code gave 2.507, 3.410 and 3.711 % (`make trim_channel` on commit 2d588f3). The datasheet gives the code to set for each process corner (Slope trim). The transfer bench also prints VB's distance from AVDD/2 (vb_error_pct): 0.58 % at typ, 7.05 % at slow and 6.30 % at fast, which misses the architecture's 1 % away from typ and is listed in `signoff/pending` as transfer:vb_centre.
+
+The wake bench runs on to 48 clocks after READY and prints how far VOUT moves over the last 2 us (at most 0.0004 % of VOUT in that run), and it prints no settle figure where VOUT moves by more than 0.01 %. Its slowest run took 16,861 Newton iterations (newton_iterations, printed and not judged). The transistor wake deck is kept as `make wake_transistors`; its nine runs and the mixed ones are compared in the design notes (Mixed and transistor wake runs side by side), where the mixed run read VOUT at READY up to 0.089 % of final closer and one bias line (VBNC, slow, code -60) 7 clocks earlier on commit ab10912, which is listed in `signoff/pending` as wake:mixed_agreement. `make wake_transistors` was not run again for this design.
 
 The model bench (`benches/model.py`) sweeps the extracted core from -6 to +6 uA, fits the model's centre, slope, knees and levels and its pole in Python (`model/fit.py`), and runs the compiled model over the same currents. The logic bench (`benches/logic.py`) runs the sequencer RTL and the top's clock and output gates in Icarus, inside ngspice through d_cosim, around the compiled model. It sweeps PD's fall over one clock period, runs codes +60, 0 and -60 and both orders of RST_N and PD, and its reset test runs in Icarus alone. The flow (`flow/run_flow.py`) runs the stock ORFS flow on the sequencer with the PDK's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate in the constraints, then times the routed design at each corner on its own.
 
@@ -57,18 +62,18 @@ The planted faults were all caught in that run:
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| neuron_m4_as_m3 | M4's fingers drawn at M3's count and W/L in `layout/core.py` | transfer_error, 91.47 % |
-| neuron_m4_as_m3_model | the same patch | model_centre, 16,026 to 25,863 nA |
+| neuron_m4_as_m3 | M4's fingers drawn at M3's count and W/L in `layout/core.py` | transfer_error, 86.41 % |
+| neuron_m4_as_m3_model | the same patch | model_centre, 3,634 to 26,185 nA |
 | synapse_cascode_on_vbn | a synapse cascode gate on VBN | synapse_error, up to 623.5 nA |
 | sequencer_ready_at_127 | READY at the 127th edge in `rtl/sequencer.sv` | logic_bench, 38 failures |
 | sequencer_ready_at_127_control | the same patch, with the gate netlist rebuilt by `make -B sequencer` | control_ready, 127 clocks |
 | core_m5_finger_as_m3 | one M5 finger drawn as M3 in `layout/core.py` | lvs of `signoff/core.toml` |
 
-Each block's shortest bench was also run once at the crossings of process, supply, temperature and passives, outside CI (`make crossings`, doc/crossings.rst). Every row that binds at every corner held there. The slope resistors were then shortened so that the transfer error at tt with wcs passives (8.62 % before) is 6.87 %. cascode_tracking, missed at the two hot crossings at 1.08 V in that run, gave 1.32 and 2.14 mV there with the minimum current of each half. The wake bench at code -60 at the eight corners of the cube of ss and ff, supplies and temperatures (`make wake_cube`) put VOUT within 0.123 % of final at READY at every one of them.
+Each block's shortest bench was also run at the eight crossings of process, supply, temperature and passives, outside CI (`make crossings` and `make crossings_trimmed` on commit f9718ba, doc/crossings.rst). Every row that binds at every corner held at every crossing, both at the untrimmed code and at the code that the datasheet sets for each process. The transfer error at the untrimmed code was at most 4.36 % (ff, -40 C, 1.32 V), and VOUT was within 0.026 % of final at READY at every crossing.
 
-The model also runs outside CI (doc/model_runs.rst). Over the 121 net codes its transfer error against the logistic is 4.62 %, 13.74 % and 16.11 % at typ, slow and fast (`make model_codes` on commit d5986d4, before the minimum current of each half), and over 200 instances whose centres spread with the typ centre sigma the error has a mean of 4.822 % and a worst of 4.833 % (`make model_spread` on commit eeafa86). `make model_codes` was not run again for this design.
+The model also runs outside CI (doc/model_runs.rst). Over the 121 net codes its transfer error against the logistic is 2.97 %, 6.24 % and 6.40 % at typ, slow and fast at the untrimmed code (`make model_codes` on commit 2d588f3), against 4.62, 13.74 and 16.11 % before the slope trim. Over 200 instances whose centres spread with the typ centre sigma the error had a mean of 4.822 % and a worst of 4.833 % (`make model_spread` on commit eeafa86, before the slope trim); `make model_spread` was not run again for this design.
 
-CI time: that run took 1683 s (28.1 minutes) on 8 cores, against the aim of 20 minutes, of which the spec group of signoff took 774 s and the planted faults 873 s. The wake runs took 90 to 121 s each and the control runs 268 to 272 s. The faults group reruns each fault's row at its corners one after another, so the control fault's three runs set it. The miss is listed in `signoff/pending` (ci:time). The clean-clone CI of commit c8583f8, in which the two wake decks share their measures and the macro, the wake bench and the control bench share the always-on output gates, gave the same figures in every row and took 1662 s (spec 813 s, faults 815 s).
+CI time: that run took 1952 s (32.5 minutes) on 8 cores, against the aim of 20 minutes, of which the spec group of signoff took 947 s and the planted faults 970 s. The wake runs took 105 to 135 s each, the transfer runs 248 to 265 s, the synapse runs 299 to 331 s and the control runs 308 to 348 s. The faults group reruns each fault's row at its corners one after another, so the control fault's three runs set it. The miss is listed in `signoff/pending` (ci:time); the clean-clone CI of commit c8583f8, before the slope trim, took 1662 s.
 
 ### Drawn core
 
@@ -77,16 +82,16 @@ The core is drawn by `layout/core.py` from the kit's SG13_dev PCells and signed 
 | Check or row | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | drc (the kit's deck) | no violation | no violation | | |
-| lvs | match | 101 devices and 10 ports match | | |
-| swing_high (core), VOUT/AVDD at +6 uA | at least 0.85 | 0.9580 | 0.9806 | 0.9159 |
-| swing_low (core), VOUT/AVDD at -6 uA | at most 0.15 | 0.0369 | 0.0168 | 0.1136 |
+| lvs | match | 121 devices and 13 ports match | | |
+| swing_high (core), VOUT/AVDD at +6 uA | at least 0.85 | 0.9718 | 0.9817 | 0.9579 |
+| swing_low (core), VOUT/AVDD at -6 uA | at most 0.15 | 0.0259 | 0.0180 | 0.0403 |
 | core_m5_finger_as_m3, planted layout fault | caught | caught by lvs | | |
 
-The bounding box is 176.35 um by 200.60 um, so core.area_um2 is 35,376 (31,056 before the minimum current of each half of the class-AB stage was drawn). The extraction holds 229 transistors (each drawn finger and dummy its own device), the slope resistors with their two dummies, the compensation capacitor and 2,578 fF of wiring capacitance. Mismatch is not simulated in this configuration; the centre rows of the channel configuration simulate it on the extraction.
+The bounding box is 140.36 um by 106.78 um, so core.area_um2 is 14,988 (35,376 before the compact redraw). The extraction holds 241 transistors (each drawn finger and dummy its own device), the eight rppd slope segments with a dummy, the two rppd legs of the divider's gap, the compensation capacitor and 1,845 fF of wiring capacitance. Mismatch is not simulated in this configuration; the centre rows of the channel configuration simulate it on the extraction.
 
 ![Core layout](doc/core_layout.png)
 
-The picture is written by `doc/datasheet_plots.py` from the GDS (`make datasheet`), through `layout/plot.py`. From the bottom, the rows hold the M4/M6 pair in two mirrored rows of two 30 um fingers, the neuron and divider switches, the M3/M5 pair in two rows, then the buffer: its small NMOS devices, the input pair with the replica and the NMOS follower, the lower mirror, its output cascodes, the small PMOS devices, the PMOS followers in the SUM well beside the replica's well, the upper mirror in two rows, the minimum-current sink with its mirror pair in common centroid between dummies, and the two matched minimum-current sources between dummies. Every matched pair is interleaved finger by finger (M3 with M5, M4 with M6, each diode line of a mirror with its output line), with a dummy at each end of every M3/M5 and M4/M6 row. The Metal4 trunks stand right of the rows, the MIM capacitor lies over them, and the slope resistors stand on the right between two dummies. The finger counts and sizes of M3 to M6 are the table `MATCHED` at the top of `layout/core.py`, and the inner nets that the transfer bench probes are labelled in the top cell.
+The picture is written by `doc/datasheet_plots.py` from the GDS (`make datasheet`), through `layout/plot.py`. From the bottom, the rows hold the M4/M6 pair in two mirrored rows of two 30 um fingers, the buffer's minimum-current sink, its lower mirror with the output cascodes, and its PMOS followers with the NMOS follower, the class-AB replica, the lower cascode and the minimum-current sources. The next row holds the neuron's NMOS knee, gate switches and pulls and the buffer's small devices, with the six trim switches and the rail switch at its right end. The slope column stands on that row at the right edge: the divider's gap, then each upper slope segment beside its lower twin with the switched segments over their switches, and a dummy. Left of the column are the upper mirror over three rows, with the replica, the neuron's PMOS devices, the trim inverters and the input pair at the rows' ends, and the two M3/M5 rows. Every matched pair is interleaved finger by finger (M3 with M5, M4 with M6, each diode line of a mirror with its output line), with a dummy at each end of every M3/M5 and M4/M6 row. Each net's Metal4 trunk stands near its devices, and the MIM capacitor lies over the trunks. The finger counts and sizes of M3 to M6 are the table `MATCHED` at the top of `layout/core.py`, the neuron's other sizes the table `NEURON`, and the inner nets that the transfer bench probes are labelled in the top cell.
 
 Rows that are not met are listed with their reasons in `signoff/pending`.
 
