@@ -123,15 +123,15 @@ TRIM_SS ?= 2
 TRIM_FF ?= 6
 TRIM_TT ?= 4
 
+TRIMMED_SIM = signoff sim benches/crossings.toml transfer loop powerdown wake -j $(CROSSING_JOBS)
+
 crossings_trimmed: all
 	rm -rf build/crossings_trimmed
 	@status=0; \
-	  for group in ss:$(SS_CROSSINGS):$(TRIM_SS) ff:$(FF_CROSSINGS):$(TRIM_FF) tt:$(TT_CROSSINGS):$(TRIM_TT); do \
-	    name=$${group%%:*}; rest=$${group#*:}; corners=$${rest%:*}; code=$${rest##*:}; \
-	    echo "crossings_trimmed: $$corners at trim=$$code"; \
-	    signoff sim benches/crossings.toml transfer loop powerdown wake --corner $$corners --at trim=$$code \
-	      --out build/crossings_trimmed/$$name -j $(CROSSING_JOBS) || status=1; \
-	  done; exit $$status
+	  $(TRIMMED_SIM) --corner $(SS_CROSSINGS) --at trim=$(TRIM_SS) --out build/crossings_trimmed/ss || status=1; \
+	  $(TRIMMED_SIM) --corner $(FF_CROSSINGS) --at trim=$(TRIM_FF) --out build/crossings_trimmed/ff || status=1; \
+	  $(TRIMMED_SIM) --corner $(TT_CROSSINGS) --at trim=$(TRIM_TT) --out build/crossings_trimmed/tt || status=1; \
+	  exit $$status
 
 # Wake at code -60 at every corner of the cube of ss and ff, supplies and temperatures
 CUBE := slow,fast,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_cold_low,ss_hot_high
@@ -160,7 +160,7 @@ model_spread: all
 # Slope trim search on the core at typ, slow and fast
 trim: all
 	rm -rf build/trim
-	signoff sim signoff/anisig.toml trim --corner typ,slow,fast --out build/trim -j 3
+	signoff sim signoff/anisig.toml trim --corner typ,slow,fast --out build/trim -j $(TRIM_JOBS)
 
 # Channel's transfer bench at each corner's best trim code from make trim
 # A missed trim row still leaves every best code in values.csv, so the channel runs go ahead and

@@ -11,9 +11,9 @@ XM6_1 VBN G6 AVSS AVSS sg13_lv_nmos w=1.125u l=30u ng=1 ad=0.3825p as=0.3825p pd
 XM6_2 VBN G6 AVSS AVSS sg13_lv_nmos w=1.125u l=30u ng=1 ad=0.3825p as=0.3825p pd=2.93u ps=2.93u $ finger of M6, as XM6_1
 
 * knee gap
-* The diode pair's overdrive grows with AVDD minus both thresholds, so at ff and hot M3 and M4
-* left saturation early and the knees came in. The gap takes that voltage and spreads the
-* follower gates apart in proportion to the divider current.
+* The gap takes the part of AVDD above both thresholds that would otherwise be overdrive, so M3
+* and M4 stay saturated at ff and hot, and it spreads the follower gates in proportion to the
+* divider current.
 XRGP VBP VB AVSS rppd w=0.5u l=40.4u b=4 $ 5 legs as the slope resistors, 105 kOhm at typ
 XRGN VB VBN AVSS rppd w=0.5u l=40.4u b=6 $ 7 legs, so that VB sits at AVDD/2 at typ
 

@@ -102,7 +102,7 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - at most 10 nA (the project's row centre_trim)
      - CI 3ba7cbb, trim bench
    * - VB against AVDD/2
-     - transfer bench at code 0, vb_error_pct
+     - channel at net code 0, TRIM = 011, vb_error_pct
      - extracted
      - 0.58 / 7.05 / 6.30 %
      - 1 % (an architecture target, missed at slow and fast)
