@@ -39,15 +39,16 @@ build/model/anisig.osdi: model/anisig.va
 	mkdir -p $(@D)
 	openvaf $< -o $@
 
-# drawn core from the kit's PCells (KLayout Python)
-layout: build/layout/core.gds
+# drawn blocks from the kit's PCells (KLayout Python)
+DRAWN := core
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # The kit's PCell library writes and deletes its modules in the temporary folder, so each
 # build gets a folder of its own: signoff builds faults side by side.
-build/layout/core.gds: layout/core.py
+build/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(@D)
 	scratch=$$(mktemp -d $(CURDIR)/$(@D)/pcells.XXXXXX) && \
-	  TMPDIR=$$scratch $(PYTHON_EXE) layout/core.py -o $@; \
+	  TMPDIR=$$scratch $(PYTHON_EXE) layout/$*.py -o $@; \
 	  status=$$?; rm -rf $$scratch; exit $$status
 
 # bench netlists written by their generators (committed)
