@@ -1,9 +1,6 @@
 # anisig drawn core
 
-import argparse
-import os
-
-from kit import Block
+from kit import Block, main
 
 # matched pairs: fingers, finger width and length in um
 MATCHED = {
@@ -196,23 +193,5 @@ def floorplan(core):
         core.row(line)
 
 
-def build(path):
-    core = Core()
-    print("core: placing devices")
-    floorplan(core)
-    core.place()
-
-    print("core: drawing and routing")
-    core.draw()
-    core.capacitor(26)
-    core.route()
-    core.label()
-    core.write(path)
-
-
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="Draw the core from the kit's PCells.")
-    parser.add_argument("-o", "--output", default="build/layout/core.gds")
-    arguments = parser.parse_args()
-    os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
-    build(arguments.output)
+    main(Core(), floorplan, 26)

@@ -1,5 +1,6 @@
 # Drawn blocks from the kit's PCells
 
+import argparse
 import os
 import sys
 
@@ -471,3 +472,24 @@ class Block:
         self.layout.write(path)
         box = self.top.dbbox()
         print(f"{self.name}: wrote {path}, {box.width():.2f} x {box.height():.2f} um, {box.width() * box.height():.0f} um2")
+
+
+def main(block, floorplan, capacitor_size=None):
+    """Draw a block from the command line: place its floor plan, draw, route, label and write it."""
+    title = block.name.replace("_", " ")
+    parser = argparse.ArgumentParser(description=f"Draw the {title} from the kit's PCells.")
+    parser.add_argument("-o", "--output", default=f"build/layout/{block.name}.gds")
+    arguments = parser.parse_args()
+    os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
+
+    print(f"{block.name}: placing devices")
+    floorplan(block)
+    block.place()
+
+    print(f"{block.name}: drawing and routing")
+    block.draw()
+    if capacitor_size:
+        block.capacitor(capacitor_size)
+    block.route()
+    block.label()
+    block.write(arguments.output)

@@ -1,9 +1,6 @@
 # anisig drawn power gate
 
-import argparse
-import os
-
-from kit import Block
+from kit import Block, main
 
 PORTS = ["PD", "PDI", "PDB", "VDDL", "PDL", "AVDD", "AVSS"]
 
@@ -39,23 +36,5 @@ def floorplan(gate):
     ])
 
 
-def build(path):
-    gate = PowerGate()
-    print("power_gate: placing devices")
-    floorplan(gate)
-    gate.place()
-
-    print("power_gate: drawing and routing")
-    gate.draw()
-    gate.capacitor(CAPACITOR_SIZE)
-    gate.route()
-    gate.label()
-    gate.write(path)
-
-
 if __name__ == "__main__":
-    parser = argparse.ArgumentParser(description="Draw the power gate from the kit's PCells.")
-    parser.add_argument("-o", "--output", default="build/layout/power_gate.gds")
-    arguments = parser.parse_args()
-    os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
-    build(arguments.output)
+    main(PowerGate(), floorplan, CAPACITOR_SIZE)
