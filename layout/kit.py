@@ -37,8 +37,8 @@ class Device:
 
 
 class Row:
-    def __init__(self, left, right):
-        self.left, self.right = left, right
+    def __init__(self, left, right, height=0.0):
+        self.left, self.right, self.least_height = left, right, height
         self.items = []
         self.groups = []
 
@@ -126,9 +126,12 @@ class Block:
 
     # floorplan
 
-    def row(self, left, right=()):
-        """A row: its left half from the left edge, its right half against the right edge."""
-        self.rows.append(Row(list(left), list(right)))
+    def row(self, left, right=(), height=0.0):
+        """A row: its left half from the left edge, its right half against the right edge.
+
+        Give a row of devices narrower than 0.6 um a height of 1 um where their widths differ: a
+        narrower device's pad stub otherwise reaches down to its gate stub or leaves a notch (M2.b)."""
+        self.rows.append(Row(list(left), list(right), height))
         return len(self.rows) - 1
 
     def stand(self, foot, resistors):
@@ -145,7 +148,7 @@ class Block:
             row.right_items = self._with_taps(row.right)
             row.left_width = self._line_up(row.left_items, 0.0)
             row.right_width = self._line_up(row.right_items, 0.0)
-            row.height = max(self._top(device) for device in row.left + row.right)
+            row.height = max([row.least_height] + [self._top(device) for device in row.left + row.right])
 
         # line up the column, its segments' SalBlocks 0.42 um apart
         x = 0.0

@@ -1,0 +1,153 @@
+# anisig drawn synapse
+
+import argparse
+import os
+
+from kit import Block
+
+PORTS = ["X", "W4", "W3", "W2", "W1", "W0", "SUM", "VBN", "VBNC", "VBP", "VBPC", "VDDL", "AVDD", "AVSS"]
+
+# device sizes: width and length in um
+SIZES = {
+    "nmos_unit": (0.5, 16.0),
+    "pmos_unit": (0.5, 8.0),
+    "cascode": (2.0, 2.0),
+    "switch": (1.0, 0.5),
+    "nmos_dump": (0.5, 0.13),
+    "nmos_logic": (0.3, 0.13),
+    "pmos_logic": (0.5, 0.13),
+}
+
+BITS = 4
+
+# sinks in five rows of three and sources in three rows of five, by group bit
+# Each array is point-symmetric about its middle unit, so every group's centroid is the array's centre.
+SINKS = [
+    (3, 2, 3),
+    (2, 3, 3),
+    (1, 0, 1),
+    (3, 3, 2),
+    (3, 2, 3),
+]
+SOURCES = [
+    (3, 3, 2, 3, 3),
+    (2, 1, 0, 1, 2),
+    (3, 3, 2, 3, 3),
+]
+
+# groups whose switches sit at the end of each row of units
+SINK_SWITCHES = [(3,), (2,), (1, 0), (), ()]
+SOURCE_SWITCHES = [(3,), (2, 1, 0), ()]
+
+
+class Synapse(Block):
+    def __init__(self):
+        super().__init__("synapse", PORTS)
+
+    def nmos(self, part, drain, gate, source, name=""):
+        return self.mos("nmos", *SIZES[part], 1, drain, gate, source, "AVSS", name)
+
+    def pmos(self, part, drain, gate, source, body, name=""):
+        return self.mos("pmos", *SIZES[part], 1, drain, gate, source, body, name)
+
+
+def sink_rows(synapse):
+    """Each row of sinks: a dummy, units each with its cascode on its right, a dummy, then group switches."""
+    counts = {bit: 0 for bit in range(BITS)}
+    for groups, switches in zip(SINKS, SINK_SWITCHES):
+        devices = [synapse.nmos("nmos_unit", "AVSS", "AVSS", "AVSS", "dummy")]
+        for bit in groups:
+            unit = counts[bit]
+            counts[bit] += 1
+            devices += [
+                synapse.nmos("nmos_unit", f"NS{bit}_{unit}", "VBN", "AVSS", f"MNU{bit}_{unit}"),
+                synapse.nmos("cascode", f"ND{bit}", "VBNC", f"NS{bit}_{unit}", f"MNC{bit}_{unit}"),
+            ]
+        devices.append(synapse.nmos("nmos_unit", "AVSS", "AVSS", "AVSS", "dummy"))
+
+        # dump and steering switch share the group's drain line
+        steering = []
+        for bit in switches:
+            steering += [
+                synapse.nmos("nmos_dump", "AVDD", f"NDUMP{bit}", f"ND{bit}", f"MND{bit}"),
+                synapse.nmos("switch", "SUM", f"NON{bit}", f"ND{bit}", f"MNS{bit}"),
+            ]
+        synapse.row(devices, steering)
+
+
+def source_rows(synapse):
+    """Each row of sources as the sinks, on AVDD."""
+    counts = {bit: 0 for bit in range(BITS)}
+    for groups, switches in zip(SOURCES, SOURCE_SWITCHES):
+        devices = [synapse.pmos("pmos_unit", "AVDD", "AVDD", "AVDD", "AVDD", "dummy")]
+        for bit in groups:
+            unit = counts[bit]
+            counts[bit] += 1
+            devices += [
+                synapse.pmos("pmos_unit", f"PS{bit}_{unit}", "VBP", "AVDD", "AVDD", f"MPU{bit}_{unit}"),
+                synapse.pmos("cascode", f"PD{bit}", "VBPC", f"PS{bit}_{unit}", "AVDD", f"MPC{bit}_{unit}"),
+            ]
+        devices.append(synapse.pmos("pmos_unit", "AVDD", "AVDD", "AVDD", "AVDD", "dummy"))
+
+        steering = []
+        for bit in switches:
+            steering += [
+                synapse.pmos("switch", "AVSS", f"PDUMP{bit}", f"PD{bit}", "AVDD", f"MPD{bit}"),
+                synapse.pmos("switch", "SUM", f"PON{bit}", f"PD{bit}", "AVDD", f"MPS{bit}"),
+            ]
+        synapse.row(devices, steering)
+
+
+def decode(synapse):
+    """The decode's NMOS and its PMOS on VDDL, each gate's devices side by side."""
+    nmos = lambda drain, gate, source: synapse.nmos("nmos_logic", drain, gate, source)  # noqa: E731
+    pmos = lambda drain, gate, source: synapse.pmos("pmos_logic", drain, gate, source, "VDDL")  # noqa: E731
+
+    # each NAND3 stack from the rail up, so its inner nodes join on Metal1
+    def nand3(name, out, inputs):
+        first, second, third = inputs
+        pulldown = [nmos(f"{name}2", third, "AVSS"), nmos(f"{name}1", second, f"{name}2"), nmos(out, first, f"{name}1")]
+        pullup = [pmos(out, first, "VDDL"), pmos("VDDL", second, out), pmos(out, third, "VDDL")]
+        return pulldown, pullup
+
+    def inverter(out, inp):
+        return [nmos(out, inp, "AVSS")], [pmos(out, inp, "VDDL")]
+
+    pulldowns, pullups = inverter("W4B", "W4")
+    for bit in range(BITS):
+        for pulldown, pullup in (
+            nand3(f"NSEL{bit}", f"NDUMP{bit}", ("X", "W4B", f"W{bit}")),
+            inverter(f"NON{bit}", f"NDUMP{bit}"),
+            nand3(f"PSEL{bit}", f"PON{bit}", ("X", "W4", f"W{bit}")),
+            inverter(f"PDUMP{bit}", f"PON{bit}"),
+        ):
+            pulldowns += pulldown
+            pullups += pullup
+    return pulldowns, pullups
+
+
+def floorplan(synapse):
+    sink_rows(synapse)
+    synapse.row(*decode(synapse), height=1.0)
+    source_rows(synapse)
+
+
+def build(path):
+    synapse = Synapse()
+    print("synapse: placing devices")
+    floorplan(synapse)
+    synapse.place()
+
+    print("synapse: drawing and routing")
+    synapse.draw()
+    synapse.route()
+    synapse.label()
+    synapse.write(path)
+
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser(description="Draw the synapse from the kit's PCells.")
+    parser.add_argument("-o", "--output", default="build/layout/synapse.gds")
+    arguments = parser.parse_args()
+    os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
+    build(arguments.output)
