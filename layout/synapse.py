@@ -99,7 +99,7 @@ def source_rows(synapse):
 
 
 def decode(synapse):
-    """The decode's NMOS and its PMOS on VDDL, each gate's devices side by side."""
+    """The decode on VDDL, bit by bit."""
     nmos = lambda drain, gate, source: synapse.nmos("nmos_logic", drain, gate, source)  # noqa: E731
     pmos = lambda drain, gate, source: synapse.pmos("pmos_logic", drain, gate, source, "VDDL")  # noqa: E731
 
@@ -113,8 +113,11 @@ def decode(synapse):
     def inverter(out, inp):
         return [nmos(out, inp, "AVSS")], [pmos(out, inp, "VDDL")]
 
-    pulldowns, pullups = inverter("W4B", "W4")
+    # each bit's NMOS beside its PMOS, mirrored from bit to bit so that two bits share a well
+    sign = inverter("W4B", "W4")
+    devices = []
     for bit in range(BITS):
+        pulldowns, pullups = sign if bit == 0 else ([], [])
         for pulldown, pullup in (
             nand3(f"NSEL{bit}", f"NDUMP{bit}", ("X", "W4B", f"W{bit}")),
             inverter(f"NON{bit}", f"NDUMP{bit}"),
@@ -123,12 +126,16 @@ def decode(synapse):
         ):
             pulldowns += pulldown
             pullups += pullup
-    return pulldowns, pullups
+        devices += pulldowns + pullups if bit % 2 == 0 else pullups + pulldowns
+    return devices
 
 
 def floorplan(synapse):
     sink_rows(synapse)
-    synapse.row(*decode(synapse), height=1.0)
+
+    # The decode row mixes 0.3 and 0.5 um devices, so it is given the 1 um height of a switch.
+    synapse.row(decode(synapse), height=1.0)
+
     source_rows(synapse)
 
 
