@@ -40,7 +40,7 @@ build/model/anisig.osdi: model/anisig.va
 	openvaf $< -o $@
 
 # drawn blocks from the kit's PCells (KLayout Python)
-DRAWN := core synapse power_gate
+DRAWN := core synapse power_gate bias
 layout: $(DRAWN:%=build/layout/%.gds)
 
 # The kit's PCell library writes and deletes its modules in the temporary folder, so each

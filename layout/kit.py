@@ -118,10 +118,13 @@ class Block:
         """A resistor of rppd or rhigh legs: its pins in order from the foot's left, and its legs' span."""
         cell = self.pcell(kind, {"w": f"{width}u", "l": f"{length}u", "b": str(bends)})
         pads = sorted(self.shapes_of(cell, 8, 2), key=lambda box: (box[1], box[0]))
-        pins = [Pin("resistor", net, round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3))
-                for box, net in zip(pads, (first, second))]
+        ends = [(round((box[0] + box[2]) / 2, 3), round((box[1] + box[3]) / 2, 3)) for box in pads]
+
+        # a pin without a net is left for the block to join on Metal1
+        pins = [Pin("resistor", net, x, y) for (x, y), net in zip(ends, (first, second)) if net is not None]
         legs = self.shapes_of(cell, 128, 0)
         device = Device(kind, cell, pins)
+        device.ends = ends
         device.span = (min(box[0] for box in legs), max(box[2] for box in legs))
         return device
 
@@ -253,7 +256,7 @@ class Block:
         if index == self.foot:
             for device in self.column:
                 for pin in device.pins:
-                    pad_channel["stubs"].setdefault(pin.net, []).append(device.x + pin.x)
+                    pad_channel["stubs"].setdefault(pin.net, []).append(device.x + self._drop(device, pin))
 
     def trunks(self):
         """Give a Metal4 trunk to every port, every probed net and every net in more than one channel."""
@@ -351,14 +354,23 @@ class Block:
             channel = self.rows[self.foot].pad_channel
             for pin in device.pins:
                 x, y = device.x + pin.x, self.column_base + pin.y
+                drop = device.x + self._drop(device, pin)
                 track = channel["tracks"][pin.net]
                 self.via("Metal1", "Metal4", x, y)
-                self.via("Metal3", "Metal4", x, track)
+                self.via("Metal3", "Metal4", drop, track)
 
                 # pad the stack's Metal2 and Metal3 up the leg to their minimum areas
                 self.box("Metal2", x - 0.145, y - 0.1, x + 0.145, y + 0.45)
                 self.box("Metal3", x - 0.145, y - 0.1, x + 0.145, y + 0.45)
-                self.box("Metal4", x - 0.1, min(track - 0.1, y - 0.65), x + 0.1, y + 0.1)
+                self.box("Metal4", drop - 0.1, min(track - 0.1, y - 0.65), drop + 0.1, y + 0.1)
+                if drop != x:
+                    self.box("Metal4", x - 0.1, y - 0.1, drop + 0.1, y + 0.1)
+
+    def _drop(self, device, pin):
+        """Where a column pin's Metal4 runs down: beside the leg where a pin below shares its x."""
+        if any(other.y < pin.y and other.x == pin.x for other in device.pins):
+            return pin.x + 0.66
+        return pin.x
 
     def pads(self, group, base, channel):
         """Take a run of pads up on Metal1, join it above the devices and drop one via onto its track."""
