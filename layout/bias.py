@@ -18,7 +18,7 @@ PMOS_UNIT = (0.5, 8)
 UNIT_CASCODE = (2, 2)
 PULL = (0.5, 1)
 
-# NMOS legs from the left: drain of the cascode and the leg's own nets, the master in the middle
+# NMOS legs from the left, the master second: cascode drain, mirror drain and mirror source
 NMOS_LEGS = [
     ("VBA", "NAM", "NASRC"),
     ("NGATE", "NMID", "NMSRC"),
