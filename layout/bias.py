@@ -1,9 +1,6 @@
 # anisig drawn bias
 
-import argparse
-import os
-
-from kit import Block
+from kit import Block, main
 
 PORTS = ["IREF", "PDI", "PDB", "VBN", "VBNC", "VBP", "VBPC", "VBA", "VBQ", "VREFS", "AVDD", "AVSS"]
 
@@ -70,6 +67,10 @@ class Bias(Block):
             end = 1 if index % 2 == 0 else 0
             self.joins.append((units[index], units[index + 1], end))
         return units
+
+    def draw(self):
+        super().draw()
+        self.join()
 
     def join(self):
         """Join neighbouring resistor ends on Metal1."""
@@ -144,22 +145,5 @@ def floorplan(bias):
     bias.row(row)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw the bias from the kit's PCells.")
-    parser.add_argument("-o", "--output", default="build/layout/bias.gds")
-    output = parser.parse_args().output
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-
-    bias = Bias()
-    print("bias: placing devices")
-    floorplan(bias)
-    bias.place()
-
-    print("bias: drawing, joining the divider string and routing")
-    for step in (bias.draw, bias.join, bias.route, bias.label):
-        step()
-    bias.write(output)
-
-
 if __name__ == "__main__":
-    main()
+    main(Bias(), floorplan)
