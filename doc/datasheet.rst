@@ -59,7 +59,7 @@ While PD is high, the bias, buffer, neuron and logic supply are off, IREF is pul
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit 3ba7cbb (``.ci/run``, which runs ``signoff run signoff/anisig.toml``), with AVDD, IREF, the inputs and the 200 fF load as in Operating conditions. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Every figure is at the untrimmed slope code (TRIM = 011) unless a row names a code. "Extracted" means the drawn core (buffer, neuron, divider and slope trim) simulated from its extraction with every other block on its schematic. In the wake rows the gate-level sequencer and the clock gate run in Icarus inside ngspice, and every other part on transistors. Where a bench runs several codes, the worst one is given.
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit d457549 (``.ci/run``, which runs ``signoff run signoff/anisig.toml``), with AVDD, IREF, the inputs and the 200 fF load as in Operating conditions. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Every figure is at the untrimmed slope code (TRIM = 011) unless a row names a code. "Extracted" means that every drawn block (the core, each of the four synapses, the bias and the power gate) is simulated from its extraction, with the sequencer and the top's gates from their gate netlists, and "extracted core" that the bench holds the drawn core alone. In the wake rows the gate-level sequencer and the clock gate run in Icarus inside ngspice, and every other part on transistors. Where a bench runs several codes, the worst one is given.
 
 .. list-table::
    :header-rows: 1
@@ -74,21 +74,21 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
    * - Transfer error, max \|VOUT/AVDD - f(n/10)\|
      - channel, all 121 codes
      - extracted
-     - 2.666 / 6.981 / 6.614 %
+     - 2.665 / 7.024 / 6.613 %
      - at most 8 % at typ (5 % stretch); at most 8 % at slow and fast (the project's row transfer_error_corners)
-     - CI 3ba7cbb
+     - CI d457549
    * - Transfer error of the core alone
      - core, Isum -6 to +6 uA in 0.1 uA steps
-     - extracted
+     - extracted core
      - 2.67 / 6.83 / 6.61 %
      - none
-     - CI 3ba7cbb, trim bench
+     - CI d457549, trim bench
    * - Transfer error at the best trim code
      - core, Isum -6 to +6 uA, the best of the eight codes (4 / 1 / 7)
-     - extracted
+     - extracted core
      - 2.514 / 3.379 / 3.696 %
      - at most 5 % (the project's row trim_best)
-     - CI 3ba7cbb, trim bench
+     - CI d457549, trim bench
    * - Transfer error of the channel at the best trim code
      - channel, all 121 codes, codes 4 / 1 / 7
      - extracted
@@ -97,118 +97,118 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - ``make trim_channel`` on commit 2d588f3
    * - Centre movement over the trim codes
      - centre at codes 0 and 7 against code 3, core
-     - extracted
+     - extracted core
      - 1.046 / 1.138 / 0.354 nA
      - at most 10 nA (the project's row centre_trim)
-     - CI 3ba7cbb, trim bench
+     - CI d457549, trim bench
    * - VB against AVDD/2
      - channel at net code 0, TRIM = 011, vb_error_pct
      - extracted
      - 0.58 / 7.05 / 6.30 %
      - 1 % (an architecture target, missed at slow and fast)
-     - CI 3ba7cbb
+     - CI d457549
    * - Smallest step between adjacent codes
      - channel, all 121 codes
      - extracted
-     - 0.515 / 0.276 / 0.950 mV
+     - 0.511 / 0.275 / 0.934 mV
      - above 0 (monotonic)
-     - CI 3ba7cbb
+     - CI d457549
    * - VOUT/AVDD at code +60
      - channel
      - extracted
-     - 0.9719 / 0.9817 / 0.9578
+     - 0.9719 / 0.9816 / 0.9578
      - at least 0.85
-     - CI 3ba7cbb
+     - CI d457549
    * - VOUT/AVDD at code -60
      - channel
      - extracted
      - 0.0259 / 0.0181 / 0.0403
      - at most 0.15
-     - CI 3ba7cbb
+     - CI d457549
    * - Centre offset, sigma
      - Isum at VOUT = AVDD/2, 30 mismatch samples
      - extracted
-     - 21.84 / 22.68 / 25.46 nA
+     - 21.87 / 23.25 / 23.18 nA
      - at most 60 nA
-     - CI 3ba7cbb
+     - CI d457549
    * - Centre drift
      - -40, 27 and 85 C
      - extracted
      - 8.91 nA / - / -
      - at most 30 nA (stretch)
-     - CI 3ba7cbb
+     - CI d457549
    * - Summed synapse current error
      - current into the buffer at SUM, 121 codes and mixed-sign codes
      - extracted
-     - 15.89 / 8.13 / 17.52 nA
+     - 15.93 / 8.11 / 18.17 nA
      - at most 50 nA
-     - CI 3ba7cbb
+     - CI d457549
    * - READY after PD falls
      - codes +60, 0, -60, PD falling 15.6 ns before a rising CLK edge
      - extracted, gate-level sequencer in Icarus
      - 128 / 128 / 128 clocks
      - exactly 128
-     - CI 3ba7cbb
+     - CI d457549
    * - VOUT error at READY
      - against its final value, which moves by less than 0.01 % over the last 2 us of the run, codes +60, 0, -60
      - extracted, gate-level sequencer in Icarus
-     - 0.019 / 0.019 / 0.015 %
+     - 0.019 / 0.019 / 0.014 %
      - at most 1 %
-     - CI 3ba7cbb
+     - CI d457549
    * - Latest bias-line settle clock
      - last clock with VBN, VBNC, VBP, VBPC, VBA, VBQ or VREFS more than 0.1 % off final, codes +60, 0, -60
      - extracted, gate-level sequencer in Icarus
-     - 79.2 / 78.2 / 68.2 clocks
+     - 85.2 / 82.2 / 74.2 clocks
      - at most 100 (the project's row bias_settled)
-     - CI 3ba7cbb
+     - CI d457549
    * - CLAMP and READY on transistors
      - power gate, gate-level sequencer and the top's gates without the channel
-     - gate-level sequencer
+     - extracted power gate, gate-level sequencer
      - CLAMP at 64, READY at 128 clocks at every corner
      - exactly 64 and 128 (the project's rows control_clamp and control_ready)
-     - CI 3ba7cbb
+     - CI d457549
    * - Supply current in power-down
      - PD high, CLK running, IREF excluded, 1.32 V, 85 C
      - extracted, gate-level sequencer
-     - - / - / 111.3 nA
+     - - / - / 110.9 nA
      - at most 200 nA
-     - CI 3ba7cbb
+     - CI d457549
    * - VOUT in power-down
      - PD high, CLK running
      - extracted, gate-level sequencer
-     - 0.0008 / 0.0007 / 0.0066 mV
+     - 0.0008 / 0.0007 / 0.0065 mV
      - at most 10 mV
-     - CI 3ba7cbb
+     - CI d457549
    * - Active power
      - after READY, codes +60 and -60, 1.2 V
      - extracted, gate-level sequencer
      - 32.92 uW / - / -
      - at most 80 uW
-     - CI 3ba7cbb
+     - CI d457549
    * - Overshoot of a code step
      - code 0, -60, 0, +60, 0
      - extracted
-     - 0.0004 / 0.0094 / 0.0003 %
+     - 0.0189 / 0.0226 / 0.0016 %
      - at most 10 % of the step
-     - CI 3ba7cbb
+     - CI d457549
    * - Phase margin, both buffer loops
      - main loop at -6, 0, +6 uA; cascode regulator at codes -5, 0, +60
-     - schematic
-     - 65.03 / 64.63 / 65.01 deg
+     - core schematic, the rest extracted
+     - 64.42 / 64.63 / 63.55 deg
      - at least 45 deg
-     - CI 3ba7cbb
+     - CI d457549
    * - Model agreement, max \|VOUT(model) - VOUT(transistors)\|
      - core, Isum -6 to +6 uA, model fitted at the same corner
-     - model against extracted
+     - model against extracted core
      - 0.395 / 0.592 / 0.287 % of AVDD
      - at most 3 %
-     - CI 3ba7cbb
+     - CI d457549
    * - Fitted centre of the model
      - core, no mismatch
-     - model of extracted
+     - model of extracted core
      - 1.85 / 9.14 / -3.03 nA
      - -100 to +100 nA (the project's row model_centre)
-     - CI 3ba7cbb
+     - CI d457549
    * - Transfer error over 200 offset instances
      - model fitted at typ before the slope trim, centre spread with a sigma of 24.50 nA, seed 1
      - model
@@ -226,25 +226,25 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - RTL and model
      - 0
      - 0
-     - CI 3ba7cbb
+     - CI d457549
    * - Unknown outputs after reset
      - reset test in Icarus alone
      - RTL
      - 0
      - 0
-     - CI 3ba7cbb
+     - CI d457549
    * - Sequencer setup and hold slack
      - routed, slow (1.08 V) and fast (1.32 V) Liberty, 5 % derate
      - routed gates
      - setup 8.780 ns, hold 0.129 ns
      - at least 0
-     - CI 3ba7cbb
+     - CI d457549
    * - Routing violations of the sequencer
      - the PDK's stock OpenROAD flow
      - routed gates
      - 0
      - 0
-     - CI 3ba7cbb
+     - CI d457549
 
 The transfer binds at typical only in the specification. At the untrimmed code the slope is steeper at slow and flatter at fast, as the transfer plot shows, and the slope trim takes up the rest (Slope trim).
 
@@ -272,10 +272,30 @@ The figures come from ``make trim_table`` on commit 2d588f3 (the trim bench, ext
 Area
 ----
 
-The drawn core (buffer, neuron, divider and slope trim) is 140.36 by 106.78 um, so core.area_um2 is 14,988 um2 (its bounding box, as signoff reports it in the CI run of commit 3ba7cbb). The macro is estimated at about 0.04 mm2 (40,400 um2) by ``doc/area_estimate.py --core-area 14988``: each schematic block's device footprints (every device grown by 1 um on both axes) are scaled by the drawn core's ratio of area to footprint (2.33), the sequencer's cells (800 um2 after synthesis) are placed at 50 % utilisation, and the sum is multiplied by 1.2 for the wiring between blocks. The bias block, the four synapses and the power gate are not drawn yet, so the figure is an estimate. The ratio of the compact core is less than half that of the first drawing (5.82), so the estimate fell from 0.10 mm2.
+Every analog block is drawn. Each area is the block's bounding box as signoff reports it (BLOCK.area_um2, CI run of commit d457549):
+
+==========================================  ===================  ===========  =====
+Block                                       Size                 Area         Count
+==========================================  ===================  ===========  =====
+Core (buffer, neuron, divider, slope trim)  140.36 by 106.78 um  14,988 um2   1
+Synapse                                     122.08 by 52.66 um   6,429 um2    4
+Bias                                        152.12 by 64.51 um   9,814 um2    1
+Power gate                                  21.51 by 24.70 um    531 um2      1
+==========================================  ===================  ===========  =====
+
+The blocks add up to 51,048 um2. With the sequencer's cells (800 um2 after synthesis) at 50 % utilisation and 1.2 times the sum for the wiring between the blocks, ``doc/area_estimate.py`` puts the macro at about 0.063 mm2 (63,178 um2). That is over the 0.05 mm2 that the macro is planned to take, so the synapse and the bias must be drawn more compactly when the macro is assembled. The synapse is set by its routing channels and the bias by its ten 16 um replica units and its 50 um divider units (design notes, Drawn blocks). The miss is listed in ``signoff/pending`` as macro:area.
 
 .. image:: core_layout.png
    :alt: Layout of the core
+
+.. image:: synapse_layout.png
+   :alt: Layout of the synapse
+
+.. image:: bias_layout.png
+   :alt: Layout of the bias
+
+.. image:: power_gate_layout.png
+   :alt: Layout of the power gate
 
 The sequencer, routed alone by the PDK's stock OpenROAD flow, takes 904 um2 of cells (46 cells). The flow puts it in a 100 by 100 um die because the platform's power grid needs that much room, which the macro does not.
 
@@ -313,4 +333,4 @@ VOUT
 Plots
 -----
 
-The plots are written by ``doc/datasheet_plots.py`` (``make datasheet``) from signoff's run folder of the channel (spec/values.csv and the transfer and wake run logs), the CSV of ``make model_spread`` and the two layouts. The ones in this folder come from the run folder of the clean-clone CI run of commit 3ba7cbb, from ``make model_spread`` and ``make flow`` on commit eeafa86, and from the core's GDS of commit 3ba7cbb.
+The plots are written by ``doc/datasheet_plots.py`` (``make datasheet``) from signoff's run folder of the channel (spec/values.csv and the transfer and wake run logs), the CSV of ``make model_spread`` and the layouts. The ones in this folder come from the run folder of the clean-clone CI run of commit d457549, from ``make model_spread`` and ``make flow`` on commit eeafa86, and from the GDS of the four drawn blocks built by ``make layout`` on commit d457549.

@@ -896,19 +896,19 @@ VREFS settles last at slow, code 0
 Mixed and transistor wake runs side by side
    The nine transistor runs come from ``make wake_transistors WAKE_JOBS=5`` on commit ab10912, and the nine mixed runs from the copy described under Stop time with the minimum current of each half (the same circuit and deck as ab10912). ready_clocks was 128 in all eighteen, and bias_settle_clock (the latest line) was the same to the printed digits in every pair.
 
-   ============  ======================  ======================  =========================  ===================
+   ============  =======================  ======================  =========================  =======================
    corner, code  settle_error_pct, mixed  settle_error_pct, tr.   largest line difference    iterations, mixed / tr.
-   ============  ======================  ======================  =========================  ===================
-   typ, +60      0.0015                  0.0306                  none                       16,614 / 96,302
-   typ, 0        0.0063                  0.0134                  VBNC 58.2 / 56.2           17,141 / 96,743
-   typ, -60      0.0663                  0.1552                  VBNC 60.2 / 58.2           16,850 / 96,412
-   slow, +60     0.0009                  0.0232                  VBNC 78.2 / 77.2           19,253 / 100,957
-   slow, 0       0.0188                  0.0238                  VBNC 57.2 / 55.2           19,336 / 100,874
-   slow, -60     0.1230                  0.1834                  VBNC 74.2 / 81.2           19,178 / 101,022
-   fast, +60     0.0026                  0.0510                  VBQ 69.2 / 68.2            15,662 / 92,287
-   fast, 0       0.0062                  0.0167                  VBNC 63.2 / 59.2           15,810 / 92,278
-   fast, -60     0.0225                  0.0518                  VBNC 62.2 / 59.2           15,730 / 92,418
-   ============  ======================  ======================  =========================  ===================
+   ============  =======================  ======================  =========================  =======================
+   typ, +60      0.0015                   0.0306                  none                       16,614 / 96,302
+   typ, 0        0.0063                   0.0134                  VBNC 58.2 / 56.2           17,141 / 96,743
+   typ, -60      0.0663                   0.1552                  VBNC 60.2 / 58.2           16,850 / 96,412
+   slow, +60     0.0009                   0.0232                  VBNC 78.2 / 77.2           19,253 / 100,957
+   slow, 0       0.0188                   0.0238                  VBNC 57.2 / 55.2           19,336 / 100,874
+   slow, -60     0.1230                   0.1834                  VBNC 74.2 / 81.2           19,178 / 101,022
+   fast, +60     0.0026                   0.0510                  VBQ 69.2 / 68.2            15,662 / 92,287
+   fast, 0       0.0062                   0.0167                  VBNC 63.2 / 59.2           15,810 / 92,278
+   fast, -60     0.0225                   0.0518                  VBNC 62.2 / 59.2           15,730 / 92,418
+   ============  =======================  ======================  =========================  =======================
 
    VOUT at READY agrees within a tenth of 1 % of final at every corner and code (at most 0.089 %, typ, code -60). Against a tenth of each row's own margin it does not everywhere: the difference exceeds a tenth of the margin of wake_settle_margin (0.5 %) at typ, -60 (0.089 against 0.035), slow, -60 (0.060 against 0.032) and fast, +60 (0.048 against 0.045), and that of wake_settle (1 %) at typ, -60 (0.089 against 0.084). Of the bias lines, VBNC at slow, code -60 settles 7 clocks earlier in the mixed run (74.2 against 81.2, a tenth of its margin is 1.9), and every other line is within a tenth of its margin. The mixed run reads the lower figure in every case. The likely cause, not confirmed by a probe, is what the mixed deck leaves out: the sequencer's switching current on VDDL, which the synapse decode shares. VDDL droops by 0.16 to 0.29 V for about a nanosecond at the counting edges (Control bench, VDDL droop at count edges), the decode outputs that drive the steering switches follow it, and their edges reach SUM and the synapses' cascode line VBNC. The transistor deck also reads VOUT during the 128th edge's switching. The miss is listed in ``signoff/pending`` as wake:mixed_agreement.
 
@@ -1108,6 +1108,206 @@ Figures of the first compact cut
 Divider gap in the slope column
    The divider's gap, XRGP and XRGN, stands at the left end of the slope column in the same 40.4 um legs, and the slope legs were shortened from 50.5 to 40.4 um. With a dummy at each end the core came to 142.86 by 106.78 um (15,255 um2). The gap now closes the column's left end in place of a dummy, because only its total has to match, and the rows stand 1.5 um from the column in place of 2 um, which DRC accepts. One trunk (VB, now a probe on one track only) was a lone via with 0.058 um2 of Metal4 against M4.d, and every trunk now runs at least 0.72 um. The core is 140.36 by 106.78 um, 14,988 um2, with DRC and LVS clean and the two layout faults regenerated (``signoff run signoff/core.toml`` on commit 2d588f3, SIGNOFF PASS).
 
+Drawn blocks
+------------
+
+The synapse, the bias and the power gate are drawn by short scripts, ``layout/synapse.py``, ``layout/bias.py`` and ``layout/power_gate.py``, beside ``layout/core.py``. What the core's script had for reaching the kit moved into ``layout/kit.py``, which all four import: a PCell placed with its pins found, a gate contact, a substrate or well tie, a via stack, the row placement between a gate channel and a pad channel with Metal4 trunks, a resistor column standing on a row's channel, the MIM over its trunks, and a main function that draws a block from the command line. The core's GDS built through the module is identical to the one built before the move (``pya.LayoutDiff`` on commit e04a623, and again after each block's change to the module). The Makefile draws every block by one pattern rule, each build with a temporary folder of its own (design review, row 35).
+
+Each block is signed off alone in an analog configuration of its own (``signoff/synapse.toml``, ``signoff/bias.toml``, ``signoff/power_gate.toml``) with drc, lvs, pex, one row on the block and one planted layout fault that lvs catches. Every channel row of ``signoff/anisig.toml`` simulates the four extractions: the core, each of the four synapses, the bias and the power gate. No wire load stood inside the three schematics. The estimated loads of ``cells/channel.spice`` (the bias lines across the four synapses, PDI, PDB, VDDL, IREF, SUM and VOUT) stand for the routes between the blocks, so they stay until the macro is assembled, and each extraction adds the block's own wiring to them.
+
+Synapse layout
+~~~~~~~~~~~~~~
+
+The synapse is drawn by ``layout/synapse.py`` from the kit's PCells through ``layout/kit.py``, in 122.08 by 52.66 um (synapse.area_um2 of 6,429 um2, against the 5,000 um2 that the macro's budget aims at). From the bottom, five rows hold the NMOS sinks, three to a row, a dummy of the unit's 0.5/16 um at each end, each unit with its 2/2 um cascode on its right, so that the unit's drain and the cascode's source join on Metal1 without a track. The decode row on VDDL comes next, and three rows of five PMOS sources, each with its cascode and a 0.5/8 um dummy at each end, close the top. Each group's dump and steering switch sit at the right end of a row of its own sign, beside the array, on the group's drain line. The groups of 1, 2, 4 and 8 units are laid out by the tables ``SINKS`` and ``SOURCES``, and each table is point-symmetric about its middle unit, which is the group of one, so the centroid of every group is the array's centre. The decode row holds each bit's NMOS beside its PMOS (two NAND3 gates and two inverters), mirrored from bit to bit so that two bits share one n-well on VDDL or one substrate run. The kit ties every well and substrate run at its ends and every 30 um, and signoff's drc (the kit's deck, which holds LU.b) passes. The extraction holds 158 transistors: the 142 of ``cells/synapse.spice`` and 16 dummies, which LVS drops.
+
+The notes below come from drawing it with ``make layout`` and ``signoff run signoff/synapse.toml --only drc,lvs`` in the worktree before commit e9c6225, and then before commit dec44f6.
+
+Gate and pad stubs of short devices
+   The first script put the decode's NMOS (0.3 um wide) and PMOS (0.5 um) in one row whose height was 0.5 um, and drc reported M2.b twice (0.21 um) in the decode row. A 0.3 um device's pad via sits 0.2 um below the row's first pad track, so the kit runs its Metal2 stub down from the track by 0.72 um (M2.d), and the stub of a gate on the top gate track runs up by as much. The two ended 0.12 um apart. A least height of 0.6 um for the row gave 46 M2.b notches instead, because the 0.5 um devices' pad vias then sat 0.1 um under the track. ``Block.row`` in the kit now takes a least height, and the decode row is given 1 um, the height of a switch, so every pad via is either on the first track or at least 0.5 um below it. The core's GDS is unchanged (pya.LayoutDiff against a copy made before the change).
+
+Decode tracks
+   With the decode's NMOS in the left half and its PMOS in the right half of one row, every gate and output net ran across both halves, and the row needed 15 gate tracks and 18 pad tracks, about 17 um of height in a block of 118.14 by 61.06 um (7,214 um2, commit e9c6225). Each bit's NMOS now stands beside its PMOS, and the order is mirrored from bit to bit, so a bit's nets stay within about 30 um and share tracks with the other bits' nets. The row needs 6 gate and 9 pad tracks. It is 121.5 um wide, which sets the block's width, and the block is 122.08 by 52.66 um.
+
+Sources beside the sinks
+   A floor plan with the sinks and sources side by side in five common rows (sinks left, sources right, switches between them) and the decode below was also placed and not drawn: 183.5 by 38.0 um, 6,974 um2. Spreading the switches one group a row gave 6,474 to 6,525 um2 against 6,372 um2 for the adopted rows (placement only).
+
+Cascode fault in the layout
+   ``synapse_cascode_on_vbn`` now patches ``layout/synapse.py`` and draws the cascode gates of the group of eight on VBN, and ``make layout`` rebuilds it. The schematic patch moved every group's cascodes and gave 623.5 nA. With eight of the fifteen sinks moved, the channel's synapse bench gave 207.37 nA at typ, four times the specification's 50 nA. On the full-scale bench the same patch gave 51.06 nA at typ (the sink carried 1,448.9 nA), which misses 50 nA by only 1 nA, so ``signoff/synapse.toml`` does not list it as a fault.
+
+Full-scale bench
+   ``benches/synapse_cell.sp`` runs two instances of the synapse on the bias and power gate schematics at one operating point, one at code +15 and one at -15, each with its SUM held at 0.45 AVDD (the VREFS divider's ratio) through 1 kOhm. SUM then sits 0.5 to 1.1 mV below VREFS at full scale (sum_offset_mv). One run takes about 4 s.
+
+Runs
+   Every figure below is on commit dec44f6 unless the row names e9c6225, the first cut (118.14 by 61.06 um). The channel runs simulate the extracted core and the extracted synapse, with the bias, power gate and sequencer on their schematics. Today's figures are those of the clean-clone CI of 3ba7cbb, with the synapses on their schematic. The worktree's GDS was rebuilt for dec44f6 about a minute after the channel run on e9c6225 started, and the extracted netlist in that run's folder is that of e9c6225's layout (its inner net names carry e9c6225's row heights).
+
+   ===============================================  ====================================  ==============================================================
+   Figure                                           Value                                 Run
+   ===============================================  ====================================  ==============================================================
+   drc                                              no violation                          ``signoff run signoff/synapse.toml -j 1``, SIGNOFF PASS
+   lvs                                              match, 158 transistors with dummies   same run
+   synapse.area_um2                                 6,429 (122.08 by 52.66 um)            same run
+   synapse.wiring_fF                                1,053 fF                              same run
+   full_scale_error, typ, slow, fast (extracted)    4.25, 2.01, 3.73 nA (limit 50)        same run
+   full_scale_error, typ, slow, fast (schematic)    4.25, 2.01, 3.73 nA                   ``signoff sim signoff/synapse.toml synapse_cell --corner typ,slow,fast --schematic``, commit e9c6225
+   synapse_sink_in_wrong_group                      caught by lvs (ND2 and ND3)           same run, faults group
+   synapse_error, typ (today 15.89 nA)              15.849 nA                             ``signoff sim signoff/anisig.toml synapse --corner typ``
+   synapse_error, fast (today 17.52 nA)             18.062 nA                             ``signoff sim signoff/anisig.toml synapse --corner fast``
+   synapse_error, slow (today 8.13 nA)              8.109 nA                              ``signoff sim signoff/anisig.toml synapse --corner slow``
+   powerdown_current, fast (today 111.3 nA)         111.19 nA (limit 200)                 ``signoff sim signoff/anisig.toml powerdown --corner fast``
+   bias_settled, typ (today 79.2 clocks)            83.16 clocks (code -60, VBPC)         ``signoff sim signoff/anisig.toml wake --corner typ -j 2``
+   wake_settle, typ (today 0.019 %)                 0.0191 % (code -60)                   same run, wake_ready 128 at every code
+   bias_settled, slow (today 78.2 clocks)           80.20 clocks (code -60, VBPC)         ``signoff sim signoff/anisig.toml wake --corner slow -j 2``
+   wake_settle, slow (today 0.019 %)                0.0188 % (code -60)                   same run, wake_ready 128 at every code
+   bias_settled, fast (today 68.2 clocks)           71.16 clocks (code +60, VBN)          ``signoff sim signoff/anisig.toml wake --corner fast -j 2``
+   wake_settle, fast (today 0.015 %)                0.0154 % (code -60)                   same run, wake_ready 128 at every code
+   synapse_error, typ, commit e9c6225               15.895 nA                             ``signoff sim signoff/anisig.toml synapse --corner typ``
+   synapse_cascode_on_vbn, synapse_error at typ     207.37 nA (limit 50)                  the same on a copy of the commit with the patch applied and ``make layout``
+   synapse_cascode_on_vbn at typ, commit e9c6225    207.32 nA                             the same on a copy of e9c6225
+   ===============================================  ====================================  ==============================================================
+
+   With the synapses extracted, bias_settled rose by 2 to 4 clocks at every corner (83.16, 80.20 and 71.16 clocks at typ, slow and fast against 79.2, 78.2 and 68.2), and the last line is VBPC at code -60 (typ, slow) or VBN (fast). Each extracted synapse adds its own wiring on the bias lines to the channel's wire loads, which stay in ``cells/channel.spice`` for the wiring between the synapses. Which share of the 1,053 fF of wiring falls on each bias line was not read out. The centre, step, loop, power, transfer, control and model benches, the faults of the channel configuration and the crossings were not run with the synapse extracted.
+
+Bias layout
+~~~~~~~~~~~
+
+The bias is drawn by ``layout/bias.py`` from the kit's PCells with ``layout/kit.py`` and signed off alone in ``signoff/bias.toml``. From the bottom, two full-width rows hold the NMOS replica of VBN, five units a row between two dummies of the unit's size, each unit beside its own cascode, the second row mirrored. The rhigh column stands on the second row's pad channel at the right edge: XRNM and XRPM between two dummies, XRN and XRP between two dummies, and the twenty units of the VREFS divider between two dummies. Left of the column are the NMOS master and its three copies, the PMOS replica in two rows of five, the NMOS pulls with XMQ, and the PMOS master with its two copies, the PMOS pulls, XMA and XMDS at the top.
+
+Each NMOS mirror leg is drawn as its source switch, mirror device and cascode side by side, so that the leg's inner nets join on Metal1 and need no track. The four legs stand in one row between two 2u/10u dummies, with the master second and XMNP, the copy that feeds the PMOS master, beside it. The three PMOS legs (mirror device and cascode) stand in one row between two 4u/4u dummies, with the master in the middle. Every device has the schematic's size, and every finger is over 0.3 um wide, so no size changed.
+
+The block is 152.12 by 64.51 um, 9,814 um2 (bias.area_um2 of ``signoff run signoff/bias.toml --only drc,lvs`` on commit cf01aad), against a target of about 6,000 um2. The ten 16 um long NMOS units with their cascodes and dummies set the width, at two rows of five, and the 50 um rhigh units set the height of the column, so about 20 um of width beside the column stays empty over its 51 um. With 2 um long dummies at the ends of the four replica rows in place of the units' 16 and 8 um, the placement came to 136.32 by 65.13 um, 8,879 um2 (placement only, a scratch run of the script's floor plan, not drawn or checked). It was not adopted, because dummies of the unit's own size keep the end units' surroundings closest to those of the inner units.
+
+Straight rhigh legs in the kit's column
+   The kit's column drops every resistor pin on Metal4 at the pin's own x into the foot row's pad channel. The core's rppd segments have their pins on different legs, but an rhigh with b=0 has its head pin right above its foot pin, so the head's drop would have run over the foot's via stack and shorted the resistor. This was found by reading ``layout/kit.py`` before the first build, not by a failed run. The kit now drops a head pin 0.66 um to the right, beside the leg, where a pin below it shares its x, and jogs to it on Metal4. The core's drawing has no such pin and its GDS is unchanged (``make layout`` before and after, compared with ``pya.LayoutDiff``).
+
+Divider string without a track for every node
+   Given to the column pin by pin, the twenty divider units would have put 19 inner nets onto tracks of the foot channel, about 8 um of height. The units stand as a serpentine instead: each unit's head or foot meets its neighbour's on a Metal1 bar that the block draws itself, and only DIVTOP, VREFS and the string's AVSS end go down to the channel. The kit's resistor now takes a pin without a net, which it leaves out of the routing, and records both ends of each resistor for the block's own joins.
+
+Mirrored replica rows
+   Reversing a row's device list would have put each unit's inner pad on the far side from its cascode's, so that every NR and PR net would have needed a track. The mirrored rows swap source and drain of the unit and its cascode instead, and each pair still shares its pad on Metal1. This too was seen in the code before the build.
+
+Layout script shaped like the core's
+   The first script's build function and main block had the same shape as those of ``layout/core.py``, and ``duplicates --change`` listed them as a pair. The kit has since gained a main function that draws a block from the command line, and the script now calls it. The bias overrides the kit's draw step to join its divider string after the kit has drawn the rows and the column, and ``duplicates --change --base main`` lists no pair.
+
+Ammeter sign in the copy bench
+   The first run of the bench printed 2003 nA at typ, because VSINK's current is negative when it flows into the units. The bench now reads the current with its sign turned, and the schematic gave 2.97 nA at typ.
+
+The commits cf01aad, eecf7f5 and 23e1a85 named in these notes were first made before the drawn synapse and power gate were merged, and their channel runs were made then, so in those runs the synapses and the power gate are schematics. The same commits were then replayed onto the merge of the synapse (e3b71e1), and 3a30b83 moves the script onto the kit's main function. The bias's GDS is the same before and after (9,814 um2, DRC and LVS clean), and the kit change leaves the GDS of the core, the synapse and the power gate unchanged (built with the earlier and the changed ``layout/kit.py``, compared with ``pya.LayoutDiff``).
+
+``signoff run signoff/bias.toml --only drc,lvs`` passed DRC (the kit's deck, LU.b among its rules with no item) and LVS on commit cf01aad, and ``signoff extract signoff/bias.toml`` wrote the extraction. Every rhigh in the extraction carries the schematic's w, l and b (0.5 um, 34, 34, 40, 34 and twenty times 50 um, b=0, and six shorted dummies). A scratch script (not kept) measured the NMOS and PMOS Activ of the GDS against the ptap1 and ntap1 areas grown by 20 um and found no area outside them.
+
+The row vbn_copy_error runs ``benches/bias.sp``: IREF as 1 uA with 1 GOhm and 1 pF, PD held low through the power gate's schematic, and ten bench copies of the synapse's NMOS unit (0.5u/16u) and cascode (2u/2u) on VBN and VBNC, whose drains sit at 0.45 AVDD through a 0 V ammeter. The limit of 8.3 nA is 50 nA over 6 uA, the share of the specification's summed synapse current error that falls on the unit current.
+
+==========================================================  ===========  ========  ========
+Run                                                         typ          slow      fast
+==========================================================  ===========  ========  ========
+vbn_copy_error, schematic (``--schematic``), cf01aad        2.970 nA     0.353 nA  1.933 nA
+vbn_copy_error, extracted bias, cf01aad                     2.974 nA     0.352 nA  1.931 nA
+vbn_copy_error, ``signoff run signoff/bias.toml``, 23e1a85  2.974 nA     0.352 nA  1.931 nA
+centre_sigma, bias and core extracted, eecf7f5              21.60 nA     23.00 nA  22.75 nA
+centre_sigma, bias schematic, core extracted, eecf7f5                              25.46 nA
+centre_sigma, clean-clone CI of 3ba7cbb                     21.84 nA     22.68 nA  25.46 nA
+synapse_error, bias and core extracted, eecf7f5             15.91 nA     8.131 nA  17.51 nA
+synapse_error, clean-clone CI of 3ba7cbb                    15.89 nA     8.13 nA   17.52 nA
+bias_settled, bias and core extracted, eecf7f5              82.20        81.16     68.20
+bias_settled, bias schematic, core extracted, eecf7f5       79.16 (-60)
+bias_settled, clean-clone CI of 3ba7cbb                     79.2         78.2      68.2
+wake_settle, bias and core extracted, eecf7f5               0.0183 %     0.0190 %  0.0145 %
+wake_settle, clean-clone CI of 3ba7cbb                      0.019 %      0.019 %   0.015 %
+powerdown_current, bias and core extracted, eecf7f5                                111.1 nA
+powerdown_current, clean-clone CI of 3ba7cbb                                       111.3 nA
+==========================================================  ===========  ========  ========
+
+The bias rows come from ``signoff sim signoff/bias.toml bias --corner typ,slow,fast [--schematic] -j 2``. The channel rows come from ``signoff sim signoff/anisig.toml BENCH --corner C --out FOLDER -j N`` (centre with -j 2 at typ and -j 1 at slow and fast, synapse with -j 1, wake with -j 2), with the core's and the bias's layout keys in ``signoff/anisig.toml`` and the synapses and the power gate from their schematics. The centre run at typ took 3 min 10 s and the wake runs at typ 3 min 43 s. ``signoff run signoff/bias.toml -j 2`` on commit 23e1a85 ended SIGNOFF PASS (drc, lvs, pex, spec, faults), and its fault bias_copy_on_master_drain was caught by lvs (46 nets in the layout against 47 in the schematic).
+
+centre_sigma at fast moved from 25.46 to 22.75 nA with the bias extracted. The same bench on the same commit with the bias's layout key taken out of a scratch copy of ``signoff/anisig.toml`` gave 25.46 nA again, so the move comes from the extraction. The two runs' offsets sample by sample correlate by only 0.18, with means 0.42 nA apart, because the extraction numbers the bias's devices afresh and each sample then draws other mismatch values. A sigma from 30 samples is only known to about 13 % (3.3 nA here), so the move lies within that spread.
+
+In the wake run at typ, code -60, the bias lines settled 3 to 6 clocks later with the bias extracted. VBPC settled at clock 82.20 against 79.16 with the bias's schematic on the same commit (the scratch copy above), VBP at 81.16 against 78.20, VBN at 65.16 against 60.20 and VBNC at 65.16 against 59.16. The extraction adds the bias's own wiring to the channel's estimated wire loads, which stay in ``cells/channel.spice`` for the routes between the blocks: 206 fF on VBN, 115 fF on VBNC, 136 fF on VBP and 94 fF on VBPC (the sum of each net's extracted capacitors). VBN and VBP run on tracks the length of their replica rows, about 150 and 90 um. bias_settled keeps at least 17.8 clocks of margin at every corner.
+
+After the rebase every block of the channel but the sequencer and the top's gates simulates its extraction (core, bias, synapse and power gate). On commit 3a30b83 the channel benches gave:
+
+==============================================  ========  ========  ========
+Row, every analog block extracted, 3a30b83      typ       slow      fast
+==============================================  ========  ========  ========
+centre_sigma, 30 samples                        21.87 nA            23.18 nA
+synapse_error                                   15.93 nA
+bias_settled                                    85.16     82.20
+wake_settle                                     0.0187 %  0.0190 %
+wake_ready                                      128       128
+powerdown_current                                                   110.9 nA
+==============================================  ========  ========  ========
+
+These come from ``signoff sim signoff/anisig.toml centre --corner typ -j 2`` and ``--corner fast -j 1``, ``... synapse --corner typ -j 1``, ``... wake --corner typ -j 1`` and ``--corner slow -j 1``, and ``... powerdown --corner fast -j 1``. The centre run at slow, the synapse runs at slow and fast and the wake runs at fast were not made after the rebase. bias_settled at typ is set by VBPC at code -60 (clock 85.16, against 82.20 with the synapses' and the power gate's schematics), so their extractions add about 3 more clocks. At slow it is VBPC at code -60 again (82.20 against 81.16).
+
+``signoff run signoff/bias.toml -j 2`` on commit 3a30b83 ended SIGNOFF PASS (lock, drc, lvs, pex, spec and faults passed, lef, rebuilt and goals not applicable), with bias.area_um2 at 9,813.6 and vbn_copy_error at 2.974, 0.352 and 1.931 nA at typ, slow and fast.
+
+Power gate layout
+~~~~~~~~~~~~~~~~~
+
+The power gate is drawn by ``layout/power_gate.py`` in two rows of the kit's PCells. The lower row holds the NMOS devices (XMN1, XMN2, XMN3, XMD, XMN4 and XMN5) between two substrate ties, and the upper row holds the PMOS devices (XMP1, XMP2, XMP3, XMH1, XMH2, XMP4 and XMP5) in one n-well between two well ties. Each device is turned so that neighbours on one rail share a Metal1 join, and XMN5 and XMN4 sit side by side, so their series node NPDL needs no track. The two rows take 13.76 by 7.38 um of diffusion and wells. The 20 by 20 um MIM (XCL, VDDL to AVSS) is placed by the kit's ``Block.capacitor`` over the trunks, with its top plate 4 um below the top edge, so it covers the NMOS row and the lower part of the PMOS row and reaches 14.7 um below and 7.4 um left of the rows. Its bottom plate drops onto the AVSS trunk and its top plate onto the VDDL trunk through a TopMetal1 island above the plate. The seven ports are labelled on their Metal4 trunks in the top cell in the schematic's order. The bounding box is 21.51 by 24.70 um, so power_gate.area_um2 is 531.3, against the 1,500 um2 that the macro's area plan gives the power gate. The MIM and its top-plate island set the box, and the devices fit inside it.
+
+Every device has the schematic's size, and no schematic size had to change. The narrowest fingers (XMN1, XMN4 and XMN5, 0.3 um) are on the 10 nm grid.
+
+The block was DRC clean and matched its schematic at the first draw (``signoff run signoff/power_gate.toml --only drc,lvs`` on commit fce0f8a: no violation, 14 devices and 7 ports match).
+
+Build steps copied from the core
+   The first script ended with the same place, draw, capacitor, route, label and write steps and the same command line as ``layout/core.py``, and ``duplicates --change --base e04a623`` paired the two (layout/power_gate.py lines 51 to 61 with layout/core.py lines 208 to 218). Those steps moved into one function of the kit, ``main(block, floorplan, capacitor_size)``, which both scripts now call. The core's GDS from ``make layout`` is identical to the one built before the change (``pya.LayoutDiff``), and so is the power gate's.
+
+Leakage limit
+   The power gate's own row, power_gate_leakage, reads the AVDD current of the extracted power gate alone with PD high at fast (``benches/power_gate.sp``: PD rises at 100 ns through 1 kOhm, and the current is averaged from 1 to 2 us). Its limit is the specification's 200 nA power-down current less what the rest of the channel draws. The channel's powerdown bench with this block extracted gave 111.24 nA at fast, and the block alone 14.92 nA, so the rest of the channel draws 96.32 nA and the row's limit is 103 nA (103.68 rounded down).
+
+Figures
+
+   ===============================================  ==============================  ==================================================================
+   Figure                                           Value                           Run
+   ===============================================  ==============================  ==================================================================
+   drc                                              no violation                    ``signoff run signoff/power_gate.toml -j 1``, commit 01435db, SIGNOFF PASS
+   lvs                                              14 devices and 7 ports match    same run
+   power_gate.area_um2                              531.3 (21.51 by 24.70 um)       same run
+   Wiring capacitance (pex)                         30.56 fF                        same run
+   power_gate_leakage, fast                         14.92 nA (at most 103)          same run
+   power_gate_header_on_pdb, planted layout fault   caught by lvs                   same run, faults group
+   Leakage, extracted, typ and slow                 0.375 nA and 0.022 nA           ``signoff sim signoff/power_gate.toml leakage --corner C``, commit 01435db
+   Leakage, schematic, fast                         15.03 nA                        ``signoff sim signoff/power_gate.toml leakage --corner fast --schematic``
+   powerdown_current, fast                          111.24 nA (111.3 before)        ``signoff sim signoff/anisig.toml powerdown --corner fast -j 1``
+   powerdown_clamp, powerdown_ready, fast           0.0066 mV, 0.0046 mV            same run
+   wake_ready, typ, codes 60, 0, -60                128, 128, 128 clocks            ``signoff sim signoff/anisig.toml wake --corner typ -j 1``
+   wake_settle, typ, worst code                     0.0188 % at -60 (0.019 before)  same run
+   bias_settled, typ, worst code                    79.16 clocks at -60 (79.2)      same run
+   Newton iterations, typ, codes 60, 0, -60         16,228, 16,615, 16,410          same run
+   control, slow: ready_clocks, clamp_clock         128, 64                         ``signoff sim signoff/anisig.toml control --corner slow -j 1``
+   control, slow: vddl_min_v, vddl_count_min_v      0.7724 V, 0.9180 V              same run
+   control, slow, power gate on its schematic       0.7485 V, 0.9174 V              the same command in an export of commit e04a623
+   ===============================================  ==============================  ==================================================================
+
+   The powerdown, wake and control runs and the schematic leakage run were made in the working tree of commit fce0f8a with the power gate's layout key of commit 01435db added, and the power gate's GDS of fce0f8a is identical to that of 01435db (``pya.LayoutDiff``). In those runs the core and the power gate were extracted, and the bias, synapses, sequencer and output gates were on their schematics. The channel keeps its wire loads on PDI, PDB and VDDL, which stand for the wiring between the blocks and not for the power gate's own. The schematic leakage run used an earlier copy of the deck that also printed VDDL's level. The control bench at slow gave the same clocks with the power gate extracted as on its schematic, no CLAMP glitch in either run, and a VDDL dip at release 24 mV shallower. The powerdown and wake benches at the other corners, the control bench at typ and fast, and every other channel bench were not run with the power gate extracted.
+
+Channel on the extracted blocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clean-clone CI of commit d457549 ran every row of ``signoff/anisig.toml`` with the core, the four synapses, the bias and the power gate extracted, and every configuration ended SIGNOFF PASS. The rows that the drawing can move, against the CI of commit 3ba7cbb (only the core drawn):
+
+=================================  ========================  ========================
+Row                                d457549, typ/slow/fast    3ba7cbb, typ/slow/fast
+=================================  ========================  ========================
+synapse_error                      15.93 / 8.11 / 18.17 nA   15.89 / 8.13 / 17.52 nA
+centre_sigma, 30 samples           21.87 / 23.25 / 23.18 nA  21.84 / 22.68 / 25.46 nA
+powerdown_current                  - / - / 110.9 nA          - / - / 111.3 nA
+wake_ready                         128 / 128 / 128           128 / 128 / 128
+wake_settle                        0.019 / 0.019 / 0.014 %   0.019 / 0.019 / 0.015 %
+bias_settled                       85.2 / 82.2 / 74.2        79.2 / 78.2 / 68.2
+transfer_error, _corners           2.665 / 7.024 / 6.613 %   2.666 / 6.981 / 6.614 %
+step_overshoot                     0.0189 / 0.0226 / 0.0016  0.0004 / 0.0094 / 0.0003
+loop_stability (core schematic)    64.42 / 64.63 / 63.55     65.03 / 64.63 / 65.01
+=================================  ========================  ========================
+
+The bias lines settle 4 to 6 clocks later, because each extraction adds its own wiring to the channel's estimated loads. The planted fault synapse_cascode_on_vbn, now drawn in ``layout/synapse.py``, failed synapse_error with 177.5 to 334.5 nA, and every other planted fault was caught as before.
+
+Powerdown operating point at slow
+   With every block extracted, the powerdown bench at slow found its operating point only through ngspice's transient fallback, after dynamic gmin stepping, true gmin stepping and source stepping had failed, and the run took 490 s (CI of commit d457549). In the CI of commit 3ba7cbb, with only the core drawn, no corner needed the fallback. signoff notes that a node may float or be unsettled in such a run. In power-down most bias and gate nodes are held only by the small pulls, so the DC solution is poorly conditioned. The bench's rows at slow (VOUT and READY within 0.0007 and 0.00002 mV of AVSS) are met and powerdown_current binds at fast, where dynamic gmin stepping found the operating point, so the bench was left as it is. The run's time is part of ci:time in ``signoff/pending``.
+
+Area against the macro
+   The four drawn blocks add up to 51,048 um2, and with the sequencer and 1.2 times for the wiring between the blocks ``doc/area_estimate.py`` puts the macro at 63,178 um2, over the 0.05 mm2 that it is planned to take. The synapse (6,429 um2, four times) is set by its routing channels, and the bias (9,814 um2) by its ten 16 um replica units at two rows of five and its 50 um divider units, which leave about 20 um beside the column empty. Both must be drawn more compactly when the macro is assembled. The miss is listed in ``signoff/pending`` as macro:area.
+
 Core model
 ----------
 
@@ -1132,7 +1332,7 @@ Reset from time 0 in Icarus
    A reset held from time 0 through a declaration's initial value gives the flops no edge, so they stayed unknown (PDL also stops the clock, so no clock edge cleared them either). The reset test now starts every input unknown and asserts the resets 1 ns later, as the supplies come up.
 
 Node names in XSPICE
-   ngspice node names ignore case, so a source node DCLK and a digital node dclk were one node, and the adc_bridge stayed unknown without any error. The decks keep analog source nodes (SRC_*) and digital nodes (*_logic) apart.
+   ngspice node names ignore case, so a source node DCLK and a digital node dclk were one node, and the adc_bridge stayed unknown without any error. The decks keep analog source nodes (``SRC_*``) and digital nodes (``*_logic``) apart.
 
 d_cosim delay and start-up
    d_cosim has a default output delay of 1 ns, as the bridges have, and its outputs are still 0 in the operating point, before Icarus posts any value, so CLAMP was low and VOUT unclamped at the start. The decks set 10 ps delays on every bridge and on d_cosim, start from zero with uic, and begin the power-down checks 100 ns into each run.

@@ -161,7 +161,7 @@ With every row of the specification built, the plan of the work beyond it (archi
      - The fault synapse_cascode_on_vbn patches cells/synapse.spice and builds nothing. Once the synapse is drawn and its extraction simulated, the unchanged layout runs and synapse_error stays near 16 nA, so the fault is not caught.
      - blocks CI once the synapse is drawn
      - The fault moves into the synapse's layout script in the commit that draws it (one group's cascode gates drawn on VBN, rebuilt by ``make layout``). A redrawn core regenerates its own fault patches in the same commit.
-     - pending: the synapse is still a schematic, so today's patch is caught (synapse_error 623.5 nA in the clean-clone CI of commit 3f187e8); the drawn synapse is listed in ``signoff/pending``
+     - faults of the channel configuration with the synapse extracted: the patch of ``layout/synapse.py`` draws the group of eight's cascode gates on VBN and fails synapse_error with 177.5 to 334.5 nA (clean-clone CI of commit d457549)
    * - 28
      - A slope trim can't remove the error at fast: at ff, -40 C, 1.32 V the slope is within 6 % of typ and the error is still 9.74 %, because the knees move in (0.489 and 0.627 AVDD at fast against 0.414 and 0.667 at typ) and VB sits at 0.539 AVDD.
      - misses the aim of 8 % at every corner
@@ -201,7 +201,7 @@ With every row of the specification built, the plan of the work beyond it (archi
      - The clean-clone CI of commit 3904474 ended SIGNOFF FAIL: signoff builds the two neuron faults side by side with ``make layout``, the kit's PCell library writes and deletes its modules in one temporary folder, and one build lost its file.
      - CI fails at random
      - Each layout build gets a temporary folder of its own from the Makefile's rule (design notes, Layout builds side by side).
-     - the faults of the channel configuration in the clean-clone CI of commit eeafa86; an import test in which 7 of 48 parallel imports failed with one folder and none with their own
+     - the faults of the channel configuration in the clean-clone CI of commit eeafa86; an import test in which 7 of 48 parallel imports failed with one folder and none with their own; every later block (synapse, bias, power gate) is drawn through the same pattern rule, and the nine planted faults of the clean-clone CI of commit d457549 were caught
    * - 36
      - The wake bench took VOUT's final value as its mean over 10.5 to 11 us, but at code -60 VOUT still rises there, so settle_error_pct read 0.469 % at typ against 0.545 % with a final value taken at 40 us.
      - a check that reads a miss as a pass
@@ -217,3 +217,8 @@ With every row of the specification built, the plan of the work beyond it (archi
      - misses the centre target
      - The PMOS trim switches are 3 um wide against 1 um for the NMOS ones.
      - centre_trim at typ, slow and fast
+   * - 39
+     - The drawn synapse (6,429 um2) and bias (9,814 um2) with the core put the drawn blocks at 51,048 um2, and the macro estimate with the sequencer and 1.2 times for the wiring between the blocks at 63,178 um2, against the 0.05 mm2 planned for the macro.
+     - misses the macro's area
+     - The synapse's routing channels and the bias's replica rows and divider column are drawn more compactly when the macro is assembled.
+     - pending: macro:area in ``signoff/pending``, from ``doc/area_estimate.py`` with the areas of the clean-clone CI of commit d457549

@@ -11,48 +11,48 @@ PD ─► power_gate ─► PDI/PDB, gated VDDL       CLK RST_N ─► sequencer
 
 ## Results
 
-The whole channel is on transistors, the core (buffer, neuron and divider) is drawn and simulated from its extraction, the core has a Verilog-A model fitted at each corner, and the sequencer has its own bench and goes through the PDK's stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives the macro's pins, conditions, characteristics and integration notes.
+The whole channel is on transistors, every analog block (the core, the synapse, the bias and the power gate) is drawn and simulated from its extraction, the core has a Verilog-A model fitted at each corner, and the sequencer has its own bench and goes through the PDK's stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives the macro's pins, conditions, characteristics and integration notes.
 
-Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit 3ba7cbb, 2026-12-26), in which `signoff run signoff/anisig.toml` ended SIGNOFF PASS and `signoff run signoff/core.toml` ended SIGNOFF PASS. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. Every row runs at the untrimmed slope code (TRIM = 011) except trim_best, whose bench sweeps all eight codes. In the column "core", extracted means that the row's bench simulated the extraction of the drawn core, with every other block (bias, synapses, power gate, sequencer) on its schematic. The wake bench runs the sequencer's gate netlist and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the gate-level sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners.
+Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit d457549, 2026-12-26), in which `signoff run` ended SIGNOFF PASS on each of `signoff/anisig.toml`, `signoff/core.toml`, `signoff/synapse.toml`, `signoff/bias.toml` and `signoff/power_gate.toml`. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. Every row runs at the untrimmed slope code (TRIM = 011) except trim_best, whose bench sweeps all eight codes. In the column "blocks", extracted means that the row's bench simulated the extractions of the drawn core, of each of the four synapses, of the bias and of the power gate, with the sequencer and the top's gates from their gate netlists. The locked about text of synapse_error still says "on the schematic", and signoff prints it so, but the row ran on the extractions. The wake bench runs the sequencer's gate netlist and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the gate-level sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops, with the other blocks extracted. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners.
 
-| Row (bench) | core | Limit | typ | slow | fast |
+| Row (bench) | blocks | Limit | typ | slow | fast |
 |---|---|---|---|---|---|
-| transfer_error (transfer) | extracted | at most 8 % of AVDD (stretch 5 %) | 2.666 % | - | - |
-| transfer_error_corners, the project's row (transfer) | extracted | at most 8 % of AVDD | - | 6.981 % | 6.614 % |
-| trim_best, the project's row (trim), error at the best trim code | extracted | at most 5 % of AVDD | 2.514 % (code 4) | 3.379 % (code 1) | 3.696 % (code 7) |
-| centre_trim, the project's row (trim), centre at codes 0 and 7 against code 3 | extracted | at most 10 nA | 1.046 nA | 1.138 nA | 0.354 nA |
-| monotonic (transfer), smallest step | extracted | above 0 | 0.515 mV | 0.276 mV | 0.950 mV |
-| swing_high (transfer) | extracted | at least 0.85 AVDD | 0.9719 | 0.9817 | 0.9578 |
+| transfer_error (transfer) | extracted | at most 8 % of AVDD (stretch 5 %) | 2.665 % | - | - |
+| transfer_error_corners, the project's row (transfer) | extracted | at most 8 % of AVDD | - | 7.024 % | 6.613 % |
+| trim_best, the project's row (trim), error at the best trim code | extracted core | at most 5 % of AVDD | 2.514 % (code 4) | 3.379 % (code 1) | 3.696 % (code 7) |
+| centre_trim, the project's row (trim), centre at codes 0 and 7 against code 3 | extracted core | at most 10 nA | 1.046 nA | 1.138 nA | 0.354 nA |
+| monotonic (transfer), smallest step | extracted | above 0 | 0.511 mV | 0.275 mV | 0.934 mV |
+| swing_high (transfer) | extracted | at least 0.85 AVDD | 0.9719 | 0.9816 | 0.9578 |
 | swing_low (transfer) | extracted | at most 0.15 AVDD | 0.0259 | 0.0181 | 0.0403 |
 | follower_margin_n, the project's row (transfer) | extracted | at least 100 mV | 379.8 mV | 215.2 mV | 537.6 mV |
 | follower_margin_p, the project's row (transfer) | extracted | at least 100 mV | 286.8 mV | 114.3 mV | 465.7 mV |
-| centre_sigma (centre, 30 samples) | extracted | at most 60 nA | 21.84 nA | 22.68 nA | 25.46 nA |
+| centre_sigma (centre, 30 samples) | extracted | at most 60 nA | 21.87 nA | 23.25 nA | 23.18 nA |
 | centre_drift, stretch (drift) | extracted | at most 30 nA | 8.91 nA | - | - |
-| synapse_error (synapse) | extracted | at most 50 nA | 15.89 nA | 8.13 nA | 17.52 nA |
+| synapse_error (synapse) | extracted | at most 50 nA | 15.93 nA | 8.11 nA | 18.17 nA |
 | wake_ready (wake, codes 60, 0, -60) | extracted, logic in Icarus | exactly 128 clocks | 128 | 128 | 128 |
-| wake_settle (wake, codes 60, 0, -60) | extracted, logic in Icarus | at most 1 % of final | 0.019 % | 0.019 % | 0.015 % |
-| wake_settle_margin, the project's row (wake) | extracted, logic in Icarus | at most 0.5 % of final | 0.019 % | 0.019 % | 0.015 % |
-| bias_settled, the project's row (wake), latest bias-line settle clock | extracted, logic in Icarus | at most 100 clocks | 79.2 | 78.2 | 68.2 |
-| control_ready, the project's row (control) | logic on transistors | exactly 128 clocks | 128 | 128 | 128 |
-| control_clamp, the project's row (control) | logic on transistors | exactly 64 clocks | 64 | 64 | 64 |
-| powerdown_current (powerdown) | extracted | at most 200 nA | - | - | 111.3 nA |
-| powerdown_clamp (powerdown) | extracted | at most 10 mV | 0.0008 mV | 0.0007 mV | 0.0066 mV |
+| wake_settle (wake, codes 60, 0, -60) | extracted, logic in Icarus | at most 1 % of final | 0.019 % | 0.019 % | 0.014 % |
+| wake_settle_margin, the project's row (wake) | extracted, logic in Icarus | at most 0.5 % of final | 0.019 % | 0.019 % | 0.014 % |
+| bias_settled, the project's row (wake), latest bias-line settle clock | extracted, logic in Icarus | at most 100 clocks | 85.2 | 82.2 | 74.2 |
+| control_ready, the project's row (control) | power gate extracted, logic on transistors | exactly 128 clocks | 128 | 128 | 128 |
+| control_clamp, the project's row (control) | power gate extracted, logic on transistors | exactly 64 clocks | 64 | 64 | 64 |
+| powerdown_current (powerdown) | extracted | at most 200 nA | - | - | 110.9 nA |
+| powerdown_clamp (powerdown) | extracted | at most 10 mV | 0.0008 mV | 0.0007 mV | 0.0065 mV |
 | powerdown_ready (powerdown) | extracted | at most 100 mV | 0.00007 mV | 0.00002 mV | 0.0046 mV |
 | active_power (power) | extracted | at most 80 uW | 32.92 uW | - | - |
 | power_ready_held, the project's row (power) | extracted | READY at least 0.9 AVDD | 1.000 | - | - |
 | power_clamp_released, the project's row (power) | extracted | CLAMP at most 0.1 AVDD | 0.0000 | - | - |
-| step_overshoot, the project's row (step) | extracted | at most 10 % of the step | 0.0004 % | 0.0094 % | 0.0003 % |
-| loop_stability (loop; main loop at -6, 0, +6 uA, regulator at codes -5, 0, +60) | schematic | at least 45 degrees | 65.03 | 64.63 | 65.01 |
-| cascode_tracking, the project's row (loop, codes -5, 0, +60) | schematic | at most 5 mV | 1.17 mV | 1.32 mV | 2.13 mV |
-| model_agreement (model) | model against extracted | at most 3 % of AVDD | 0.395 % | 0.592 % | 0.287 % |
-| model_centre, the project's row (model) | model of extracted | -100 to +100 nA | 1.85 nA | 9.14 nA | -3.03 nA |
+| step_overshoot, the project's row (step) | extracted | at most 10 % of the step | 0.0189 % | 0.0226 % | 0.0016 % |
+| loop_stability (loop; main loop at -6, 0, +6 uA, regulator at codes -5, 0, +60) | core schematic, the rest extracted | at least 45 degrees | 64.42 | 64.63 | 63.55 |
+| cascode_tracking, the project's row (loop, codes -5, 0, +60) | core schematic, the rest extracted | at most 5 mV | 1.17 mV | 1.32 mV | 2.13 mV |
+| model_agreement (model) | model against extracted core | at most 3 % of AVDD | 0.395 % | 0.592 % | 0.287 % |
+| model_centre, the project's row (model) | model of extracted core | -100 to +100 nA | 1.85 nA | 9.14 nA | -3.03 nA |
 | logic_bench (logic), failures | RTL and model | 0 | 0 | - | - |
 | logic_reset (logic), unknown outputs | RTL | 0 | 0 | - | - |
 | flow_setup (flow), worst of slow and fast, 5 % derate | routed gates | at least 0 ns | 8.780 ns | - | - |
 | flow_hold (flow), worst of slow and fast, 5 % derate | routed gates | at least 0 ns | 0.129 ns | - | - |
 | flow_routing (flow), violations | routed gates | 0 | 0 | - | - |
 
-The neuron's slope resistors are rppd in legs with a 3-bit slope trim (TRIM2 to TRIM0), and the replica divider is split by a matched rppd gap, so that M3 and M4 stay in saturation at fast and the knees no longer move in (design notes, Transfer over the corners). At the untrimmed code the transfer error is 2.67 % at typ and 6.98 and 6.61 % at slow and fast, against 4.55 % at typ and about 14 and 17 % at slow and fast before. The trim bench (`benches/trim.py`) sweeps the extracted core's DC transfer at all eight codes in one ngspice run, about 18 s a corner, and the channel's transfer bench at each corner's best code gave 2.507, 3.410 and 3.711 % (`make trim_channel` on commit 2d588f3). The datasheet gives the code to set for each process corner (Slope trim). The transfer bench also prints VB's distance from AVDD/2 (vb_error_pct): 0.58 % at typ, 7.05 % at slow and 6.30 % at fast, which misses the architecture's 1 % away from typ and is listed in `signoff/pending` as transfer:vb_centre.
+The neuron's slope resistors are rppd in legs with a 3-bit slope trim (TRIM2 to TRIM0), and the replica divider is split by a matched rppd gap, so that M3 and M4 stay in saturation at fast and the knees no longer move in (design notes, Transfer over the corners). At the untrimmed code the transfer error is 2.67 % at typ and 7.02 and 6.61 % at slow and fast, against 4.55 % at typ and about 14 and 17 % at slow and fast before. The trim bench (`benches/trim.py`) sweeps the extracted core's DC transfer at all eight codes in one ngspice run, about 18 s a corner, and the channel's transfer bench at each corner's best code gave 2.507, 3.410 and 3.711 % (`make trim_channel` on commit 2d588f3). The datasheet gives the code to set for each process corner (Slope trim). The transfer bench also prints VB's distance from AVDD/2 (vb_error_pct): 0.58 % at typ, 7.05 % at slow and 6.30 % at fast, which misses the architecture's 1 % away from typ and is listed in `signoff/pending` as transfer:vb_centre.
 
 The wake bench runs on to 48 clocks after READY and prints how far VOUT moves over the last 2 us (at most 0.0004 % of VOUT in that run), and it prints no settle figure where VOUT moves by more than 0.01 %. Its slowest run took 16,861 Newton iterations (newton_iterations, printed and not judged). The transistor wake deck is kept as `make wake_transistors`; its nine runs and the mixed ones are compared in the design notes (Mixed and transistor wake runs side by side), where the mixed run read VOUT at READY up to 0.089 % of final closer and one bias line (VBNC, slow, code -60) 7 clocks earlier on commit ab10912, which is listed in `signoff/pending` as wake:mixed_agreement. `make wake_transistors` was not run again for this design.
 
@@ -62,20 +62,27 @@ The planted faults were all caught in that run:
 
 | Fault | What it plants | Caught by |
 |---|---|---|
-| neuron_m4_as_m3 | M4's fingers drawn at M3's count and W/L in `layout/core.py` | transfer_error, 86.41 % |
+| neuron_m4_as_m3 | M4's fingers drawn at M3's count and W/L in `layout/core.py` | transfer_error, 86.40 % |
 | neuron_m4_as_m3_model | the same patch | model_centre, 3,634 to 26,185 nA |
-| synapse_cascode_on_vbn | a synapse cascode gate on VBN | synapse_error, up to 623.5 nA |
+| synapse_cascode_on_vbn | the cascode gates of the group of eight drawn on VBN in `layout/synapse.py` | synapse_error, 177.5 to 334.5 nA |
 | sequencer_ready_at_127 | READY at the 127th edge in `rtl/sequencer.sv` | logic_bench, 38 failures |
 | sequencer_ready_at_127_control | the same patch, with the gate netlist rebuilt by `make -B sequencer` | control_ready, 127 clocks |
 | core_m5_finger_as_m3 | one M5 finger drawn as M3 in `layout/core.py` | lvs of `signoff/core.toml` |
+| synapse_sink_in_wrong_group | one sink of the group of eight drawn into the group of four in `layout/synapse.py` | lvs of `signoff/synapse.toml` (ND2 and ND3 unmatched) |
+| bias_copy_on_master_drain | the copy XMNP's drain drawn on the master's NMID in `layout/bias.py` | lvs of `signoff/bias.toml` (46 nets against 47) |
+| power_gate_header_on_pdb | the gate of one VDDL header device drawn on PDB in `layout/power_gate.py` | lvs of `signoff/power_gate.toml` (7 PMOS against 6) |
 
 Each block's shortest bench was also run at the eight crossings of process, supply, temperature and passives, outside CI (`make crossings` and `make crossings_trimmed` on commit f9718ba, doc/crossings.rst). Every row that binds at every corner held at every crossing, both at the untrimmed code and at the code that the datasheet sets for each process. The transfer error at the untrimmed code was at most 4.36 % (ff, -40 C, 1.32 V), and VOUT was within 0.026 % of final at READY at every crossing.
 
 The model also runs outside CI (doc/model_runs.rst). Over the 121 net codes its transfer error against the logistic is 2.97 %, 6.24 % and 6.40 % at typ, slow and fast at the untrimmed code (`make model_codes` on commit 2d588f3), against 4.62, 13.74 and 16.11 % before the slope trim. Over 200 instances whose centres spread with the typ centre sigma the error had a mean of 4.822 % and a worst of 4.833 % (`make model_spread` on commit eeafa86, before the slope trim); `make model_spread` was not run again for this design.
 
-CI time: that run took 1952 s (32.5 minutes) on 8 cores, against the aim of 20 minutes, of which the spec group of signoff took 947 s and the planted faults 970 s. The wake runs took 105 to 135 s each, the transfer runs 248 to 265 s, the synapse runs 299 to 331 s and the control runs 308 to 348 s. The faults group reruns each fault's row at its corners one after another, so the control fault's three runs set it. The miss is listed in `signoff/pending` (ci:time); the clean-clone CI of commit c8583f8, before the slope trim, took 1662 s.
+CI time: that run took 2385 s (39.8 minutes) on 8 cores, against the aim of 20 minutes and the specification's 30, of which the spec group of the channel took 1130 s and its planted faults 1186 s. The four extracted blocks slowed the longest runs: transfer 345 to 350 s, synapse 375 to 386 s, control 373 to 388 s, and the powerdown bench at slow 490 s, where its operating point now converges only by ngspice's transient fallback. The faults group reruns each fault's row at its corners partly one after another, so the control and synapse faults set it. The miss is listed in `signoff/pending` (ci:time); the clean-clone CI of commit 3ba7cbb, with only the core drawn, took 1952 s.
 
-### Drawn core
+### Drawn blocks
+
+Every analog block is drawn by a short script in `layout/` from the kit's SG13_dev PCells: `layout/core.py`, `layout/synapse.py`, `layout/bias.py` and `layout/power_gate.py`. What the scripts share for reaching the kit (a PCell placed with its pins, a gate contact, a tie, a via stack, the rows with their channels and trunks, a resistor column, a MIM) is in `layout/kit.py`. Each block is signed off alone in a configuration of its own, and every channel row of `signoff/anisig.toml` simulates the four extractions. The figures below come from the same CI run.
+
+#### Core
 
 The core is drawn by `layout/core.py` from the kit's SG13_dev PCells and signed off alone in `signoff/core.toml`, whose rows run the core bench (`benches/core.sp`) on the extracted core, with the bias and power gate cells from their schematics, 6 uA drawn from or fed into SUM and VOUT loaded by a 200 fF cap_cmim. The figures come from the same CI run.
 
@@ -93,6 +100,24 @@ The bounding box is 140.36 um by 106.78 um, so core.area_um2 is 14,988 (35,376 b
 
 The picture is written by `doc/datasheet_plots.py` from the GDS (`make datasheet`), through `layout/plot.py`. From the bottom, the rows hold the M4/M6 pair in two mirrored rows of two 30 um fingers, the buffer's minimum-current sink, its lower mirror with the output cascodes, and its PMOS followers with the NMOS follower, the class-AB replica, the lower cascode and the minimum-current sources. The next row holds the neuron's NMOS knee, gate switches and pulls and the buffer's small devices, with the six trim switches and the rail switch at its right end. The slope column stands on that row at the right edge: the divider's gap, then each upper slope segment beside its lower twin with the switched segments over their switches, and a dummy. Left of the column are the upper mirror over three rows, with the replica, the neuron's PMOS devices, the trim inverters and the input pair at the rows' ends, and the two M3/M5 rows. Every matched pair is interleaved finger by finger (M3 with M5, M4 with M6, each diode line of a mirror with its output line), with a dummy at each end of every M3/M5 and M4/M6 row. Each net's Metal4 trunk stands near its devices, and the MIM capacitor lies over the trunks. The finger counts and sizes of M3 to M6 are the table `MATCHED` at the top of `layout/core.py`, the neuron's other sizes the table `NEURON`, and the inner nets that the transfer bench probes are labelled in the top cell.
 
+#### Synapse, bias and power gate
+
+Each configuration runs one bench on its extracted block alone, with the other blocks that the bench needs on their schematics: `benches/synapse_cell.sp` holds two synapses at codes +15 and -15 with SUM held at 0.45 AVDD through 1 kOhm, `benches/bias.sp` loads VBN and VBNC with ten copies of the synapse's NMOS unit and cascode, and `benches/power_gate.sp` holds PD high and reads the supply current.
+
+| Configuration | drc | lvs | Area | Row | Limit | typ | slow | fast | Planted layout fault, caught by lvs |
+|---|---|---|---|---|---|---|---|---|---|
+| `signoff/synapse.toml` | no violation | 142 devices and 14 ports match | 6,429 um2 (122.08 by 52.66 um) | full_scale_error (synapse_cell), the larger error at codes +15 and -15 against 1.5 uA | at most 50 nA | 4.25 nA | 2.01 nA | 3.73 nA | synapse_sink_in_wrong_group |
+| `signoff/bias.toml` | no violation | 94 devices and 12 ports match | 9,814 um2 (152.12 by 64.51 um) | vbn_copy_error (bias), ten synapse units on VBN and VBNC against 1 uA | at most 8.3 nA | 2.974 nA | 0.352 nA | 1.931 nA | bias_copy_on_master_drain |
+| `signoff/power_gate.toml` | no violation | 14 devices and 7 ports match | 531 um2 (21.51 by 24.70 um) | power_gate_leakage (leakage), AVDD current with PD high | at most 103 nA | - | - | 14.92 nA | power_gate_header_on_pdb |
+
+The synapse's units are interleaved by group (1, 2, 4 and 8 units of each sign) in five rows of three sinks and three rows of five sources, each table point-symmetric about the group of one, so every group's centroid is the array's centre, with a unit-size dummy at each end of every row and each unit's cascode beside it. The decode logic has its own row on VDDL. The bias interleaves its NMOS and PMOS masters with their copies between dummies, draws its ten-unit replicas as the synapse's units are drawn, and stands its rhigh resistors as matched pairs between dummies with the VREFS string between two more. The power gate is two rows under its 20 by 20 um MIM. The extractions add 1,053 fF of wiring to the synapse, 888 fF to the bias and 31 fF to the power gate. The limits and their reasons are in each configuration's about text, and the floor plans and every drawing failure in the design notes (Drawn blocks). Together the drawn blocks take 51,048 um2, and `doc/area_estimate.py` puts the macro at about 63,178 um2 with the sequencer and the wiring between the blocks, over the 0.05 mm2 planned for it; the miss is listed in `signoff/pending` as macro:area.
+
+![Synapse layout](doc/synapse_layout.png)
+
+![Bias layout](doc/bias_layout.png)
+
+![Power gate layout](doc/power_gate_layout.png)
+
 Rows that are not met are listed with their reasons in `signoff/pending`.
 
 ### Checks not written
@@ -103,13 +128,13 @@ The specification asks for a script of the project's own that measures two of th
 
 The project needs the IHP SG13G2 PDK under `PDK_ROOT` (default `/opt/pdk`), ngspice with the PDK's OSDI models and its d_cosim code model for Icarus, OpenVAF, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME` (default `/opt/orfs/flow`), Python 3 and `signoff`, the sign-off command. `signoff` is a tool that the project needs but does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
-Set up the Python packages, build the gate-level sequencer, compile the model (`make model`, into `build/model/anisig.osdi`) and draw the core:
+Set up the Python packages, build the gate-level sequencer, compile the model (`make model`, into `build/model/anisig.osdi`) and draw the blocks:
 
 ```
 python3 -m pip install -r requirements.txt && make all
 ```
 
-Draw the core (`make layout`, part of `make all`), which writes `build/layout/core.gds`. While you change the drawing, `signoff extract signoff/core.toml` checks the match and writes `build/extracted/core.spice` in seconds.
+Draw the blocks (`make layout`, part of `make all`), which writes `build/layout/BLOCK.gds` for the core, the synapse, the bias and the power gate. While you change a drawing, `signoff extract signoff/BLOCK.toml` checks the match and writes `build/extracted/BLOCK.spice` in seconds.
 
 Run the sign-off of every configuration in `signoff/` (the main job):
 
@@ -153,8 +178,8 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the gate-level sequencer and the top's gates on transistors; `trim_drive.spice` drives TRIM2 to TRIM0 from each deck's trim parameter; `trim.py` is the trim command bench, `trim_channel.py` runs the channel's transfer bench at each corner's best code, and `trim_corners.toml` with `trim_table.py` make the datasheet's code table |
 | rtl/, tb/ | the sequencer in SystemVerilog, its Icarus testbenches, the reset test, the top's clock and output gates for the logic bench, and the gate-level sequencer and clock gate for the wake bench (`anisig_wake.sv`, with its test `anisig_wake_tb.sv`) |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer; `run_flow.py`, `sta_corner.tcl` and `orfs/`, the stock ORFS flow with its settings and constraints |
-| signoff/ | the configurations (whole channel, drawn core), the locked limits and the pending list |
-| layout/ | `core.py`, the drawn core from the kit's PCells, and `plot.py`, which draws a layout's picture |
+| signoff/ | the configurations (whole channel, and the drawn core, synapse, bias and power gate each alone), the locked limits and the pending list |
+| layout/ | `core.py`, `synapse.py`, `bias.py` and `power_gate.py`, the drawn blocks from the kit's PCells, `kit.py`, what they share for reaching the kit, and `plot.py`, which draws a layout's picture |
 | doc/ | datasheet, design review, design notes, model runs, crossings; the plots and layout pictures, written by `datasheet_plots.py`; `area_estimate.py`, the macro's area estimate |
-| tests/ | pytest cases, planted faults (two in circuits, one in the layout, one in the logic) |
+| tests/ | pytest cases, planted faults (six in the layout scripts, one in the logic) |
 | model/ | `anisig.va`, the core's Verilog-A model; `fit.py`, its fit; `runs.py`, the model runs outside CI |
