@@ -170,7 +170,7 @@ class Block:
                 width = max(width, row.left_width)
             if self.column and index > self.foot:
                 if row.right:
-                    raise RuntimeError("a row beside the slope column has a right half")
+                    raise RuntimeError("a row beside the resistor column has a right half")
                 width = max(width, row.left_width + SIDE_GAP + column_width)
         self.width = width
         self.column_left = width - column_width

@@ -178,7 +178,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the gate-level sequencer and the top's gates on transistors; `trim_drive.spice` drives TRIM2 to TRIM0 from each deck's trim parameter; `trim.py` is the trim command bench, `trim_channel.py` runs the channel's transfer bench at each corner's best code, and `trim_corners.toml` with `trim_table.py` make the datasheet's code table |
 | rtl/, tb/ | the sequencer in SystemVerilog, its Icarus testbenches, the reset test, the top's clock and output gates for the logic bench, and the gate-level sequencer and clock gate for the wake bench (`anisig_wake.sv`, with its test `anisig_wake_tb.sv`) |
 | flow/ | Yosys script and the gate-level SPICE writer for the sequencer; `run_flow.py`, `sta_corner.tcl` and `orfs/`, the stock ORFS flow with its settings and constraints |
-| signoff/ | the configurations (whole channel, and the drawn core, synapse, bias and power gate each alone), the locked limits and the pending list |
+| signoff/ | the configurations (whole channel, and the drawn core, synapse, bias and power gate each alone), `include/blocks.toml` with the kind, kit and corners that the four block configurations share, the locked limits and the pending list |
 | layout/ | `core.py`, `synapse.py`, `bias.py` and `power_gate.py`, the drawn blocks from the kit's PCells, `kit.py`, what they share for reaching the kit, and `plot.py`, which draws a layout's picture |
 | doc/ | datasheet, design review, design notes, model runs, crossings; the plots and layout pictures, written by `datasheet_plots.py`; `area_estimate.py`, the macro's area estimate |
 | tests/ | pytest cases, planted faults (six in the layout scripts, one in the logic) |
