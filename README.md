@@ -13,7 +13,7 @@ PD ─► power_gate ─► PDI/PDB, gated VDDL       CLK RST_N ─► sequencer
 
 The whole channel is on transistors, every analog block (the core, the synapse, the bias and the power gate) is drawn and simulated from its extraction, the core has a Verilog-A model fitted at each corner, and the sequencer has its own bench and goes through the PDK's stock OpenROAD flow. The datasheet (doc/datasheet.rst) gives the macro's pins, conditions, characteristics and integration notes.
 
-Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit d457549, 2026-12-26), in which `signoff run` ended SIGNOFF PASS on each of `signoff/anisig.toml`, `signoff/core.toml`, `signoff/synapse.toml`, `signoff/bias.toml` and `signoff/power_gate.toml`. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. Every row runs at the untrimmed slope code (TRIM = 011) except trim_best, whose bench sweeps all eight codes. In the column "blocks", extracted means that the row's bench simulated the extractions of the drawn core, of each of the four synapses, of the bias and of the power gate, with the sequencer and the top's gates from their gate netlists. The locked about text of synapse_error still says "on the schematic", and signoff prints it so, but the row ran on the extractions. The wake bench runs the sequencer's gate netlist and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the gate-level sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops, with the other blocks extracted. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners.
+Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit d457549, 2026-12-26), in which `signoff run` ended SIGNOFF PASS on each of `signoff/anisig.toml`, `signoff/core.toml`, `signoff/synapse.toml`, `signoff/bias.toml` and `signoff/power_gate.toml`. The clean-clone CI of commit 8628cbf (2026-12-26), whose benches, decks and layouts are the same, ended SIGNOFF PASS on the same five configurations and gave the same figure, to the digits printed here, in every row of this table. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. Every row runs at the untrimmed slope code (TRIM = 011) except trim_best, whose bench sweeps all eight codes. In the column "blocks", extracted means that the row's bench simulated the extractions of the drawn core, of each of the four synapses, of the bias and of the power gate, with the sequencer and the top's gates from their gate netlists. The locked about text of synapse_error still says "on the schematic", and signoff prints it so, but the row ran on the extractions. The wake bench runs the sequencer's gate netlist and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the gate-level sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops, with the other blocks extracted. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners.
 
 | Row (bench) | blocks | Limit | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Each block's shortest bench was also run at the eight crossings of process, supp
 
 The model also runs outside CI (doc/model_runs.rst). Over the 121 net codes its transfer error against the logistic is 2.97 %, 6.24 % and 6.40 % at typ, slow and fast at the untrimmed code (`make model_codes` on commit 2d588f3), against 4.62, 13.74 and 16.11 % before the slope trim. Over 200 instances whose centres spread with the typ centre sigma the error had a mean of 4.822 % and a worst of 4.833 % (`make model_spread` on commit eeafa86, before the slope trim); `make model_spread` was not run again for this design.
 
-CI time: that run took 2385 s (39.8 minutes) on 8 cores, against the aim of 20 minutes and the specification's 30, of which the spec group of the channel took 1130 s and its planted faults 1186 s. The four extracted blocks slowed the longest runs: transfer 345 to 350 s, synapse 375 to 386 s, control 373 to 388 s, and the powerdown bench at slow 490 s, where its operating point now converges only by ngspice's transient fallback. The faults group reruns each fault's row at its corners partly one after another, so the control and synapse faults set it. The miss is listed in `signoff/pending` (ci:time); the clean-clone CI of commit 3ba7cbb, with only the core drawn, took 1952 s.
+CI time: that run took 2385 s (39.8 minutes) on 8 cores, against the aim of 20 minutes and the specification's 30, of which the spec group of the channel took 1130 s and its planted faults 1186 s; the CI of commit 8628cbf took 1670 s (27.8 minutes), of which 799 s and 809 s, with its longest run 392 s (powerdown at slow), so one run's time spreads by at least 40 % on this machine. In the d457549 run the four extracted blocks had slowed the longest runs to: transfer 345 to 350 s, synapse 375 to 386 s, control 373 to 388 s, and the powerdown bench at slow 490 s, where its operating point now converges only by ngspice's transient fallback. The faults group reruns each fault's row at its corners partly one after another, so the control and synapse faults set it. The miss is listed in `signoff/pending` (ci:time); the clean-clone CI of commit 3ba7cbb, with only the core drawn, took 1952 s.
 
 ### Drawn blocks
 
