@@ -1123,7 +1123,7 @@ The synapse is drawn by ``layout/synapse.py`` from the kit's PCells through ``la
 The notes below come from drawing it with ``make layout`` and ``signoff run signoff/synapse.toml --only drc,lvs`` in the worktree before commit e9c6225, and then before commit dec44f6.
 
 Gate and pad stubs of short devices
-   The first script put the decode's NMOS (0.3 um wide) and PMOS (0.5 um) in one row whose height was 0.5 um, and drc reported M2.b twice (0.21 um) in the decode row. A 0.3 um device's pad via sits 0.2 um below the row's first pad track, so the kit runs its Metal2 stub down from the track by 0.72 um (M2.d), and the stub of a gate on the top gate track runs up by as much. The two ended 0.12 um apart. A least height of 0.6 um for the row gave 46 M2.b notches instead, because the 0.5 um devices' pad vias then sat 0.1 um under the track. ``Block.row`` in the kit now takes a least height, and the decode row is given 1 um, the height of a switch, so every pad via is either on the first track or at least 0.5 um below it. The core's GDS is unchanged (pya.LayoutDiff against a copy made before the change).
+   The first script put the decode's NMOS (0.3 um wide) and PMOS (0.5 um) in one row whose height was 0.5 um, and drc reported M2.b twice (0.21 um) in the decode row. A 0.3 um device's pad via sits 0.2 um below the row's first pad track, so the kit runs its Metal2 stub down from the track by 0.72 um (M2.d), and the stub of a gate on the top gate track runs up by as much. The two ended 0.12 um apart. A least height of 0.6 um for the row gave 46 M2.b notches instead, because the 0.5 um devices' pad vias then sat 0.1 um under the track. The decode row was first given a least height of 1 um, the height of a switch, through ``Block.row``, so every pad via is either on the first track or at least 0.5 um below it. The rule then stood in the caller while the kit's docstring asked every script to remember it, so the kit's ``Block.place`` now applies it itself: a row under 1 um whose devices differ in width is 1 um high, and ``Block.row`` takes no height. Of the four blocks only the synapse's decode row meets that condition, and the core, synapse, bias and power gate GDS from ``make layout`` are identical to those built before the move (pya.LayoutDiff, in the commit that made it).
 
 Decode tracks
    With the decode's NMOS in the left half and its PMOS in the right half of one row, every gate and output net ran across both halves, and the row needed 15 gate tracks and 18 pad tracks, about 17 um of height in a block of 118.14 by 61.06 um (7,214 um2, commit e9c6225). Each bit's NMOS now stands beside its PMOS, and the order is mirrored from bit to bit, so a bit's nets stay within about 30 um and share tracks with the other bits' nets. The row needs 6 gate and 9 pad tracks. It is 121.5 um wide, which sets the block's width, and the block is 122.08 by 52.66 um.

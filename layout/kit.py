@@ -38,8 +38,8 @@ class Device:
 
 
 class Row:
-    def __init__(self, left, right, height=0.0):
-        self.left, self.right, self.least_height = left, right, height
+    def __init__(self, left, right):
+        self.left, self.right = left, right
         self.items = []
         self.groups = []
 
@@ -130,12 +130,9 @@ class Block:
 
     # floorplan
 
-    def row(self, left, right=(), height=0.0):
-        """A row: its left half from the left edge, its right half against the right edge.
-
-        Give a row of devices narrower than 0.6 um a height of 1 um where their widths differ: a
-        narrower device's pad stub otherwise reaches down to its gate stub or leaves a notch (M2.b)."""
-        self.rows.append(Row(list(left), list(right), height))
+    def row(self, left, right=()):
+        """A row: its left half from the left edge, its right half against the right edge."""
+        self.rows.append(Row(list(left), list(right)))
         return len(self.rows) - 1
 
     def stand(self, foot, resistors):
@@ -152,7 +149,13 @@ class Block:
             row.right_items = self._with_taps(row.right)
             row.left_width = self._line_up(row.left_items, 0.0)
             row.right_width = self._line_up(row.right_items, 0.0)
-            row.height = max([row.least_height] + [self._top(device) for device in row.left + row.right])
+            tops = [self._top(device) for device in row.left + row.right]
+            row.height = max(tops)
+
+            # In a row under 1 um whose devices differ in width, a lower device's pad stub reaches
+            # down to its gate stub or leaves a notch (M2.b), so such a row is 1 um high.
+            if row.height < 1.0 and len(set(tops)) > 1:
+                row.height = 1.0
 
         # line up the column, its segments' SalBlocks 0.42 um apart
         x = 0.0

@@ -130,8 +130,8 @@ def decode(synapse):
 def floorplan(synapse):
     sink_rows(synapse)
 
-    # The decode row mixes 0.3 and 0.5 um devices, so it is given the 1 um height of a switch.
-    synapse.row(decode(synapse), height=1.0)
+    # The decode row mixes 0.3 and 0.5 um devices, so the kit gives it 1 um of height.
+    synapse.row(decode(synapse))
 
     source_rows(synapse)
 
