@@ -23,7 +23,7 @@ RRST DRST RST_N 1k
 XPOWER PD PDI PDB VDDL PDL AVDD AVSS power_gate
 XSEQUENCER GCLK RST_N PDL CLAMPL READYL VDDL AVSS sequencer
 XCLKGATE GCLK CLK PDI READYL AVDD AVSS sg13g2_or3_1
-XOUTPUTS CLAMPL READYL PDL PDB CLAMP READY AVDD AVSS always_on
+XOUTPUTS CLAMPL READYL PDL CLAMP READY AVDD AVSS always_on
 
 * wire loads of the macro and the channel
 XWGCLK GCLK AVSS cparasitic c=40f

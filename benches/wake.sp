@@ -42,7 +42,7 @@ XCHANNEL IREF PD CLAMP TRIM2 TRIM1 TRIM0 X0 X1 X2 X3
 + W0_4 W0_3 W0_2 W0_1 W0_0 W1_4 W1_3 W1_2 W1_1 W1_0
 + W2_4 W2_3 W2_2 W2_1 W2_0 W3_4 W3_3 W3_2 W3_1 W3_0
 + VOUT PDI PDB VDDL PDL AVDD AVSS channel
-XOUTPUTS CLAMPL READYL PDL PDB CLAMP READY AVDD AVSS always_on
+XOUTPUTS CLAMPL READYL PDL CLAMP READY AVDD AVSS always_on
 XWCLAMP CLAMP AVSS cparasitic c=30f
 
 * gate-level sequencer and clock gate

@@ -2,10 +2,11 @@
 .include channel.spice
 
 * always-on output gates
-* CLAMP is held by PDL, not PDI: PDL stays high until VDDL is up, while CLAMPL is still low.
-.subckt always_on CLAMPL READYL PDL PDB CLAMP READY AVDD AVSS
+* Both outputs are held by PDL, not by PD's buffer: PDL stays high until VDDL is up and the
+* sequencer is in reset, while CLAMPL and READYL still pass whatever the logic does on VDDL's ramp.
+.subckt always_on CLAMPL READYL PDL CLAMP READY AVDD AVSS
 XCLAMPGATE CLAMP CLAMPL PDL AVDD AVSS sg13g2_or2_1
-XREADYGATE READY READYL PDB AVDD AVSS sg13g2_and2_1
+XREADYGATE READY PDL READYL AVDD AVSS sg13g2_nor2b_1
 .ends always_on
 
 .subckt anisig AVDD AVSS IREF X0 X1 X2 X3
@@ -23,5 +24,5 @@ XSEQUENCER GCLK RST_N PDL CLAMPL READYL VDDL AVSS sequencer
 XCLKGATE GCLK CLK PDI READYL AVDD AVSS sg13g2_or3_1
 
 * always-on outputs
-XOUTPUTS CLAMPL READYL PDL PDB CLAMP READY AVDD AVSS always_on
+XOUTPUTS CLAMPL READYL PDL CLAMP READY AVDD AVSS always_on
 .ends anisig

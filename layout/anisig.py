@@ -420,13 +420,13 @@ SUM_SHIFT = 0.4
 FIELD = ["AVSS", "AVDD", "VREFS", "VBA", "PDI", "PDB", "CLAMP", "VDDL", "VBN", "VBNC", "VBP", "VBPC"]
 
 # pins that lie under another pin's stub take their stub beside them
-JOGS = {("sg13g2_or2_1", "A"): -0.6}
+JOGS = {("sg13g2_or2_1", "A"): -0.6, ("sg13g2_nor2b_1", "A"): -0.6}
 
 # the top's gates as cells/anisig.spice has them: kit cell and pin nets
 GATES = [
     ("xclkgate", "sg13g2_or3_1", {"X": "GCLK", "A": "CLK", "B": "PDI", "C": "READYL"}),
     ("xclampgate", "sg13g2_or2_1", {"X": "CLAMP", "A": "CLAMPL", "B": "PDL"}),
-    ("xreadygate", "sg13g2_and2_1", {"X": "READY", "A": "READYL", "B": "PDB"}),
+    ("xreadygate", "sg13g2_nor2b_1", {"Y": "READY", "A": "PDL", "B_N": "READYL"}),
 ]
 
 
@@ -568,13 +568,13 @@ def route(macro):
     clock, clamp, ready = gates["xclkgate"], gates["xclampgate"], gates["xreadygate"]
     macro.join("GCLK", clock, "X", logic, "CLK", cell=top)
     macro.join("READYL", logic, "READY", clock, "C", cell=top)
-    macro.join("READYL", logic, "READY", ready, "A", cell=top)
+    macro.join("READYL", logic, "READY", ready, "B_N", cell=top)
     macro.join("CLAMPL", logic, "CLAMP", clamp, "A", cell=top)
     macro.join("PDL", gate, "PDL", logic, "PDL", cell=top)
     macro.join("PDL", gate, "PDL", clamp, "B", cell=top)
+    macro.join("PDL", gate, "PDL", ready, "A", cell=top)
     for port, name in (("X", "CLAMP"), ("B", "PDI")):
         macro.to_spine(name, clamp if name == "CLAMP" else clock, port, cell=top)
-    macro.to_spine("PDB", ready, "B", cell=top)
     for port, trunk in logic.trunks.items():
         net = port.split("@")[0]
         if net in ("VDDL", "AVSS"):
@@ -584,7 +584,7 @@ def route(macro):
 
     # the logic's pins on the bottom edge
     macro.bottom_pin(top, "CLK", clock, "A")
-    macro.bottom_pin(top, "READY", ready, "X")
+    macro.bottom_pin(top, "READY", ready, "Y")
     macro.bottom_pin(top, "RST_N", logic, "RST_N")
 
     # supplies on the bottom edge

@@ -25,7 +25,7 @@ module anisig_logic (
       .READY(READYL)
   );
 
-  // always-on outputs, forced by PD
+  // always-on outputs, held by PDL (PD here)
   assign CLAMP = CLAMPL | PD;
   assign READY = READYL & ~PD;
 
