@@ -51,7 +51,7 @@ Operation
 
 The net code n sets the net current into the neuron. A positive weight steers NMOS unit sinks onto the summing node and a negative one steers PMOS unit sources, so a positive code raises VOUT. VOUT is a DC level. Sample it with the 200 fF capacitor once READY is high, and change the inputs only while you are not sampling. VOUT follows a code change within a few microseconds (the model's pole, tau, is 0.31 to 0.42 us over the corners in the model bench of CI 3ba7cbb).
 
-While PD is high, the bias, buffer, neuron and logic supply are off, IREF is pulled to AVSS, VOUT is clamped to AVSS and READY is low. After PD falls, the sequencer counts rising CLK edges, releases the clamp at the 64th and raises READY at the 128th, by which time VOUT is within 1 % of its final value.
+While PD is high, the bias, buffer, neuron and logic supply are off, IREF is pulled to AVSS, VOUT is clamped to AVSS and READY is low. After PD falls, the sequencer counts rising CLK edges, releases the clamp at the 64th and raises READY at the 128th, by which time VOUT is within 1 % of its final value. READY stays low from PD's fall until then, also while the logic supply comes up.
 
 .. image:: wake.png
    :alt: PD, READY and VOUT through one wake-up at typ, codes +60, 0 and -60
@@ -297,15 +297,16 @@ CLK, READY, RST_N                             bottom  Metal4
 AVDD, AVSS                                    bottom  TopMetal1, 1.64 um wide
 ============================================  ======  =================================================
 
-The abstract, ``build/layout/anisig.lef`` from ``make layout``, gives the macro's size, every pin's shapes and an obstruction over every other shape of Metal1 to TopMetal1. The macro is signed off in ``signoff/anisig_macro.toml``: no DRC violation, LVS matched against the macro's netlist (1,379 devices and 35 ports), the abstract checked against the layout, and the transfer on the macro's extraction at typ:
+The abstract, ``build/layout/anisig.lef`` from ``make layout``, gives the macro's size, every pin's shapes and an obstruction over every other shape of Metal1 to TopMetal1. The macro is signed off in ``signoff/anisig_macro.toml``: no DRC violation, LVS matched against the macro's netlist (1,379 devices and 35 ports), the abstract checked against the layout, the transfer on the macro's extraction at typ, and READY's highest level from PD's fall to the clamp's release (ready_held_low), with the power gate, the sequencer and the top's gates on transistors, READY unloaded and code -60:
 
-=========================  ==============  ===================================
-Row (macro extracted)      Limit           typ
-=========================  ==============  ===================================
-macro_transfer             at most 8 %     2.567 % (codes -60, 0 and +60)
-=========================  ==============  ===================================
+=========================  ==============  ===========================================================
+Row (macro extracted)      Limit           Result
+=========================  ==============  ===========================================================
+macro_transfer             at most 8 %     2.567 % at typ (codes -60, 0 and +60)
+ready_held_low             at most 100 mV  0.468 / 0.841 / 0.355 mV at typ / slow / fast
+=========================  ==============  ===========================================================
 
-The figures of this section come from the clean-clone CI runs of commits 3d92f70 and e7a05c5, which gave the same ones (design notes, Drawn macro).
+The figures of this section come from the clean-clone CI runs of commits 3d92f70 and e7a05c5, which gave the same ones, and ready_held_low from ``signoff sim`` on commit c8187c6 (design notes, Drawn macro).
 
 .. image:: anisig_layout.png
    :alt: Layout of the macro

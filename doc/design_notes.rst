@@ -814,7 +814,7 @@ Part                                                            Simulated as
 ==============================================================  ===================================================
 the drawn channel's extraction (bias, synapses, core, wiring)   the kit's transistors, ``cells/channel.spice``
 power gate: PD buffer, VDDL header and capacitor, PDL gate      the kit's transistors, ``cells/channel.spice``
-XCLAMPGATE (sg13g2_or2_1), XREADYGATE (sg13g2_and2_1) on AVDD   the kit's transistors, with CLAMP's 30 fF wire load
+XCLAMPGATE (sg13g2_or2_1), XREADYGATE (sg13g2_nor2b_1) on AVDD  the kit's transistors, with CLAMP's 30 fF wire load
 sequencer (``build/sequencer/sequencer.v``, as routed)          Icarus, on the kit's Verilog cell models
 clock gate (sg13g2_or3_1)                                       Icarus, on the kit's Verilog cell model
 ==============================================================  ===================================================
@@ -1434,7 +1434,7 @@ Probes in the flat channel
    signoff names an inner net of a listed cell as the schematic does only where the deck instantiates that cell itself (``v(xchannel.xcore.vb)`` in the transfer bench became ``v(xchannel.xcore_vb)``). The wake bench reaches the bias lines through its own top, and ``v(xanisig.xchannel.xfront.vbn)`` was not renamed, so the run ended with "no such vector". The wake decks now name the bias lines as the flat extraction does (``xfront_vbn``), and the channel's layout labels them, as it labels the core's probed nets, so that the names hold under a planted fault as well. The wake bench at typ, code -60 then gave READY at 128 clocks, wake_settle 0.0210 % and bias_settled 83.16 clocks (``signoff sim signoff/anisig.toml wake --corner typ --at code=-60``).
 
 Macro configuration
-   ``signoff/anisig_macro.toml`` (kind analog) runs drc and lvs of the macro against ``cells/anisig.spice`` and of the sequencer block alone against its routed netlist, pex, the abstract's check, one row and one planted fault. The row macro_transfer runs ``benches/macro.sp`` on the macro's flat extraction at typ: the sequencer starts in the state that a wake leaves, set on each flop's master latch as in the power bench, and the net code steps through -60, 0 and +60, 3 us each. CLK is held low through 1 kOhm, because after READY the clock gate holds the flops' clock high whatever CLK does, and a running CLK made the run 9 minutes long against about 1 minute (the power bench runs CLK after READY). The fault macro_sum_on_vrefs joins every synapse's SUM trunk to the VREFS spine in ``layout/anisig.py``, and lvs catches it.
+   ``signoff/anisig_macro.toml`` (kind analog) runs drc and lvs of the macro against ``cells/anisig.spice`` and of the sequencer block alone against its routed netlist, pex, the abstract's check, two rows and one planted fault. The row macro_transfer runs ``benches/macro.sp`` on the macro's flat extraction at typ: the sequencer starts in the state that a wake leaves, set on each flop's master latch as in the power bench, and the net code steps through -60, 0 and +60, 3 us each. CLK is held low through 1 kOhm, because after READY the clock gate holds the flops' clock high whatever CLK does, and a running CLK made the run 9 minutes long against about 1 minute (the power bench runs CLK after READY). The fault macro_sum_on_vrefs joins every synapse's SUM trunk to the VREFS spine in ``layout/anisig.py``, and lvs catches it.
 
    ==========================  =====================================================
    Check or row                Result (clean-clone CI of commits 3d92f70, e7a05c5)
@@ -1446,6 +1446,25 @@ Macro configuration
    macro_transfer, typ         2.567 % of AVDD (limit 8), VOUT/AVDD 0.0259, 0.4995 and 0.9719
    macro_sum_on_vrefs          caught by lvs
    ==========================  =====================================================
+
+READY hold bench
+   ``benches/ready_hold.sp`` runs the macro's flat extraction with the power gate, the routed sequencer, the clock gate and the output gates on the kit's transistors, from a DC point in power-down through PD's fall to CLAMP's release at the 64th edge (4.25 us). PD falls through 1 kOhm in the middle of the third CLK low phase, CLK runs at 16 MHz through 1 kOhm from the start, RST_N is high, IREF rises with PD's fall in 100 ns, the net code is -60 and VOUT carries the 200 fF cap_cmim. READY carries nothing but its wiring, because a lighter load passes a faster pulse. The bench prints READY's highest level from PD's fall to CLAMP's release (ready_peak_mv), which the project's row ready_held_low holds to 100 mV at typ, slow and fast, the clock at which CLAMP falls, PDL's delay from PD and READYL's highest level from PDL's fall to CLAMP's release (readyl_open_mv), which is what the logic still passes once READY's gate opens. The deck sets no node shunt and takes trtol=1, for the reasons in the next note. A run took 16 to 18 minutes with four simulations on 8 cores, so the bench's time-out is 60 minutes.
+
+READY high for about 1 ns at the wake
+   On the macro's extraction at slow, READY rose to 1.11 V about 5 ns after PD's fall, for about 1 ns, while the clamp still held VOUT at AVSS, and rose again at the 128th edge. A consumer that acts on READY's first rising edge would sample VOUT at 0 V. VDDL comes up through the header in about 7 ns at slow, and while it ramps the READY flop and the sequencer's output buffer put up to 0.62 V on READYL before the reset, which PDL asserts, reaches the flop. The always-on gate gave READY = READYL AND PDB, and PDB rises 2.7 ns after PD's fall, long before VDDL is up. The gate is now the kit's sg13g2_nor2b_1 with PDL on its A input, so READY = READYL AND NOT PDL, as CLAMP's gate already takes PDL: READY stays low until VDDL has passed PDL's trip point with the sequencer held in reset on the way up. In the first drawing the nor2b's A and Y pins, which lie one above the other, shorted READY to PDL (an lvs mismatch), so A's stub now steps 0.6 um aside on Metal2, as the clamp gate's does.
+
+   ==============================  =================  ==================================
+   Figure                          READYL AND PDB     READYL AND NOT PDL (typ/slow/fast)
+   ==============================  =================  ==================================
+   ready_peak_mv                   1112.8 (slow)      0.468 / 0.841 / 0.355
+   readyl_open_mv                  87.2 (slow)        5.56 / 5.03 / 6.87
+   pdl_delay_ns                    5.43 (slow)        4.30 / 5.68 / 3.56
+   clamp_clock                     64                 64 / 64 / 64
+   ==============================  =================  ==================================
+
+   The first column comes from ``signoff sim signoff/anisig_macro.toml ready_hold --corner slow`` on commit ca7a1f4 with the bench added, and the second from the same command at the three corners on commit c8187c6. PDL now drives one more gate input and falls 0.25 ns later at slow. READYL is down to 5 mV when PDL falls, against 87 mV before, because its pulse ends while PDL still holds.
+
+   The earlier benches did not show the pulse. The wake bench runs the sequencer in Icarus, whose READYL is a clean 0 until the count ends, and the control bench gives every node 5 fF (cshunt), which slows the logic on VDDL's ramp. The pulse also depends on where the unpowered logic's nodes start. With rshunt=1e12 ohm the DC point in power-down converges with every node of the logic at 0 V, and a copy of the slow run above with that option gave 1.48 mV before the change. Without it the DC point at slow fails on the floating nodes and ngspice's transient fallback leaves some of them at up to 0.3 V (READYL at 0.25 V and CLAMPL at 0.29 V at slow). Nothing sets those nodes before VDDL rises, so READY must not depend on them, and the bench takes neither shunt. With the default trtol of 7 the whole run stopped with 'timestep too small' at 0.47 us at slow, and 260 ns copies stopped at a CLK or PD edge at typ and fast; with trtol=1 every run went through.
 
 CI time with the drawn channel and the routed sequencer
    The clean-clone CI of commit 3d92f70 took 4081 s against 1444 to 2385 s for the design with leaf blocks. The powerdown bench at slow took 1317 s through ngspice's transient fallback, the control bench took 769 to 854 s a corner on the routed netlist and stopped at fast (Control bench on the routed netlist at fast), and the synapse cascode fault reran the synapse bench at three corners one after another (1486 s of faults). After KLU in the powerdown deck and a typ-only row for each of the two long faults, the clean-clone CI of commit e7a05c5 took 2962 s: spec group 1847 s, faults 900 s, with the control bench at 732 to 813 s a corner and the control fault's one rerun at 790 s. The synapse and transfer benches took 498 to 515 s and 403 to 435 s, against 272 to 282 s and 228 to 234 s in the CI of commit 8628cbf; the synapse bench simulates the blocks' own extractions as before, so the drawn channel does not explain its longer runs, and their cause was not looked into (one run's time had spread by at least 40 % on this machine before). The miss is listed in ``signoff/pending`` (ci:time).

@@ -222,3 +222,23 @@ With every row of the specification built, the plan of the work beyond it (archi
      - misses the macro's area
      - The synapse's decode and switches and the bias's replica rows and divider column were drawn more compactly (5,583 and 6,509 um2), and the macro is placed in two columns with its wiring over the blocks.
      - anisig.area_um2 of ``signoff/anisig_macro.toml``: 49,210 um2
+
+Findings on the drawn macro
+---------------------------
+
+These cases come from runs of the drawn macro's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 40
+     - At slow READY rose to 1.11 V for 1 ns after PD's fall: its always-on gate took PDB, which opens before VDDL is up.
+     - false READY edge
+     - READY's gate takes PDL, as CLAMP's does.
+     - ready_held_low at typ, slow and fast

@@ -121,7 +121,7 @@ The synapse's units are interleaved by group (1, 2, 4 and 8 units of each sign) 
 
 #### Macro
 
-`layout/anisig.py` assembles the macro from the drawn blocks and the routed sequencer and writes `build/layout/anisig.gds`, `build/layout/channel.gds` (the analog channel alone, which every channel row of `signoff/anisig.toml` simulates from its extraction) and the abstract `build/layout/anisig.lef`. Two columns stand side by side: on the right the bias over synapses 0 to 2, on the left the core, turned so that its pins face the middle, over synapse 3 and a strip with the power gate, the sequencer and the top's clock and output gates. Metal5 ribs from the blocks' Metal4 trunks meet TopMetal1 spines, one a net, over the blocks; SUM has its spine between the columns with AVSS's beside it, and no clock or input line runs beside SUM or VOUT. The inputs X and W leave on the left (synapse 3) and right edges, VOUT, TRIM2 to TRIM0 and PD on the left edge, IREF on the top edge, CLK, READY and RST_N on the bottom edge, and AVDD and AVSS as 1.64 um TopMetal1 pins on the bottom edge. `signoff/anisig_macro.toml` signs the macro off alone: drc, lvs against `cells/anisig.spice`, the abstract's check, the routed sequencer's drc and lvs alone, one row on the macro's extraction and one planted layout fault.
+`layout/anisig.py` assembles the macro from the drawn blocks and the routed sequencer and writes `build/layout/anisig.gds`, `build/layout/channel.gds` (the analog channel alone, which every channel row of `signoff/anisig.toml` simulates from its extraction) and the abstract `build/layout/anisig.lef`. Two columns stand side by side: on the right the bias over synapses 0 to 2, on the left the core, turned so that its pins face the middle, over synapse 3 and a strip with the power gate, the sequencer and the top's clock and output gates. Metal5 ribs from the blocks' Metal4 trunks meet TopMetal1 spines, one a net, over the blocks; SUM has its spine between the columns with AVSS's beside it, and no clock or input line runs beside SUM or VOUT. The inputs X and W leave on the left (synapse 3) and right edges, VOUT, TRIM2 to TRIM0 and PD on the left edge, IREF on the top edge, CLK, READY and RST_N on the bottom edge, and AVDD and AVSS as 1.64 um TopMetal1 pins on the bottom edge. `signoff/anisig_macro.toml` signs the macro off alone: drc, lvs against `cells/anisig.spice`, the abstract's check, the routed sequencer's drc and lvs alone, two rows on the macro's extraction and one planted layout fault. The row ready_held_low runs the wake-up from power-down to the clamp's release with the power gate, the sequencer and the top's gates on transistors and no node shunt, and holds READY low until then; READY's always-on gate takes PDL, as CLAMP's does, so nothing that the logic does while VDDL comes up reaches READY (design notes, READY high for about 1 ns at the wake).
 
 | Check or row (`signoff/anisig_macro.toml`) | Limit | typ |
 |---|---|---|
@@ -132,6 +132,7 @@ The synapse's units are interleaved by group (1, 2, 4 and 8 units of each sign) 
 | anisig.area_um2 | at most 50,000 um2 | 49,210 um2 (215.36 by 228.50 um) |
 | sequencer.area_um2 | | 1,524 um2 (64.80 by 23.52 um, six rows) |
 | macro_transfer, the project's row (macro), codes -60, 0 and +60 on the macro's extraction | at most 8 % of AVDD | 2.567 % |
+| ready_held_low, the project's row (ready_hold), READY's highest level from PD's fall to CLAMP's release at typ, slow and fast, READY unloaded, code -60 | at most 100 mV | 0.468, 0.841 and 0.355 mV at typ, slow and fast (`signoff sim` on commit c8187c6) |
 | macro_sum_on_vrefs, planted layout fault (every synapse's SUM rib on the VREFS spine) | caught | caught by lvs |
 
 ![Macro layout](doc/anisig_layout.png)
@@ -193,7 +194,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the routed sequencer and the top's gates on transistors; `macro.sp` runs the transfer on the whole macro's extraction; `split_loads.spice` holds the estimated wire loads of the synapse and loop benches, which join the blocks themselves; `trim_drive.spice` drives TRIM2 to TRIM0 from each deck's trim parameter; `trim.py` is the trim command bench, `trim_channel.py` runs the channel's transfer bench at each corner's best code, and `trim_corners.toml` with `trim_table.py` make the datasheet's code table |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the routed sequencer and the top's gates on transistors; `macro.sp` runs the transfer on the whole macro's extraction, and `ready_hold.sp` the wake-up to the clamp's release on it with the logic on transistors; `split_loads.spice` holds the estimated wire loads of the synapse and loop benches, which join the blocks themselves; `trim_drive.spice` drives TRIM2 to TRIM0 from each deck's trim parameter; `trim.py` is the trim command bench, `trim_channel.py` runs the channel's transfer bench at each corner's best code, and `trim_corners.toml` with `trim_table.py` make the datasheet's code table |
 | rtl/, tb/ | the sequencer in SystemVerilog, its Icarus testbenches, the reset test, the top's clock and output gates for the logic bench, and the routed sequencer's and clock gate's top for the wake bench (`anisig_wake.sv`, with its test `anisig_wake_tb.sv`) |
 | flow/ | `run_flow.py`, `sta_corner.tcl` and `orfs/`, the stock ORFS flow with its settings, constraints, power grid and pins, which routes the sequencer as a block; `abstract.tcl` and `export_block.py`, which write the block's abstract and GDS; `spice_netlist.py`, which writes the routed netlist's SPICE |
 | signoff/ | the configurations (whole channel; the drawn macro; and the drawn core, synapse, bias and power gate each alone), `include/blocks.toml` with the kind, kit and corners that the macro and block configurations share, the locked limits and the pending list |
