@@ -44,6 +44,7 @@ IREF                     1 uA from a source of at least 1 GOhm and at most 1 pF,
 CLK                      16 MHz (62.5 ns), edges of 1 ns
 Digital inputs           edges of 1 ns through 1 kOhm
 VOUT load                200 fF cap_cmim to AVSS, and no DC load
+READY load               50 fF to AVSS
 =======================  ===========================================================
 
 Operation
@@ -150,7 +151,7 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - exactly 128
      - CI e7a05c5
    * - VOUT error at READY
-     - against its final value, which moves by less than 0.01 % over the last 2 us of the run, codes +60, 0, -60
+     - against its final value, which moves by less than 0.01 % over the last 2 us of the run, codes +60, 0, -60; the sequencer in Icarus, so the figure leaves out the disturbance that the sequencer's own clock edges put on VOUT; with the logic on transistors VOUT at READY is further from final (design notes, Mixed and transistor wake runs side by side)
      - drawn channel, routed sequencer in Icarus
      - 0.021 / 0.019 / 0.017 %
      - at most 1 %
@@ -333,7 +334,7 @@ IREF
    Feed IREF from a 1 uA source whose output resistance is at least 1 GOhm and whose capacitance, with the wiring, is at most 1 pF, because the IREF node must settle within the wake-up (at most 2.5 pF in all). The source should be 0 A while PD is high and may ramp up with PD's fall over 100 ns. IREF is pulled to AVSS inside the macro while PD is high. Every current in the macro is a copy of IREF, so the unit current and the transfer scale with it.
 
 PD and RST_N
-   PD is the normal way into and out of power-down. RST_N clears the sequencer whatever PD does, and the macro's outputs follow the sequencer after it (CLAMP high, READY low). Release RST_N before PD falls, or hold PD high until RST_N has risen. When RST_N rises after PD has fallen, the count starts from RST_N's rise instead. Both orders are checked in the logic bench.
+   PD is the normal way into and out of power-down. RST_N clears the sequencer whatever PD does, and the macro's outputs follow the sequencer after it (CLAMP high, READY low). Release RST_N before PD falls, or hold PD high until RST_N has risen. When RST_N rises after PD has fallen, the count starts from RST_N's rise instead. Both orders are checked in the logic bench. Hold PD high or RST_N low while AVDD ramps up. With PD low through the ramp, VDDL follows AVDD through the open header and PDL gives the sequencer no reset, so with RST_N high the count and READY start in an unknown state.
 
 CLK
    Run CLK whenever you wake the macro. Inside the macro the flops see CLK OR PD OR READY, so no clock runs in power-down or after READY, and PD's fall makes no clock edge. You may stop CLK after READY has risen or keep it running, because the flops see no edges then.

@@ -226,7 +226,7 @@ With every row of the specification built, the plan of the work beyond it (archi
 Findings on the drawn macro
 ---------------------------
 
-These cases come from runs of the drawn macro's extraction.
+These cases come from runs of the drawn macro's extraction with the logic on transistors.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +242,8 @@ These cases come from runs of the drawn macro's extraction.
      - false READY edge
      - READY's gate takes PDL, as CLAMP's does.
      - ready_held_low at typ, slow and fast
+   * - 41
+     - The datasheet's VOUT error at READY came from the sequencer in Icarus, READY's load was not stated, and no power-up order was given.
+     - misleads a user
+     - The datasheet states all three.
+     - datasheet, Operating conditions and Integration notes

@@ -30,8 +30,8 @@ Every figure in the first table comes from one run of `.ci/run` on a clean clone
 | centre_drift, stretch (drift) | drawn channel | at most 30 nA | 8.91 nA | - | - |
 | synapse_error (synapse) | extracted blocks | at most 50 nA | 16.46 nA | 8.10 nA | 14.60 nA |
 | wake_ready (wake, codes 60, 0, -60) | drawn channel, logic in Icarus | exactly 128 clocks | 128 | 128 | 128 |
-| wake_settle (wake, codes 60, 0, -60) | drawn channel, logic in Icarus | at most 1 % of final | 0.021 % | 0.019 % | 0.017 % |
-| wake_settle_margin, the project's row (wake) | drawn channel, logic in Icarus | at most 0.5 % of final | 0.021 % | 0.019 % | 0.017 % |
+| wake_settle (wake, codes 60, 0, -60), which leaves out the disturbance that the sequencer's own clock edges put on VOUT; with the logic on transistors VOUT at READY is further from final (design notes, Mixed and transistor wake runs side by side) | drawn channel, logic in Icarus | at most 1 % of final | 0.021 % | 0.019 % | 0.017 % |
+| wake_settle_margin, the project's row (wake), without the sequencer's own clock edges on VOUT, as wake_settle | drawn channel, logic in Icarus | at most 0.5 % of final | 0.021 % | 0.019 % | 0.017 % |
 | bias_settled, the project's row (wake), latest bias-line settle clock | drawn channel, logic in Icarus | at most 100 clocks | 83.2 | 80.2 | 77.2 |
 | control_ready, the project's row (control) | power gate extracted, routed logic on transistors | exactly 128 clocks | 128 | 128 | 128 |
 | control_clamp, the project's row (control) | power gate extracted, routed logic on transistors | exactly 64 clocks | 64 | 64 | 64 |
