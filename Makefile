@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings crossings_trimmed wake_cube model_codes model_spread trim trim_channel trim_codes trim_table aperture wake_transistors datasheet clean
+.PHONY: all sequencer wake_logic model layout generated logic flow test signoff centre200 centre_shares crossings crossings_trimmed ready_crossings wake_cube model_codes model_spread trim trim_channel trim_codes trim_table aperture wake_transistors datasheet clean
 
 all: sequencer wake_logic model layout
 
@@ -141,6 +141,10 @@ crossings_trimmed: all
 	  $(TRIMMED_SIM) --corner $(FF_CROSSINGS) --at trim=$(TRIM_FF) --out build/crossings_trimmed/ff || status=1; \
 	  $(TRIMMED_SIM) --corner $(TT_CROSSINGS) --at trim=$(TRIM_TT) --out build/crossings_trimmed/tt || status=1; \
 	  exit $$status
+
+# READY hold bench on the macro's extraction at the same crossings
+ready_crossings: all
+	signoff sim benches/crossings_macro.toml ready_hold --corner $(CROSSINGS) --out build/ready_crossings -j $(CROSSING_JOBS)
 
 # Wake at code -60 at every corner of the cube of ss and ff, supplies and temperatures
 CUBE := slow,fast,ss_hot_low,ff_hot_low,ff_cold_high,ss_cold_high,ff_cold_low,ss_hot_high

@@ -3,7 +3,7 @@ Crossings
 
 The signoff corners (typ, slow and fast) move process, supply, temperature and passives together. The specification's ranges also allow crossings of them, and each block's shortest bench has been run at eight of these, outside CI. The transfer bench covers the neuron and the buffer's swing, the loop bench the buffer's two loops, the powerdown bench the power gate and every power-down path, the synapse bench the bias block and the synapse array, and the wake bench the wake-up at codes +60, 0 and -60.
 
-You can repeat the runs with ``make crossings``, which runs the five benches at the eight crossings at the untrimmed code (TRIM = 011), and ``make crossings_trimmed``, which runs the transfer, loop, powerdown and wake benches at each crossing at the trim code that the datasheet sets for its process (4 for tt, 2 for ss and 6 for ff, from ``make trim_table``). The configuration includes ``signoff/anisig.toml``, so the benches, cells and rows are those of CI, and it is kept out of ``signoff/`` so that CI does not run it. Each target ends with an error whenever signoff reports a missed row.
+You can repeat the runs with ``make crossings``, which runs the five benches at the eight crossings at the untrimmed code (TRIM = 011), and ``make crossings_trimmed``, which runs the transfer, loop, powerdown and wake benches at each crossing at the trim code that the datasheet sets for its process (4 for tt, 2 for ss and 6 for ff, from ``make trim_table``). The configuration, ``benches/crossings.toml``, includes ``signoff/anisig.toml`` and the crossings of ``benches/crossing_corners.toml``, so the benches, cells and rows are those of CI, and it is kept out of ``signoff/`` so that CI does not run it. Each target ends with an error whenever signoff reports a missed row.
 
 Corners
 -------
@@ -156,6 +156,26 @@ ss_hot_high   128           0.0558             53.977 mV           0.0000316    
 ============  ============  =================  ==================  ============  ===========  ==========
 
 Every corner of the cube is within 1 % of final at READY (at most 0.123 %, at slow) and within the 0.5 % of the project's row wake_settle_margin, the final value moves by at most 0.00003 % over the last 2 us of the run, and every bias line is within 0.1 % of its final value by clock 88. ss_cold_high takes 27,213 Newton iterations, more than any corner that CI runs.
+
+READY before the 128th edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The READY hold bench runs the whole macro's extraction with the logic on transistors and no node shunt, from power-down to the clamp's release (design notes, READY hold bench). You can repeat the run with ``make ready_crossings``, whose configuration, ``benches/crossings_macro.toml``, includes ``signoff/anisig_macro.toml`` and the crossings of ``benches/crossing_corners.toml``. The figures below come from ``make ready_crossings CROSSING_JOBS=4`` on commit 048275b.
+
+===============  ============  ==============  =============  ============
+Corner           ready_peak    readyl_open     PDL after PD   clamp_clock
+===============  ============  ==============  =============  ============
+ss_hot_low       0.567 mV      5.35 mV         6.66 ns        64
+ff_hot_low       0.282 mV      6.12 mV         4.70 ns        64
+ff_cold_high     0.384 mV      6.19 mV         2.86 ns        64
+ss_cold_high     none          none            none           none
+ff_cold_low      0.645 mV      5.59 mV         3.81 ns        64
+ss_hot_high      0.324 mV      5.91 mV         4.83 ns        64
+tt_passives_wcs  0.482 mV      5.56 mV         4.36 ns        64
+tt_passives_bcs  0.471 mV      5.55 mV         4.24 ns        64
+===============  ============  ==============  =============  ============
+
+READY stays below 0.65 mV until the clamp's release wherever the bench ran, against the 100 mV of the project's row ready_held_low. At ss_cold_high the DC point in power-down failed: gmin stepping, source stepping and ngspice's transient fallback all stopped on the unpowered logic's floating nodes, so the bench gave no figure. A copy of that run with rshunt=1e15 ohm (1 fA at 1 V), whose DC point converged by gmin stepping, gave ready_peak 0.673 mV, readyl_open 5.29 mV, PDL 3.85 ns after PD and CLAMP at 64. The same option on a copy of the slow run from before READY's gate took PDL still gave the pulse (1112.0 mV), because the DC point there still came from the transient fallback. The committed bench keeps no shunt, and the row has no figure of its own at ss_cold_high.
 
 Not run
 -------

@@ -60,7 +60,7 @@ While PD is high, the bias, buffer, neuron and logic supply are off, IREF is pul
 Electrical characteristics
 --------------------------
 
-Unless a row says otherwise, the figures come from the clean-clone CI run of commit e7a05c5 (``.ci/run``, which runs ``signoff run signoff/anisig.toml``), with AVDD, IREF, the inputs and the 200 fF load as in Operating conditions. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Every figure is at the untrimmed slope code (TRIM = 011) unless a row names a code. "Drawn channel" means that the bench simulates the flat extraction of the drawn channel (the core, the four synapses, the bias, the power gate and the wiring between them), "extracted blocks" that it simulates each block's own extraction joined by estimated wire loads, and "extracted core" that it holds the drawn core alone. The sequencer is the flow's routed netlist on the kit's transistors, with the top's gates from the kit's cells. In the wake rows the routed sequencer and the clock gate run in Icarus inside ngspice, and every other part on transistors. Where a bench runs several codes, the worst one is given.
+Unless a row says otherwise, the figures come from the clean-clone CI run of commit 048275b (``.ci/run``, which runs ``signoff run signoff/anisig.toml``), with AVDD, IREF, the inputs and the 200 fF load as in Operating conditions. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Every figure is at the untrimmed slope code (TRIM = 011) unless a row names a code. "Drawn channel" means that the bench simulates the flat extraction of the drawn channel (the core, the four synapses, the bias, the power gate and the wiring between them), "extracted blocks" that it simulates each block's own extraction joined by estimated wire loads, and "extracted core" that it holds the drawn core alone. The sequencer is the flow's routed netlist on the kit's transistors, with the top's gates from the kit's cells. In the wake rows the routed sequencer and the clock gate run in Icarus inside ngspice, and every other part on transistors. Where a bench runs several codes, the worst one is given.
 
 .. list-table::
    :header-rows: 1
@@ -77,19 +77,19 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - drawn channel
      - 2.666 / 6.979 / 6.603 %
      - at most 8 % at typ (5 % stretch); at most 8 % at slow and fast (the project's row transfer_error_corners)
-     - CI e7a05c5
+     - CI 048275b
    * - Transfer error of the core alone
      - core, Isum -6 to +6 uA in 0.1 uA steps
      - extracted core
      - 2.67 / 6.83 / 6.61 %
      - none
-     - CI e7a05c5, trim bench
+     - CI 048275b, trim bench
    * - Transfer error at the best trim code
      - core, Isum -6 to +6 uA, the best of the eight codes (4 / 1 / 7)
      - extracted core
      - 2.514 / 3.379 / 3.696 %
      - at most 5 % (the project's row trim_best)
-     - CI e7a05c5, trim bench
+     - CI 048275b, trim bench
    * - Transfer error of the channel at the best trim code
      - channel, all 121 codes, codes 4 / 1 / 7
      - extracted
@@ -101,115 +101,115 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - extracted core
      - 1.047 / 1.138 / 0.354 nA
      - at most 10 nA (the project's row centre_trim)
-     - CI e7a05c5, trim bench
+     - CI 048275b, trim bench
    * - VB against AVDD/2
      - channel at net code 0, TRIM = 011, vb_error_pct
      - drawn channel
      - 0.58 / 7.05 / 6.30 %
      - 1 % (an architecture target, missed at slow and fast)
-     - CI e7a05c5
+     - CI 048275b
    * - Smallest step between adjacent codes
      - channel, all 121 codes
      - drawn channel
      - 0.517 / 0.277 / 0.959 mV
      - above 0 (monotonic)
-     - CI e7a05c5
+     - CI 048275b
    * - VOUT/AVDD at code +60
      - channel
      - drawn channel
      - 0.9719 / 0.9816 / 0.9578
      - at least 0.85
-     - CI e7a05c5
+     - CI 048275b
    * - VOUT/AVDD at code -60
      - channel
      - drawn channel
      - 0.0259 / 0.0181 / 0.0403
      - at most 0.15
-     - CI e7a05c5
+     - CI 048275b
    * - Centre offset, sigma
      - Isum at VOUT = AVDD/2, 30 mismatch samples
      - drawn channel
      - 21.10 / 22.31 / 21.94 nA
      - at most 60 nA
-     - CI e7a05c5
+     - CI 048275b
    * - Centre drift
      - -40, 27 and 85 C
      - drawn channel
      - 8.91 nA / - / -
      - at most 30 nA (stretch)
-     - CI e7a05c5
+     - CI 048275b
    * - Summed synapse current error
      - current into the buffer at SUM, 121 codes and mixed-sign codes
      - extracted blocks
      - 16.46 / 8.10 / 14.60 nA
      - at most 50 nA
-     - CI e7a05c5
+     - CI 048275b
    * - READY after PD falls
      - codes +60, 0, -60, PD falling 15.6 ns before a rising CLK edge
      - drawn channel, routed sequencer in Icarus
      - 128 / 128 / 128 clocks
      - exactly 128
-     - CI e7a05c5
+     - CI 048275b
    * - VOUT error at READY
      - against its final value, which moves by less than 0.01 % over the last 2 us of the run, codes +60, 0, -60; the sequencer in Icarus, so the figure leaves out the disturbance that the sequencer's own clock edges put on VOUT; with the logic on transistors VOUT at READY is further from final (design notes, Mixed and transistor wake runs side by side)
      - drawn channel, routed sequencer in Icarus
-     - 0.021 / 0.019 / 0.017 %
+     - 0.00077 / 0.00077 / 0.00070 %
      - at most 1 %
-     - CI e7a05c5
+     - CI 048275b
    * - Latest bias-line settle clock
      - last clock with VBN, VBNC, VBP, VBPC, VBA, VBQ or VREFS more than 0.1 % off final, codes +60, 0, -60
      - drawn channel, routed sequencer in Icarus
      - 83.2 / 80.2 / 77.2 clocks
      - at most 100 (the project's row bias_settled)
-     - CI e7a05c5
+     - CI 048275b
    * - CLAMP and READY on transistors
      - power gate, routed sequencer and the top's gates without the channel
      - extracted power gate, routed sequencer
      - CLAMP at 64, READY at 128 clocks at every corner
      - exactly 64 and 128 (the project's rows control_clamp and control_ready)
-     - CI e7a05c5
+     - CI 048275b
    * - Supply current in power-down
      - PD high, CLK running, IREF excluded, 1.32 V, 85 C
      - drawn channel, routed sequencer
-     - - / - / 108.5 nA
+     - - / - / 106.0 nA
      - at most 200 nA
-     - CI e7a05c5
+     - CI 048275b
    * - VOUT in power-down
      - PD high, CLK running
      - drawn channel, routed sequencer
      - 0.0009 / 0.0008 / 0.0066 mV
      - at most 10 mV
-     - CI e7a05c5
+     - CI 048275b
    * - Active power
      - after READY, codes +60 and -60, 1.2 V
      - drawn channel, routed sequencer
      - 32.93 uW / - / -
      - at most 80 uW
-     - CI e7a05c5
+     - CI 048275b
    * - Overshoot of a code step
      - code 0, -60, 0, +60, 0
      - drawn channel
      - 0.0572 / 0.1221 / 0.0002 %
      - at most 10 % of the step
-     - CI e7a05c5
+     - CI 048275b
    * - Phase margin, both buffer loops
      - main loop at -6, 0, +6 uA; cascode regulator at codes -5, 0, +60
      - core schematic, the rest extracted
      - 64.09 / 64.62 / 63.45 deg
      - at least 45 deg
-     - CI e7a05c5
+     - CI 048275b
    * - Model agreement, max \|VOUT(model) - VOUT(transistors)\|
      - core, Isum -6 to +6 uA, model fitted at the same corner
      - model against extracted core
      - 0.389 / 0.581 / 0.287 % of AVDD
      - at most 3 %
-     - CI e7a05c5
+     - CI 048275b
    * - Fitted centre of the model
      - core, no mismatch
      - model of extracted core
      - 1.84 / 9.14 / -3.04 nA
      - -100 to +100 nA (the project's row model_centre)
-     - CI e7a05c5
+     - CI 048275b
    * - Transfer error over 200 offset instances
      - model fitted at typ before the slope trim, centre spread with a sigma of 24.50 nA, seed 1
      - model
@@ -218,34 +218,34 @@ Unless a row says otherwise, the figures come from the clean-clone CI run of com
      - ``make model_spread`` on commit eeafa86
    * - PD aperture
      - PD's fall before a rising CLK edge, 50 % points
-     - extracted, gate-level sequencer
+     - drawn channel, routed sequencer
      - 4.0 to 4.5 / 5.5 to 6.0 / 3.0 to 3.5 ns
      - 
-     - aperture bench, ``signoff sim`` on commit 55d7cac
+     - ``make aperture`` on commit 048275b
    * - Sequencer bench failures
      - RTL in Icarus with the core model, PD swept over one clock period, both orders of RST_N and PD
      - RTL and model
      - 0
      - 0
-     - CI e7a05c5
+     - CI 048275b
    * - Unknown outputs after reset
      - reset test in Icarus alone
      - RTL
      - 0
      - 0
-     - CI e7a05c5
+     - CI 048275b
    * - Sequencer setup and hold slack
      - routed, slow (1.08 V) and fast (1.32 V) Liberty, 5 % derate
      - routed block
      - setup 8.834 ns, hold 0.129 ns
      - at least 0
-     - CI e7a05c5
+     - CI 048275b
    * - Routing violations of the sequencer
      - the PDK's stock OpenROAD flow
      - routed block
      - 0
      - 0
-     - CI e7a05c5
+     - CI 048275b
 
 The transfer binds at typical only in the specification. At the untrimmed code the slope is steeper at slow and flatter at fast, as the transfer plot shows, and the slope trim takes up the rest (Slope trim).
 
@@ -307,7 +307,7 @@ macro_transfer             at most 8 %     2.567 % at typ (codes -60, 0 and +60)
 ready_held_low             at most 100 mV  0.468 / 0.841 / 0.355 mV at typ / slow / fast
 =========================  ==============  ===========================================================
 
-The figures of this section come from the clean-clone CI runs of commits 3d92f70 and e7a05c5, which gave the same ones, and ready_held_low from ``signoff sim`` on commit c8187c6 (design notes, Drawn macro).
+The figures of this section come from the clean-clone CI run of commit 048275b. Those of commits 3d92f70 and e7a05c5 gave the same figures, ready_held_low aside, which they did not run (design notes, Drawn macro).
 
 .. image:: anisig_layout.png
    :alt: Layout of the macro
@@ -340,7 +340,7 @@ CLK
    Run CLK whenever you wake the macro. Inside the macro the flops see CLK OR PD OR READY, so no clock runs in power-down or after READY, and PD's fall makes no clock edge. You may stop CLK after READY has risen or keep it running, because the flops see no edges then.
 
 PD aperture
-   READY rises at the 128th rising CLK edge after PD falls, provided PD falls far enough ahead of a rising edge for that edge to count. If PD falls inside an aperture before a rising edge, that edge is lost and READY rises one clock later (the 129th edge). The aperture was measured on transistors (the aperture bench, with the power gate, the clock gate, the gate-level sequencer and the rest of the macro, the core extracted), as the time from PD's 50 % point to CLK's 50 % point:
+   READY rises at the 128th rising CLK edge after PD falls, provided PD falls far enough ahead of a rising edge for that edge to count. If PD falls inside an aperture before a rising edge, that edge is lost and READY rises one clock later (the 129th edge). The aperture was measured on transistors (the aperture bench, with the drawn channel extracted and the routed sequencer, the clock gate and the output gates on the kit's transistors), as the time from PD's 50 % point to CLK's 50 % point:
 
    ======  ====================  ====================
    Corner  Edge counted at       Edge lost at
@@ -350,7 +350,7 @@ PD aperture
    fast    3.5 ns ahead or more  3.0 ns ahead or less
    ======  ====================  ====================
 
-   Drop PD at least 6 ns before a rising CLK edge, for example in the middle of CLK's low phase (15.6 ns ahead), to get exactly 128 clocks. The aperture is set by the PD buffer, the VDDL header, PDL (2.9 to 4.7 ns from PD's fall) and the flops' recovery time.
+   Drop PD at least 6 ns before a rising CLK edge, for example in the middle of CLK's low phase (15.6 ns ahead), to get exactly 128 clocks. The aperture is set by the PD buffer, the VDDL header, PDL (3.1 to 4.2 ns from PD's fall) and the flops' recovery time.
 
 VOUT
    VOUT is a high-impedance node (about 255 kOhm at the centre at typ and the untrimmed code, from the slope of the transfer) and must drive capacitance only. The transfer and the wake-up are specified with a 200 fF cap_cmim, and the total capacitance on VOUT must stay at or below 0.35 pF for VOUT to settle within 1 % by READY. A resistive load of R_L shifts VOUT by about 255 kOhm / R_L of its distance from AVDD/2, so 30 MOhm already costs about 1 % of the swing. Sample VOUT after READY and keep switching edges away from it. While the clamp holds VOUT after PD's fall, VOUT stays within a few millivolts of AVSS: the wake runs at code +60 (extracted core), which list VOUT every 50 ns, show 0.13, 1.64 and 1.46 mV at typ, slow and fast 3 ns after PD's fall and at most 5.5 mV before the clamp releases (CI 3ba7cbb).
@@ -358,4 +358,4 @@ VOUT
 Plots
 -----
 
-The plots are written by ``doc/datasheet_plots.py`` (``make datasheet``) from signoff's run folder of the channel (spec/values.csv and the transfer and wake run logs), the CSV of ``make model_spread`` and the layouts. The transfer and wake plots in this folder come from the run folder of the clean-clone CI run of commit d457549, before the channel was drawn as one, and the spread plot from ``make model_spread`` on commit eeafa86; neither was made again for the drawn macro. The pictures of the core and the power gate come from ``make layout`` on commit d457549, and those of the synapse, the bias, the routed sequencer and the macro from ``make layout`` and ``make sequencer`` on commit 3d92f70, whose GDS are the same as those of e7a05c5.
+The plots are written by ``doc/datasheet_plots.py`` (``make datasheet``) from signoff's run folder of the channel (spec/values.csv and the transfer and wake run logs), the CSV of ``make model_spread`` and the layouts. The transfer and wake plots in this folder come from the run folder of the clean-clone CI run of commit d457549, before the channel was drawn as one, and the spread plot from ``make model_spread`` on commit eeafa86; neither was made again for the drawn macro. The pictures of the core and the power gate come from ``make layout`` on commit d457549, those of the synapse, the bias and the routed sequencer from ``make layout`` and ``make sequencer`` on commit 3d92f70, whose GDS are the same as those of 048275b, and that of the macro from ``make layout`` on commit c8187c6, through the generator's layout function alone.

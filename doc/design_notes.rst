@@ -1448,7 +1448,7 @@ Macro configuration
    ==========================  =====================================================
 
 READY hold bench
-   ``benches/ready_hold.sp`` runs the macro's flat extraction with the power gate, the routed sequencer, the clock gate and the output gates on the kit's transistors, from a DC point in power-down through PD's fall to CLAMP's release at the 64th edge (4.25 us). PD falls through 1 kOhm in the middle of the third CLK low phase, CLK runs at 16 MHz through 1 kOhm from the start, RST_N is high, IREF rises with PD's fall in 100 ns, the net code is -60 and VOUT carries the 200 fF cap_cmim. READY carries nothing but its wiring, because a lighter load passes a faster pulse. The bench prints READY's highest level from PD's fall to CLAMP's release (ready_peak_mv), which the project's row ready_held_low holds to 100 mV at typ, slow and fast, the clock at which CLAMP falls, PDL's delay from PD and READYL's highest level from PDL's fall to CLAMP's release (readyl_open_mv), which is what the logic still passes once READY's gate opens. The deck sets no node shunt and takes trtol=1, for the reasons in the next note. A run took 16 to 18 minutes with four simulations on 8 cores, so the bench's time-out is 60 minutes.
+   ``benches/ready_hold.sp`` runs the macro's flat extraction with the power gate, the routed sequencer, the clock gate and the output gates on the kit's transistors, from a DC point in power-down through PD's fall to CLAMP's release at the 64th edge (4.25 us). PD falls through 1 kOhm in the middle of the third CLK low phase, CLK runs at 16 MHz through 1 kOhm from the start, RST_N is high, IREF rises with PD's fall in 100 ns, the net code is -60 and VOUT carries the 200 fF cap_cmim. READY carries nothing but its wiring, because a lighter load passes a faster pulse. The bench prints READY's highest level from PD's fall to CLAMP's release (ready_peak_mv), which the project's row ready_held_low holds to 100 mV at typ, slow and fast, the clock at which CLAMP falls, PDL's delay from PD and READYL's highest level from PDL's fall to CLAMP's release (readyl_open_mv), which is what the logic still passes once READY's gate opens. The deck sets no node shunt and takes trtol=1, for the reasons in the next note. A run took 16 to 18 minutes with four simulations on 8 cores, so the bench's time-out is 60 minutes. Its runs at the crossings of the specified ranges are given in Crossings (READY before the 128th edge).
 
 READY high for about 1 ns at the wake
    On the macro's extraction at slow, READY rose to 1.11 V about 5 ns after PD's fall, for about 1 ns, while the clamp still held VOUT at AVSS, and rose again at the 128th edge. A consumer that acts on READY's first rising edge would sample VOUT at 0 V. VDDL comes up through the header in about 7 ns at slow, and while it ramps the READY flop and the sequencer's output buffer put up to 0.62 V on READYL before the reset, which PDL asserts, reaches the flop. The always-on gate gave READY = READYL AND PDB, and PDB rises 2.7 ns after PD's fall, long before VDDL is up. The gate is now the kit's sg13g2_nor2b_1 with PDL on its A input, so READY = READYL AND NOT PDL, as CLAMP's gate already takes PDL: READY stays low until VDDL has passed PDL's trip point with the sequencer held in reset on the way up. In the first drawing the nor2b's A and Y pins, which lie one above the other, shorted READY to PDL (an lvs mismatch), so A's stub now steps 0.6 um aside on Metal2, as the clamp gate's does.
@@ -1462,9 +1462,11 @@ READY high for about 1 ns at the wake
    clamp_clock                     64                 64 / 64 / 64
    ==============================  =================  ==================================
 
-   The first column comes from ``signoff sim signoff/anisig_macro.toml ready_hold --corner slow`` on commit ca7a1f4 with the bench added, and the second from the same command at the three corners on commit c8187c6. PDL now drives one more gate input and falls 0.25 ns later at slow. READYL is down to 5 mV when PDL falls, against 87 mV before, because its pulse ends while PDL still holds.
+   The first column comes from ``signoff sim signoff/anisig_macro.toml ready_hold --corner slow`` on commit ca7a1f4 with the bench added, and the second from the same command at the three corners on commit c8187c6. PDL now drives one more gate input and falls 0.25 ns later at slow. From PDL's fall on READYL stays below 7 mV, against 87 mV before, when PDL fell on the tail of READYL's pulse. The margin is small. In a 260 ns copy of the slow run that saved READYL (trtol=1, a 20 ps step limit), READYL's pulse, 0.51 V high there, fell through a tenth of AVDD 5.32 ns after PD's fall and PDL through half of AVDD at 5.68 ns. Both follow VDDL's ramp: the reset reaches the READY flop once VDDL can drive the reset gates, and PDL trips with VDDL at about 0.8 AVDD.
 
-   The earlier benches did not show the pulse. The wake bench runs the sequencer in Icarus, whose READYL is a clean 0 until the count ends, and the control bench gives every node 5 fF (cshunt), which slows the logic on VDDL's ramp. The pulse also depends on where the unpowered logic's nodes start. With rshunt=1e12 ohm the DC point in power-down converges with every node of the logic at 0 V, and a copy of the slow run above with that option gave 1.48 mV before the change. Without it the DC point at slow fails on the floating nodes and ngspice's transient fallback leaves some of them at up to 0.3 V (READYL at 0.25 V and CLAMPL at 0.29 V at slow). Nothing sets those nodes before VDDL rises, so READY must not depend on them, and the bench takes neither shunt. With the default trtol of 7 the whole run stopped with 'timestep too small' at 0.47 us at slow, and 260 ns copies stopped at a CLK or PD edge at typ and fast; with trtol=1 every run went through.
+   Three figures of the channel configuration moved with the gate, in the clean-clone CI of commit 048275b against that of e7a05c5. The wake bench's VOUT at READY reads 0.00077, 0.00077 and 0.00070 % of final at typ, slow and fast against 0.021, 0.019 and 0.017 %, powerdown_current 106.0 nA against 108.5 nA, and powerdown_ready at most 0.00076 mV against 0.00460 mV. The likely cause of the first, not confirmed by a probe, is that READY's gate no longer hangs on PDB, the gate line of the channel's power-down switches, so its switching at the 128th edge no longer reaches VOUT through them. Every other figure of the README's first table is the same to its printed digits.
+
+   The earlier benches did not show the pulse. The wake bench runs the sequencer in Icarus, whose READYL is a clean 0 until the count ends, and the control bench gives every node 5 fF (cshunt), which slows the logic on VDDL's ramp. The pulse also depends on where the unpowered logic's nodes start. With rshunt=1e12 ohm the DC point in power-down converges with every node of the logic at 0 V, and a copy of the slow run above with that option gave 1.48 mV before the change. Without it the DC point at slow fails on the floating nodes and ngspice's transient fallback leaves some of them at up to 0.3 V (READYL at 0.25 V and CLAMPL at 0.29 V at slow). Nothing sets those nodes before VDDL rises, so READY must not depend on them, and the bench takes neither shunt. With the default trtol of 7 the whole run stopped with 'timestep too small' at 0.47 us at slow, and 260 ns copies stopped at a CLK or PD edge at typ and fast. With trtol=3 the whole run stopped at 0.66 us at slow, and with trtol=1 every run went through.
 
 CI time with the drawn channel and the routed sequencer
    The clean-clone CI of commit 3d92f70 took 4081 s against 1444 to 2385 s for the design with leaf blocks. The powerdown bench at slow took 1317 s through ngspice's transient fallback, the control bench took 769 to 854 s a corner on the routed netlist and stopped at fast (Control bench on the routed netlist at fast), and the synapse cascode fault reran the synapse bench at three corners one after another (1486 s of faults). After KLU in the powerdown deck and a typ-only row for each of the two long faults, the clean-clone CI of commit e7a05c5 took 2962 s: spec group 1847 s, faults 900 s, with the control bench at 732 to 813 s a corner and the control fault's one rerun at 790 s. The synapse and transfer benches took 498 to 515 s and 403 to 435 s, against 272 to 282 s and 228 to 234 s in the CI of commit 8628cbf; the synapse bench simulates the blocks' own extractions as before, so the drawn channel does not explain its longer runs, and their cause was not looked into (one run's time had spread by at least 40 % on this machine before). The miss is listed in ``signoff/pending`` (ci:time).
@@ -1640,17 +1642,17 @@ The Yosys netlist's writer on the routed netlist
 PD aperture
 -----------
 
-The aperture bench (``benches/aperture.sp``, run by ``make aperture`` from ``benches/datasheet.toml``, outside CI) is the wake bench cut down to three clocks: PD falls a time lead before the third rising CLK edge, both at their 50 % points, and the bench prints the edge, counted from PD's fall, at which the first synchroniser flop sets, and PDL's delay from PD. The DC point is taken with PD high, so VDDL starts discharged, as after a long power-down. The first version ran to the ninth edge and took 5 minutes a run, and the three-clock version takes 75 to 150 s. The bench runs the whole macro with the core extracted and every other block, the gate-level sequencer included, on its schematic. The figures come from ``signoff sim benches/datasheet.toml aperture --corner C --at lead=...`` on commit 55d7cac, in several runs:
+The aperture bench (``benches/aperture.sp``, run by ``make aperture`` from ``benches/datasheet.toml``, outside CI) is the wake bench cut down to three clocks: PD falls a time lead before the third rising CLK edge, both at their 50 % points, and the bench prints the edge, counted from PD's fall, at which the first synchroniser flop sets, and PDL's delay from PD. The DC point is taken with PD high, so VDDL starts discharged, as after a long power-down. The first version ran to the ninth edge and took 5 minutes a run, and the three-clock version takes 75 to 150 s. The bench runs the whole macro: the drawn channel's extraction, and the routed sequencer, the clock gate and the output gates on the kit's transistors. The figures come from ``make aperture`` on commit 048275b, leads of 3 to 6.5 ns in steps of 0.5 ns:
 
 ======  ===============  ====================  ===============
 Corner  PDL after PD     First edge counted    Edge lost
 ======  ===============  ====================  ===============
-typ     3.38 ns          4.5 ns and 5 ns       3 to 4 ns
-slow    4.70 ns          6, 8 and 10 ns        4 to 5.5 ns
-fast    2.87 ns          3.5 to 5 ns           1.5 to 3 ns
+typ     3.28 ns          4.5 to 6.5 ns         3 to 4 ns
+slow    4.18 ns          6 and 6.5 ns          3 to 5.5 ns
+fast    3.06 ns          3.5 to 6.5 ns         3 ns
 ======  ===============  ====================  ===============
 
-The aperture is about 1 ns longer than PDL's delay, which is the flops' recovery time and the reset gate. The wake bench drops PD 15.6 ns ahead of an edge, well outside it at every corner.
+The first runs of the bench (commit 55d7cac, the core extracted and every other block on its schematic) gave the same aperture at each corner, with PDL 3.38, 4.70 and 2.87 ns after PD. The aperture is 1 to 2 ns longer than PDL's delay, which is the reset gate and the flops' recovery time. The wake bench drops PD 15.6 ns ahead of an edge, well outside it at every corner.
 
 A lead that signoff did not see
    The first sweep stopped with "the deck of bench aperture never uses {lead}", although the deck set ``.param pd_fall={3 * period - lead}``. signoff reads a parameter's use from the text after the equals sign up to the first space, so it saw only ``{3``. The expression is now written without spaces, ``{3*period-lead}``.

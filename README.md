@@ -13,7 +13,7 @@ PD ─► power_gate ─► PDI/PDB, gated VDDL       CLK RST_N ─► sequencer
 
 The whole channel is on transistors, every analog block (the core, the synapse, the bias and the power gate) is drawn, and the macro is assembled from them with the sequencer, which the PDK's stock OpenROAD flow places and routes as a block of its own. Every channel row simulates the drawn channel's extraction, with the wiring between the blocks. The macro's abstract (LEF) is written beside its GDS, the core has a Verilog-A model fitted at each corner, and the sequencer has its own bench. The datasheet (doc/datasheet.rst) gives the macro's pins, outline, conditions, characteristics and integration notes.
 
-Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit e7a05c5, 2026-12-26), in which `signoff run` ended SIGNOFF PASS on each of `signoff/anisig.toml`, `signoff/anisig_macro.toml`, `signoff/core.toml`, `signoff/synapse.toml`, `signoff/bias.toml` and `signoff/power_gate.toml`. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. Every row runs at the untrimmed slope code (TRIM = 011) except trim_best, whose bench sweeps all eight codes. In the column "blocks", drawn channel means that the row's bench simulated the flat extraction of the drawn channel (the core, the four synapses, the bias, the power gate and the wiring between them, as the macro places them), extracted blocks that it simulated the blocks' own extractions joined by estimated wire loads (the synapse bench puts an ammeter between the synapses and the core), and routed logic that the sequencer ran as the flow's routed netlist on the kit's transistors, with the top's gates from the kit's cells. The wake bench runs the routed sequencer and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the routed sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops, with the other blocks extracted. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners. The clean-clone CI of commit 3d92f70, the macro's first commit, gave the same figure in every row to the digits printed here except the control rows, which it could not measure at fast (design notes, Control bench on the routed netlist at fast), and the powerdown rows at slow, whose operating point it found only by ngspice's transient fallback.
+Every figure in the first table comes from one run of `.ci/run` on a clean clone with an empty HOME (commit 048275b, 2026-12-27), in which `signoff run` ended SIGNOFF PASS on each of `signoff/anisig.toml`, `signoff/anisig_macro.toml`, `signoff/core.toml`, `signoff/synapse.toml`, `signoff/bias.toml` and `signoff/power_gate.toml`. typ is tt, 1.2 V, 27 C; slow is ss, 1.08 V, -40 C with wcs passives; fast is ff, 1.32 V, 85 C with bcs passives. Each cell gives the worst figure at that corner, and a dash is a corner that the row does not name. Every row runs at the untrimmed slope code (TRIM = 011) except trim_best, whose bench sweeps all eight codes. In the column "blocks", drawn channel means that the row's bench simulated the flat extraction of the drawn channel (the core, the four synapses, the bias, the power gate and the wiring between them, as the macro places them), extracted blocks that it simulated the blocks' own extractions joined by estimated wire loads (the synapse bench puts an ammeter between the synapses and the core), and routed logic that the sequencer ran as the flow's routed netlist on the kit's transistors, with the top's gates from the kit's cells. The wake bench runs the routed sequencer and the clock gate in Icarus (mixed signal) and every other part on transistors, and the control bench runs the power gate, the routed sequencer and the top's gates on transistors without the channel. The loop bench builds the core from its schematic blocks to open its loops, with the other blocks extracted. The model rows compare the compiled model with the extracted core, and the logic and flow rows run once, in Icarus and in the flow, which times its own slow and fast corners. The clean-clone CI of commit e7a05c5, before READY's always-on gate took PDL, gave the same figure in every row to the digits printed here except wake_settle and wake_settle_margin (0.021, 0.019 and 0.017 %), powerdown_current (108.5 nA) and powerdown_ready (0.00009, 0.00007 and 0.00460 mV).
 
 | Row (bench) | blocks | Limit | typ | slow | fast |
 |---|---|---|---|---|---|
@@ -30,14 +30,14 @@ Every figure in the first table comes from one run of `.ci/run` on a clean clone
 | centre_drift, stretch (drift) | drawn channel | at most 30 nA | 8.91 nA | - | - |
 | synapse_error (synapse) | extracted blocks | at most 50 nA | 16.46 nA | 8.10 nA | 14.60 nA |
 | wake_ready (wake, codes 60, 0, -60) | drawn channel, logic in Icarus | exactly 128 clocks | 128 | 128 | 128 |
-| wake_settle (wake, codes 60, 0, -60), which leaves out the disturbance that the sequencer's own clock edges put on VOUT; with the logic on transistors VOUT at READY is further from final (design notes, Mixed and transistor wake runs side by side) | drawn channel, logic in Icarus | at most 1 % of final | 0.021 % | 0.019 % | 0.017 % |
-| wake_settle_margin, the project's row (wake), without the sequencer's own clock edges on VOUT, as wake_settle | drawn channel, logic in Icarus | at most 0.5 % of final | 0.021 % | 0.019 % | 0.017 % |
+| wake_settle (wake, codes 60, 0, -60), which leaves out the disturbance that the sequencer's own clock edges put on VOUT; with the logic on transistors VOUT at READY is further from final (design notes, Mixed and transistor wake runs side by side) | drawn channel, logic in Icarus | at most 1 % of final | 0.00077 % | 0.00077 % | 0.00070 % |
+| wake_settle_margin, the project's row (wake), without the sequencer's own clock edges on VOUT, as wake_settle | drawn channel, logic in Icarus | at most 0.5 % of final | 0.00077 % | 0.00077 % | 0.00070 % |
 | bias_settled, the project's row (wake), latest bias-line settle clock | drawn channel, logic in Icarus | at most 100 clocks | 83.2 | 80.2 | 77.2 |
 | control_ready, the project's row (control) | power gate extracted, routed logic on transistors | exactly 128 clocks | 128 | 128 | 128 |
 | control_clamp, the project's row (control) | power gate extracted, routed logic on transistors | exactly 64 clocks | 64 | 64 | 64 |
-| powerdown_current (powerdown) | drawn channel, routed logic | at most 200 nA | - | - | 108.5 nA |
+| powerdown_current (powerdown) | drawn channel, routed logic | at most 200 nA | - | - | 106.0 nA |
 | powerdown_clamp (powerdown) | drawn channel, routed logic | at most 10 mV | 0.0009 mV | 0.0008 mV | 0.0066 mV |
-| powerdown_ready (powerdown) | drawn channel, routed logic | at most 100 mV | 0.00009 mV | 0.00007 mV | 0.00460 mV |
+| powerdown_ready (powerdown) | drawn channel, routed logic | at most 100 mV | 0.00004 mV | 0.00003 mV | 0.00076 mV |
 | active_power (power) | drawn channel, routed logic | at most 80 uW | 32.93 uW | - | - |
 | power_ready_held, the project's row (power) | drawn channel, routed logic | READY at least 0.9 AVDD | 1.000 | - | - |
 | power_clamp_released, the project's row (power) | drawn channel, routed logic | CLAMP at most 0.1 AVDD | 0.0014 | - | - |
@@ -54,7 +54,7 @@ Every figure in the first table comes from one run of `.ci/run` on a clean clone
 
 The neuron's slope resistors are rppd in legs with a 3-bit slope trim (TRIM2 to TRIM0), and the replica divider is split by a matched rppd gap, so that M3 and M4 stay in saturation at fast and the knees no longer move in (design notes, Transfer over the corners). At the untrimmed code the transfer error is 2.67 % at typ and 6.98 and 6.60 % at slow and fast on the drawn channel, against 4.55 % at typ and about 14 and 17 % at slow and fast before the trim. The trim bench (`benches/trim.py`) sweeps the extracted core's DC transfer at all eight codes in one ngspice run, about 18 s a corner, and the channel's transfer bench at each corner's best code gave 2.507, 3.410 and 3.711 % (`make trim_channel` on commit 2d588f3). The datasheet gives the code to set for each process corner (Slope trim). The transfer bench also prints VB's distance from AVDD/2 (vb_error_pct): 0.58 % at typ, 7.05 % at slow and 6.30 % at fast, which misses the architecture's 1 % away from typ and is listed in `signoff/pending` as transfer:vb_centre.
 
-The wake bench runs on to 48 clocks after READY and prints how far VOUT moves over the last 2 us (at most 0.0004 % of VOUT in that run), and it prints no settle figure where VOUT moves by more than 0.01 %. Its slowest run took 16,183 Newton iterations (newton_iterations, printed and not judged). The transistor wake deck is kept as `make wake_transistors`; its nine runs and the mixed ones are compared in the design notes (Mixed and transistor wake runs side by side), where the mixed run read VOUT at READY up to 0.089 % of final closer and one bias line (VBNC, slow, code -60) 7 clocks earlier on commit ab10912, which is listed in `signoff/pending` as wake:mixed_agreement. `make wake_transistors` was not run again for this design.
+The wake bench runs on to 48 clocks after READY and prints how far VOUT moves over the last 2 us (at most 0.0004 % of VOUT in that run), and it prints no settle figure where VOUT moves by more than 0.01 %. Its slowest run took 17,165 Newton iterations (newton_iterations, printed and not judged). The transistor wake deck is kept as `make wake_transistors`; its nine runs and the mixed ones are compared in the design notes (Mixed and transistor wake runs side by side), where the mixed run read VOUT at READY up to 0.089 % of final closer and one bias line (VBNC, slow, code -60) 7 clocks earlier on commit ab10912, which is listed in `signoff/pending` as wake:mixed_agreement. `make wake_transistors` was not run again for this design.
 
 The model bench (`benches/model.py`) sweeps the extracted core from -6 to +6 uA, fits the model's centre, slope, knees and levels and its pole in Python (`model/fit.py`), and runs the compiled model over the same currents. The logic bench (`benches/logic.py`) runs the sequencer RTL and the top's clock and output gates in Icarus, inside ngspice through d_cosim, around the compiled model. It sweeps PD's fall over one clock period, runs codes +60, 0 and -60 and both orders of RST_N and PD, and its reset test runs in Icarus alone. The flow (`flow/run_flow.py`) runs the stock ORFS flow on the sequencer with the PDK's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty and a 5 % derate in the constraints, then times the routed design at each corner on its own. It places and routes the sequencer as a block of the macro: a die fitted to its 46 cells (six rows, 64.80 by 23.52 um, 62 % of the core used), its own Metal4 grid and no power ring, routing up to Metal4. `make sequencer` builds the same block for the macro and writes its GDS, abstract, routed Verilog (for the wake bench) and the SPICE netlist that the transistor benches simulate, clock and hold buffers included.
 
@@ -73,11 +73,11 @@ The planted faults were all caught in that run:
 | power_gate_header_on_pdb | the gate of one VDDL header device drawn on PDB in `layout/power_gate.py` | lvs of `signoff/power_gate.toml` (7 PMOS against 6) |
 | macro_sum_on_vrefs | every synapse's SUM rib joined to the VREFS spine in `layout/anisig.py` | lvs of `signoff/anisig_macro.toml` |
 
-Each block's shortest bench was also run at the eight crossings of process, supply, temperature and passives, outside CI (`make crossings` and `make crossings_trimmed` on commit f9718ba, doc/crossings.rst). Every row that binds at every corner held at every crossing, both at the untrimmed code and at the code that the datasheet sets for each process. The transfer error at the untrimmed code was at most 4.36 % (ff, -40 C, 1.32 V), and VOUT was within 0.026 % of final at READY at every crossing.
+Each block's shortest bench was also run at the eight crossings of process, supply, temperature and passives, outside CI (`make crossings` and `make crossings_trimmed` on commit f9718ba, doc/crossings.rst). Every row that binds at every corner held at every crossing, both at the untrimmed code and at the code that the datasheet sets for each process. The transfer error at the untrimmed code was at most 4.36 % (ff, -40 C, 1.32 V), and VOUT was within 0.026 % of final at READY at every crossing. The READY hold bench of the macro kept READY below 0.65 mV until the clamp's release at seven of the crossings (`make ready_crossings` on commit 048275b); at ss_cold_high its DC point in power-down failed and it gave no figure, and a copy with rshunt=1e15 ohm gave 0.673 mV there (Crossings, in doc/).
 
 The model also runs outside CI (doc/model_runs.rst). Over the 121 net codes its transfer error against the logistic is 2.97 %, 6.24 % and 6.40 % at typ, slow and fast at the untrimmed code (`make model_codes` on commit 2d588f3), against 4.62, 13.74 and 16.11 % before the slope trim. Over 200 instances whose centres spread with the typ centre sigma the error had a mean of 4.822 % and a worst of 4.833 % (`make model_spread` on commit eeafa86, before the slope trim); `make model_spread` was not run again for this design.
 
-CI time: that run took 2962 s (49.4 minutes) on 8 cores (the clean-clone CI of commit c467e0b, whose decks and layouts are the same, took 2959 s and gave the same figure in every row), against the aim of 20 minutes and the specification's 30, of which the spec group of the channel took 1847 s and its planted faults 900 s. Its longest runs were the control bench, 732 to 813 s a corner (the routed sequencer's clock tree and hold cells switch with every clock, design notes, Control bench slower on the routed netlist), the synapse bench, 498 to 515 s, and the transfer bench, 403 to 435 s; the control fault's one rerun at typ, 790 s, set the faults group. The clean-clone CI of commit 3d92f70, the macro's first commit, took 4081 s (spec 2336 s, faults 1486 s), with the powerdown bench at slow at 1317 s before its deck took KLU. Earlier CI runs of the design with leaf blocks took 1444 to 2385 s. The miss is listed in `signoff/pending` (ci:time).
+CI time: that run took 2864 s (47.7 minutes) on 8 cores, against the aim of 20 minutes and the specification's 30. The spec group of the channel took 1177 s and its planted faults 472 s, and the macro's configuration's spec group 1101 s, set by the READY hold bench (993 to 1093 s a corner, with four runs of `make ready_crossings` sharing the machine). The channel's longest runs were the control bench, 451 to 502 s a corner, the synapse bench, 294 to 306 s, and the transfer bench, 275 to 286 s. The clean-clone CIs of commits e7a05c5 and c467e0b, without the READY hold bench, took 2962 and 2959 s, with the channel's spec group at 1847 and 1874 s and its control runs at 732 to 842 s, so one run's time spreads widely on this machine. The miss is listed in `signoff/pending` (ci:time).
 
 ### Drawn blocks
 
@@ -132,7 +132,7 @@ The synapse's units are interleaved by group (1, 2, 4 and 8 units of each sign) 
 | anisig.area_um2 | at most 50,000 um2 | 49,210 um2 (215.36 by 228.50 um) |
 | sequencer.area_um2 | | 1,524 um2 (64.80 by 23.52 um, six rows) |
 | macro_transfer, the project's row (macro), codes -60, 0 and +60 on the macro's extraction | at most 8 % of AVDD | 2.567 % |
-| ready_held_low, the project's row (ready_hold), READY's highest level from PD's fall to CLAMP's release at typ, slow and fast, READY unloaded, code -60 | at most 100 mV | 0.468, 0.841 and 0.355 mV at typ, slow and fast (`signoff sim` on commit c8187c6) |
+| ready_held_low, the project's row (ready_hold), READY's highest level from PD's fall to CLAMP's release at typ, slow and fast, READY unloaded, code -60 | at most 100 mV | 0.468, 0.841 and 0.355 mV at typ, slow and fast |
 | macro_sum_on_vrefs, planted layout fault (every synapse's SUM rib on the VREFS spine) | caught | caught by lvs |
 
 ![Macro layout](doc/anisig_layout.png)
@@ -175,6 +175,7 @@ Longer runs stay outside CI, and their results are recorded in `doc/`:
 | `make centre_shares` | the centre bench with mismatch in one device group at a time, 60 samples at fast (`SHARES_CORNER` and `SHARES_SAMPLES` change them) |
 | `make crossings` | the transfer, loop, powerdown, synapse and wake benches at the eight crossings of the specified ranges at the untrimmed code, from `benches/crossings.toml`, into `build/crossings` (Crossings, in doc/) |
 | `make crossings_trimmed` | the transfer, loop, powerdown and wake benches at the same crossings at the trim code that the datasheet sets for each process (`TRIM_TT`, `TRIM_SS`, `TRIM_FF`), into `build/crossings_trimmed` |
+| `make ready_crossings` | the READY hold bench on the macro's extraction at the same eight crossings (`benches/crossings_macro.toml`), into `build/ready_crossings` (design notes, READY hold bench) |
 | `make trim` | the trim bench (`benches/trim.py`) at typ, slow and fast: the core's DC sweep at each of the eight trim codes, into `build/trim` |
 | `make trim_channel` | `make trim`, then the channel's transfer bench once at each corner's best code (`benches/trim_channel.py`), into `build/trim_channel` (design notes, Slope trim search) |
 | `make trim_codes` | the channel's transfer bench at all eight codes at one corner (`TRIM_CORNER`), into `build/trim_codes` |
@@ -194,7 +195,7 @@ While you work on one bench, run it at one corner, for example `signoff sim sign
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block; `synapse.spice` is written by `synapse.py` |
-| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml` and `datasheet.toml` are the configurations of `make crossings` and `make aperture`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the routed sequencer and the top's gates on transistors; `macro.sp` runs the transfer on the whole macro's extraction, and `ready_hold.sp` the wake-up to the clamp's release on it with the logic on transistors; `split_loads.spice` holds the estimated wire loads of the synapse and loop benches, which join the blocks themselves; `trim_drive.spice` drives TRIM2 to TRIM0 from each deck's trim parameter; `trim.py` is the trim command bench, `trim_channel.py` runs the channel's transfer bench at each corner's best code, and `trim_corners.toml` with `trim_table.py` make the datasheet's code table |
+| benches/ | ngspice decks that signoff runs at each corner; `code_steps.spice` drives the synapse inputs of every bench, one code a window, and is written by `code_steps.py`; `buffer_open.spice`, the buffer's output stage with the cascode regulator opened for the loop bench, is written by `buffer_open.py` (`make generated` writes both); `centre_walk.spice` is the crossing search that the centre and drift benches include; `core_drive.spice` is the reference, bias, power gate, load and SUM drive around the core that the core bench and the model bench share; `mismatch_groups.py` writes the cells of `make centre_shares`; `crossings.toml`, `crossings_macro.toml` and `datasheet.toml` are the configurations of `make crossings`, `make ready_crossings` and `make aperture`, which share the crossings of `crossing_corners.toml`, kept out of `signoff/` so that CI does not run them; `model.py` and `logic.py` are the model and logic command benches; `wake.sp` runs the sequencer and clock gate in Icarus through d_cosim with the bridge models of `bridges.spice`, which the logic bench shares, and `newton_iterations.py` reads its iteration count from the run log; `wake_transistors.sp` and `wake_transistors.toml` are the same wake run with the logic on transistors, kept out of `signoff/`, and both wake decks read their figures with `wake_measures.spice`; `control.sp` runs the power gate, the routed sequencer and the top's gates on transistors; `macro.sp` runs the transfer on the whole macro's extraction, and `ready_hold.sp` the wake-up to the clamp's release on it with the logic on transistors; `split_loads.spice` holds the estimated wire loads of the synapse and loop benches, which join the blocks themselves; `trim_drive.spice` drives TRIM2 to TRIM0 from each deck's trim parameter; `trim.py` is the trim command bench, `trim_channel.py` runs the channel's transfer bench at each corner's best code, and `trim_corners.toml` with `trim_table.py` make the datasheet's code table |
 | rtl/, tb/ | the sequencer in SystemVerilog, its Icarus testbenches, the reset test, the top's clock and output gates for the logic bench, and the routed sequencer's and clock gate's top for the wake bench (`anisig_wake.sv`, with its test `anisig_wake_tb.sv`) |
 | flow/ | `run_flow.py`, `sta_corner.tcl` and `orfs/`, the stock ORFS flow with its settings, constraints, power grid and pins, which routes the sequencer as a block; `abstract.tcl` and `export_block.py`, which write the block's abstract and GDS; `spice_netlist.py`, which writes the routed netlist's SPICE |
 | signoff/ | the configurations (whole channel; the drawn macro; and the drawn core, synapse, bias and power gate each alone), `include/blocks.toml` with the kind, kit and corners that the macro and block configurations share, the locked limits and the pending list |
