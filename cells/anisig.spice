@@ -2,8 +2,8 @@
 .include channel.spice
 
 * always-on output gates
-* Both outputs are held by PDL, not by PD's buffer: PDL stays high until VDDL is up and the
-* sequencer is in reset, while CLAMPL and READYL still pass whatever the logic does on VDDL's ramp.
+* Both outputs are held by PDL, not by PD's buffer: PDL holds the sequencer in reset until VDDL is
+* up, and until then CLAMPL and READYL pass whatever the logic does on VDDL's ramp.
 .subckt always_on CLAMPL READYL PDL CLAMP READY AVDD AVSS
 XCLAMPGATE CLAMP CLAMPL PDL AVDD AVSS sg13g2_or2_1
 XREADYGATE READY PDL READYL AVDD AVSS sg13g2_nor2b_1

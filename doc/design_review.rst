@@ -238,10 +238,10 @@ These cases come from runs of the drawn macro's extraction with the logic on tra
      - Fix, or why none
      - Covered by
    * - 40
-     - At slow READY rose to 1.11 V for 1 ns after PD's fall: its always-on gate took PDB, which opens before VDDL is up.
+     - At slow READY pulsed to 1.11 V after PD's fall: its gate took PDB, which opens before VDDL is up.
      - false READY edge
-     - READY's gate takes PDL, as CLAMP's does.
-     - ready_held_low at typ, slow and fast
+     - READY's gate takes PDL, as CLAMP's.
+     - ready_held_low, worst 0.841 mV in CI 048275b
    * - 41
      - The datasheet's VOUT error at READY came from the sequencer in Icarus, READY's load was not stated, and no power-up order was given.
      - misleads a user
